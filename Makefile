@@ -1,0 +1,56 @@
+PYTHON ?= python3
+KITS := sky130 sg13g2
+CELLS := diffpair
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+SOURCES := $(shell find sagprim -name '*.py')
+LAYOUTS := $(foreach k,$(KITS),build/$(k)/gds/.built)
+NETLISTS := $(foreach k,$(KITS),$(foreach c,$(CELLS),build/$(k)/netlist/$(c).spice))
+
+# xschem wants a writable ~/.xschem; keep it inside build/
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+XSCHEM_RC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PDK_sky130 := sky130A
+PDK_sg13g2 := ihp-sg13g2
+
+.PHONY: all layouts netlists test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists
+
+layouts: $(LAYOUTS)
+netlists: $(NETLISTS)
+
+# LAYOUTS
+# one generator run per kit draws every cell
+build/%/gds/.built: $(SOURCES)
+	$(PYTHON) -m sagprim.build --kit $* --out build $(CELLS)
+	@touch $@
+
+# NETLISTS
+define netlist_rule
+build/$(1)/netlist/%.spice: xschem/$(1)/%.sch xschem/$(1)/%.sym
+	@mkdir -p $$(@D) $(XSCHEM_HOME)/.xschem
+	rm -f $$@
+	cd xschem/$(1) && HOME=$(XSCHEM_HOME) PDK=$(PDK_$(1)) xschem --rcfile $(XSCHEM_RC_$(1)) -n -s -q -x \
+		--tcl 'set undo_type memory' -o $(CURDIR)/$$(@D) -N $$(@F) $$*.sch > $(CURDIR)/$$@.log 2>&1
+	@test -s $$@ || { cat $$@.log; echo "xschem wrote no $$@"; exit 1; }
+endef
+$(foreach k,$(KITS),$(eval $(call netlist_rule,$(k))))
+
+# TESTS
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,189 @@
+import json
+import os
+import subprocess
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kits
+from .kits import KitError
+
+
+class GeneratorError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str           # cell name in the GDS
+    kind: str           # nmos or pmos
+    w: float            # finger width, um
+    l: float            # gate length, um
+    nf: int = 1         # fingers
+
+    def __post_init__(self):
+        if self.kind not in ("nmos", "pmos"):
+            raise ValueError(f"{self.name}: kind must be nmos or pmos, not {self.kind!r}")
+        if self.nf < 1 or self.w <= 0 or self.l <= 0:
+            raise ValueError(f"{self.name}: w, l and nf must be positive ({self.w}, {self.l}, {self.nf})")
+
+
+# SKY130: Magic's device generators
+MAGIC_PROC = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+
+
+def magic_script(devices):
+    lines = []
+    for device in devices:
+        proc = MAGIC_PROC[device.kind]
+        lines += [
+            f"load {device.name} -silent",
+            "box 0 0 0 0",
+            f"set p [sky130::{proc}_defaults]",
+            f"dict set p w {device.w:g}",
+            f"dict set p l {device.l:g}",
+            f"dict set p nf {device.nf}",
+            "dict set p m 1",
+            "dict set p guard 0",
+            "dict set p topc 1",
+            "dict set p botc 0",
+            f"sky130::{proc}_draw $p",
+            f"save {device.name}",
+            f"gds write {device.name}.gds",
+        ]
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def generate_sky130(kit, devices, outdir):
+    script = outdir / "devices.tcl"
+    script.write_text(magic_script(devices))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.files["magicrc"]), str(script)]
+    return run_tool(command, outdir, "magic")
+
+
+# SG13G2: SG13_dev PCells under klayout -zz
+PCELL_SCRIPT = Path(__file__).with_name("kits") / "sg13g2_pcells.py"
+
+
+def generate_sg13g2(kit, devices, outdir):
+    spec = outdir / "devices.json"
+    spec.write_text(json.dumps({"outdir": str(outdir), "devices": [asdict(d) for d in devices]}, indent=1))
+    command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"spec={spec}"]
+    env = {"KLAYOUT_PATH": str(kit.files["klayout_path"])}
+    return run_tool(command, outdir, "klayout", env)
+
+
+def run_tool(command, outdir, tool, env=None):
+    environment = dict(os.environ, **(env or {}))
+    log = outdir / f"{tool}.log"
+    try:
+        result = subprocess.run(command, cwd=outdir, env=environment, capture_output=True, text=True,
+                                timeout=300, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise GeneratorError(f"{tool} is not on PATH ({error})") from error
+    except subprocess.TimeoutExpired as error:
+        raise GeneratorError(f"{tool} did not finish in 300 s: {' '.join(command)}") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise GeneratorError(f"{tool} exited {result.returncode}\n{tail(log)}")
+    return log
+
+
+def tail(log, lines=40):
+    text = Path(log).read_text().splitlines()
+    return "\n".join(text[-lines:])
+
+
+GENERATORS = {"sky130": generate_sky130, "sg13g2": generate_sg13g2}
+
+# contacts from diffusion up to metal 1, per kit
+CONTACT_LAYERS = {"sky130": ("licon", "mcon"), "sg13g2": ("cont",)}
+
+
+def check_size(kit, device):
+    """Refuse a finger that the kit draws without contacts or cannot simulate."""
+    smallest = kit.rule("min_w")
+    if device.w < smallest - 1e-9:
+        raise ValueError(f"{device.name}: finger width {device.w:g} um is below {kit.name}'s "
+                         f"{smallest:g} um, for which the kit has no model")
+    if device.l < kit.rule("min_l") - 1e-9:
+        raise ValueError(f"{device.name}: length {device.l:g} um is below {kit.name}'s {kit.rule('min_l'):g} um")
+    below, grid = kit.rules.get("fine_w_grid", (0, 0))
+    if device.w < below and abs(device.w / grid - round(device.w / grid)) > 1e-6:
+        raise ValueError(f"{device.name}: finger width {device.w:g} um under {below:g} um must be a "
+                         f"multiple of {grid * 1000:g} nm on {kit.name}")
+
+
+def generate(kit, devices, outdir):
+    """Draw every device of the list in one tool run; returns name -> GDS path."""
+    if isinstance(kit, str):
+        kit = kits.load(kit)
+    for device in devices:
+        check_size(kit, device)
+    names = [d.name for d in devices]
+    if len(set(names)) != len(names):
+        raise ValueError(f"device names repeat: {names}")
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    for device in devices:
+        (outdir / f"{device.name}.gds").unlink(missing_ok=True)
+    log = GENERATORS[kit.name](kit, devices, outdir)
+    paths = {}
+    for device in devices:
+        path = outdir / f"{device.name}.gds"
+        inspect(kit, device, path, log)
+        paths[device.name] = path
+    return paths
+
+
+def inspect(kit, device, path, log):
+    """Refuse a missing, empty or contact-less device cell."""
+    if not path.exists():
+        raise GeneratorError(f"{device.name}: the generator wrote no {path.name}\n{tail(log)}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeneratorError(f"{device.name}: {path} is not readable GDS ({error})\n{tail(log)}") from error
+    cell = layout.cell(device.name)
+    if cell is None or cell.bbox().empty():
+        raise GeneratorError(f"{device.name}: cell is empty in {path}\n{tail(log)}")
+
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index))
+
+    diffusion = region("diff")
+    gates = region("poly") & diffusion
+    if gates.count() != device.nf:
+        raise GeneratorError(f"{device.name}: {gates.count()} gates drawn, {device.nf} asked for\n{tail(log)}")
+    # both generators draw vertical gates
+    first = sorted(gates.each(), key=lambda p: p.bbox().left)[0].bbox()
+    finger_w = first.height() * layout.dbu
+    finger_l = first.width() * layout.dbu
+    if abs(finger_w - device.w) > 0.001 or abs(finger_l - device.l) > 0.001:
+        raise GeneratorError(f"{device.name}: finger drawn {finger_w:g} x {finger_l:g} um, "
+                             f"asked {device.w:g} x {device.l:g} um")
+    for name in CONTACT_LAYERS[kit.name]:
+        if (region(name) & diffusion).is_empty():
+            raise GeneratorError(f"{device.name}: no {name} on the diffusion\n{tail(log)}")
+    if (region("met1") & diffusion).is_empty():
+        raise GeneratorError(f"{device.name}: no metal 1 on the diffusion\n{tail(log)}")
+
+
+def load_cell(layout, path, name):
+    """Copy device cell `name` from GDS `path` into `layout`; returns the new cell."""
+    source = db.Layout()
+    source.read(str(path))
+    if source.dbu != layout.dbu:
+        source.dbu = layout.dbu
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+__all__ = ["Device", "GeneratorError", "KitError", "generate", "load_cell"]

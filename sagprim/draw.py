@@ -1,0 +1,66 @@
+import math
+
+import klayout.db as db
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def rect(cell, kit, name, box):
+    layout = cell.layout()
+    index = layout.layer(*kit.layer(name))
+    cell.shapes(index).insert(db.DBox(*[snap(v) for v in box]))
+
+
+def box_of(region, dbu):
+    bbox = region.bbox()
+    return (bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu)
+
+
+def cut_positions(start, stop, cut, space, margin):
+    """Centres of as many cuts as fit in [start, stop], each `margin` in from the ends."""
+    length = stop - start - 2 * margin
+    count = max(0, int(math.floor((length + space) / (cut + space) + 1e-9)))
+    if count == 0:
+        return []
+    used = count * cut + (count - 1) * space
+    first = start + margin + (length - used) / 2 + cut / 2
+    return [first + i * (cut + space) for i in range(count)]
+
+
+def cut_array(cell, kit, name, box, cut, space, margin):
+    """Fill `box` with square cuts; returns how many."""
+    x0, y0, x1, y1 = box
+    xs = cut_positions(x0, x1, cut, space, margin)
+    ys = cut_positions(y0, y1, cut, space, margin)
+    for x in xs:
+        for y in ys:
+            x, y = snap(x), snap(y)
+            rect(cell, kit, name, (x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2))
+    return len(xs) * len(ys)
+
+
+def via_pad(kit, via):
+    return via.size + 2 * max(via.enclosure_below, via.enclosure_above)
+
+
+def via_stack(cell, kit, x, y, lower, upper):
+    """Single-cut vias at (x, y) from metal `lower` up to `upper`, with square pads."""
+    x, y = snap(x), snap(y)
+    for via in kit.via_between(lower, upper):
+        half = via.size / 2
+        pad = via_pad(kit, via) / 2
+        rect(cell, kit, via.below, (x - pad, y - pad, x + pad, y + pad))
+        rect(cell, kit, via.above, (x - pad, y - pad, x + pad, y + pad))
+        layout = cell.layout()
+        cell.shapes(layout.layer(*via.cut)).insert(db.DBox(x - half, y - half, x + half, y + half))
+
+
+def label(cell, kit, metal, text, box):
+    """Port label: text at the centre of `box` and a pin shape over it."""
+    layout = cell.layout()
+    text_layer, pin_layer = kit.labels[metal]
+    x0, y0, x1, y1 = [snap(v) for v in box]
+    cell.shapes(layout.layer(*pin_layer)).insert(db.DBox(x0, y0, x1, y1))
+    cell.shapes(layout.layer(*text_layer)).insert(db.DText(text, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))

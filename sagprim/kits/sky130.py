@@ -1,0 +1,68 @@
+from .base import Kit, Via
+
+
+def make(root):
+    pdk = root / "sky130A"
+    return Kit(
+        name="sky130",
+        signoff_name="sky130",
+        pdk_dir=pdk,
+        layers={
+            "nwell": (64, 20),
+            "diff": (65, 20),
+            "tap": (65, 44),
+            "poly": (66, 20),
+            "licon": (66, 44),
+            "li": (67, 20),
+            "mcon": (67, 44),
+            "met1": (68, 20),
+            "via1": (68, 44),
+            "met2": (69, 20),
+            "via2": (69, 44),
+            "met3": (70, 20),
+            "nsdm": (93, 44),
+            "psdm": (94, 20),
+            "npc": (95, 20),
+        },
+        labels={
+            "li": ((67, 5), (67, 16)),
+            "met1": ((68, 5), (68, 16)),
+            "met2": ((69, 5), (69, 16)),
+            "met3": ((70, 5), (70, 16)),
+        },
+        rules={
+            "grid": 0.005,
+            "nmos_implant": "nsdm",
+            "min_w": 0.42,
+            "min_l": 0.15,
+            "diff_space": 0.27,
+            "tap_diff_space": 0.27,
+            "poly_space": 0.21,
+            "licon": 0.17,
+            "licon_space": 0.17,
+            "tap_licon_enclosure": 0.12,
+            "li_licon_enclosure": 0.08,
+            "mcon": 0.17,
+            "mcon_space": 0.19,
+            "met1_mcon_enclosure": 0.06,
+            "implant_tap_enclosure": 0.125,
+            "met1_width": 0.14,
+            "met1_space": 0.14,
+            "met2_width": 0.14,
+            "met2_space": 0.14,
+            "met3_width": 0.30,
+            "met3_space": 0.30,
+        },
+        vias={
+            "via1": Via((68, 44), 0.15, 0.17, "met1", "met2", 0.085, 0.085),
+            "via2": Via((69, 44), 0.20, 0.20, "met2", "met3", 0.085, 0.085),
+        },
+        metals=["met1", "met2", "met3"],
+        nmos_model="sky130_fd_pr__nfet_01v8",
+        pmos_model="sky130_fd_pr__pfet_01v8",
+        files={
+            "magicrc": pdk / "libs.tech" / "magic" / "sky130A.magicrc",
+            "xschemrc": pdk / "libs.tech" / "xschem" / "xschemrc",
+            "models": pdk / "libs.tech" / "combined" / "sky130.lib.spice",
+        },
+    )

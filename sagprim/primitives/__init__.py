@@ -1,0 +1,4 @@
+from .diffpair import DiffPair
+from .guardring import GuardRing
+
+__all__ = ["DiffPair", "GuardRing"]

@@ -1,0 +1,273 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import devices, draw
+from .guardring import GuardRing
+
+PORTS = ("GA", "GB", "DA", "DB", "S", "B")
+
+# spacings of our own wiring, um
+UNIT_GAP = 0.6          # diffusion to diffusion along a row
+TRACK_PITCH = 0.8
+TRACK_MARGIN = 0.6      # row edge to first track
+RING_MARGIN = 1.0       # devices to the ring's inner edge
+
+
+@dataclass
+class Unit:
+    """Geometry of a generated device cell, in its own um."""
+    cell: object
+    diff: tuple
+    fingers: list       # poly over diffusion, left to right
+    strips: list        # metal 1 on the source and drain diffusions, left to right
+    top: float          # highest shape
+
+    @classmethod
+    def read(cls, cell, kit):
+        layout = cell.layout()
+        dbu = layout.dbu
+
+        def region(name):
+            index = layout.find_layer(*kit.layer(name))
+            return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+        diffusion = region("diff")
+        fingers = sorted((draw.box_of(db.Region(p), dbu) for p in (region("poly") & diffusion).each()),
+                         key=lambda b: b[0])
+        strips = sorted((draw.box_of(db.Region(p), dbu) for p in region("met1").interacting(diffusion).merged().each()),
+                        key=lambda b: b[0])
+        bbox = cell.dbbox()
+        return cls(cell, draw.box_of(diffusion, dbu), fingers, strips, bbox.top)
+
+
+@dataclass
+class DiffPair:
+    """Common-centroid NMOS pair: rows of units in an ABBA pattern, end dummies, guard ring."""
+    kit: object
+    w: float = 2.0              # finger width, um
+    l: float = 0.5
+    fingers: int = 8            # per device
+    unit_fingers: int = 2
+    rows: int = 2
+    dummies: bool = True
+    ring: bool = True
+    name: str = "diffpair"
+
+    def __post_init__(self):
+        units = self.fingers // self.unit_fingers
+        if self.fingers % self.unit_fingers or units % self.rows or (units // self.rows) < 1:
+            raise ValueError(f"{self.name}: {self.fingers} fingers do not split into {self.rows} rows "
+                             f"of {self.unit_fingers}-finger units")
+
+    def pattern(self):
+        """Row letters, top row first; every row has as many A as B units."""
+        per_row = 2 * self.fingers // self.unit_fingers // self.rows
+        first = ("ABBA" * per_row)[:per_row]
+        swapped = first.translate(str.maketrans("AB", "BA"))
+        return [first if r % 2 == 0 else swapped for r in range(self.rows)]
+
+    def device_list(self):
+        return [
+            devices.Device(f"{self.name}_unit", "nmos", self.w, self.l, self.unit_fingers),
+            devices.Device(f"{self.name}_dummy", "nmos", self.w, self.l, 1),
+        ]
+
+    # LAYOUT
+    def build(self, layout, device_gds):
+        """Top cell with labelled terminals; device_gds maps device names to generated GDS."""
+        kit = self.kit
+        unit_list = self.device_list()
+        unit = Unit.read(devices.load_cell(layout, device_gds[unit_list[0].name], unit_list[0].name), kit)
+        dummy = Unit.read(devices.load_cell(layout, device_gds[unit_list[1].name], unit_list[1].name), kit)
+        top = layout.create_cell(self.name)
+
+        gates = {id(g): GATES[kit.name](kit, g) for g in (unit, dummy)}
+        gate_top = max(box[3] for box in [b for _, b in gates[id(unit)][0]]) - unit.diff[1]
+        track_width = max(draw.via_pad(kit, kit.vias["via1"]), kit.rule("met2_width"))
+        join_width = max(draw.via_pad(kit, kit.vias["via2"]), kit.rule("met3_width"))
+        rows = self.pattern()
+        if self.rows != 2:
+            raise ValueError("the wiring plan takes two rows, the top one mirrored below")
+
+        # ROW PLACEMENT
+        # row 0 above the shared tracks, row 1 mirrored below
+        drain_tracks = 2
+        half = TRACK_MARGIN + (drain_tracks + 0.5) * TRACK_PITCH
+        unit_width = unit.diff[2] - unit.diff[0]
+        dummy_width = dummy.diff[2] - dummy.diff[0]
+        placed = []     # (letter, row, trans, geometry)
+        x = 0.0
+        sequence = (["D"] if self.dummies else []) + list(rows[0]) + (["D"] if self.dummies else [])
+        for column, _ in enumerate(sequence):
+            for row in range(2):
+                letter = (["D"] if self.dummies else []) + list(rows[row]) + (["D"] if self.dummies else [])
+                letter = letter[column]
+                geometry = dummy if letter == "D" else unit
+                dx = x - geometry.diff[0]
+                if row == 0:
+                    trans = db.DTrans(db.DTrans.R0, db.DVector(dx, half - geometry.diff[1]))
+                else:
+                    trans = db.DTrans(db.DTrans.M0, db.DVector(dx, -half + geometry.diff[1]))
+                top.insert(db.DCellInstArray(geometry.cell.cell_index(), trans))
+                placed.append((letter, row, trans, geometry))
+            x += (dummy_width if sequence[column] == "D" else unit_width) + UNIT_GAP
+
+        # one implant over each row, so that no narrow gaps are left between units
+        implant = kit.rules.get("nmos_implant")
+        if implant:
+            index = layout.find_layer(*kit.layer(implant))
+            for row in range(2):
+                boxes = [trans * geometry.cell.dbbox_per_layer(index) for _, r, trans, geometry in placed if r == row]
+                draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
+                                              max(b.right for b in boxes), max(b.top for b in boxes)))
+
+        def moved(trans, box):
+            b = trans * db.DBox(*box)
+            return (b.left, b.bottom, b.right, b.top)
+
+        # TRACKS
+        # y of each metal 2 track; A takes the outer track above the rows and B the outer one below,
+        # so the cell is the same under a half turn with A and B exchanged
+        track_y = {
+            ("D", "A", 0): TRACK_PITCH * 2, ("D", "B", 0): TRACK_PITCH, "S": 0.0,
+            ("D", "A", 1): -TRACK_PITCH, ("D", "B", 1): -TRACK_PITCH * 2,
+        }
+        gate_base = half + max(unit.top - unit.diff[1], gate_top) + TRACK_MARGIN
+        track_y[("G", "B", 0)] = gate_base
+        track_y[("G", "A", 0)] = gate_base + TRACK_PITCH
+        track_y[("G", "A", 1)] = -gate_base
+        track_y[("G", "B", 1)] = -gate_base - TRACK_PITCH
+
+        # WIRING OF EACH UNIT
+        for letter, row, trans, geometry in placed:
+            if letter == "D":
+                continue
+            strips = [moved(trans, s) for s in geometry.strips]
+            for index, strip in enumerate(strips):
+                centre = (strip[0] + strip[2]) / 2
+                target = track_y["S"] if index % 2 == 0 else track_y[("D", letter, row)]
+                edge = strip[1] if row == 0 else strip[3]
+                y0, y1 = sorted((edge, target))
+                draw.rect(top, kit, "met1", (strip[0], y0, strip[2], y1))
+                draw.via_stack(top, kit, centre, target, "met1", "met2")
+            bar = draw_gate(top, kit, gates[id(geometry)], trans)
+            centre = (bar[0] + bar[2]) / 2
+            target = track_y[("G", letter, row)]
+            y0, y1 = sorted(((bar[1] + bar[3]) / 2, target))
+            strap = kit.rule("met1_width") + 0.1
+            draw.rect(top, kit, "met1", (centre - strap / 2, y0, centre + strap / 2, y1))
+            draw.via_stack(top, kit, centre, target, "met1", "met2")
+
+        # CONTENT BOX
+        units_only = [moved(t, g.diff) for letter, _, t, g in placed if letter != "D"]
+        left = min(b[0] for b in units_only)
+        right = max(b[2] for b in units_only)
+        everything = top.dbbox()
+        extent = (everything.left, min(track_y.values()) - track_width, everything.right,
+                  max(track_y.values()) + track_width)
+        ring_box = (extent[0] - RING_MARGIN, extent[1] - RING_MARGIN, extent[2] + RING_MARGIN, extent[3] + RING_MARGIN)
+
+        # SIDE JOINS
+        # A nets joined on the left, B nets on the right, in metal 3
+        joins = {
+            "GA": ring_box[0] + RING_MARGIN / 2, "DA": ring_box[0] + RING_MARGIN / 2 + 2 * join_width,
+            "GB": ring_box[2] - RING_MARGIN / 2, "DB": ring_box[2] - RING_MARGIN / 2 - 2 * join_width,
+        }
+        wide = track_width / 2
+        for net, x in joins.items():
+            kind, letter = net[0], net[1]
+            ys = [track_y[(kind, letter, 0)], track_y[(kind, letter, 1)]]
+            for y in ys:
+                x0, x1 = (x, right) if letter == "A" else (left, x)
+                draw.rect(top, kit, "met2", (x0 - wide, y - wide, x1 + wide, y + wide))
+                draw.via_stack(top, kit, x, y, "met2", "met3")
+            draw.rect(top, kit, "met3", (x - join_width / 2, ys[1], x + join_width / 2, ys[0]))
+        draw.rect(top, kit, "met2", (left - wide, -wide, right + wide, wide))
+
+        # DUMMIES
+        # gate, source and drain on the ring
+        for letter, row, trans, geometry in placed:
+            if letter != "D":
+                continue
+            diff = moved(trans, geometry.diff)
+            bar = draw_gate(top, kit, gates[id(geometry)], trans)
+            outward_left = diff[0] < left
+            strips = [moved(trans, s) for s in geometry.strips]
+            y0 = min([s[1] for s in strips] + [bar[1]])
+            y1 = max([s[3] for s in strips] + [bar[3]])
+            if outward_left:
+                plate = (ring_box[0], y0, max(s[2] for s in strips), y1)
+            else:
+                plate = (min(s[0] for s in strips), y0, ring_box[2], y1)
+            draw.rect(top, kit, "met1", plate)
+
+        # RING
+        if self.ring:
+            GuardRing(kit, ring_box, "B").draw_into(top)
+
+        # PORTS
+        for net in ("GA", "GB", "DA", "DB"):
+            y = track_y[(net[0], net[1], 0)]
+            x = joins[net]
+            draw.label(top, kit, "met2", net, (x - wide, y - wide, x + wide, y + wide))
+        draw.label(top, kit, "met2", "S", (left - wide, -wide, left + wide, wide))
+        return top
+
+    # NETLIST
+    def netlist(self):
+        total = self.w * self.fingers
+        if self.kit.name == "sky130":
+            line = "X{name} {d} {g} S B sky130_fd_pr__nfet_01v8 L={l:g} W={w:g} nf={nf} m=1"
+        else:
+            line = "M{name} {d} {g} S B sg13_lv_nmos w={w:g}u l={l:g}u ng={nf} m=1"
+        body = [line.format(name=n, d=d, g=g, l=self.l, w=total, nf=self.fingers)
+                for n, d, g in (("N1", "DA", "GA"), ("N2", "DB", "GB"))]
+        return "\n".join([f".subckt {self.name} {' '.join(PORTS)}", *body, f".ends {self.name}"]) + "\n"
+
+
+# GATE CONNECTIONS
+# each returns the shapes that join a unit's gates, in the unit's own um, metal 1 bar first
+def gate_sky130(kit, geometry):
+    """Join the generator's gate pads with a metal 1 bar."""
+    layout = geometry.cell.layout()
+    metal = db.Region(geometry.cell.begin_shapes_rec(layout.find_layer(*kit.layer("met1"))))
+    diffusion = db.Region(geometry.cell.begin_shapes_rec(layout.find_layer(*kit.layer("diff"))))
+    pads = [draw.box_of(db.Region(p), layout.dbu) for p in metal.not_interacting(diffusion).merged().each()]
+    pads = [p for p in pads if p[1] >= geometry.diff[3]]
+    if not pads:
+        raise ValueError(f"{geometry.cell.name}: no gate contacts above the diffusion")
+    bar = (min(p[0] for p in pads), min(p[1] for p in pads), max(p[2] for p in pads), max(p[3] for p in pads))
+    return [("met1", bar)], []
+
+
+def gate_sg13g2(kit, geometry):
+    """The PCell has no gate contacts: a poly bar above the diffusion with contacts and metal 1."""
+    poly_top = geometry.diff[3] + kit.rule("poly_extension")
+    left = geometry.fingers[0][0]
+    right = geometry.fingers[-1][2]
+    cut = kit.rule("cont")
+    enclosure = kit.rule("poly_cont_enclosure")
+    metal_enclosure = kit.rule("met1_cont_enclosure")
+    poly = (left, poly_top - 0.02, right, poly_top + cut + 2 * enclosure)
+    metal = (left, poly_top + enclosure - metal_enclosure, right, poly_top + enclosure + cut + metal_enclosure)
+    cuts = ("cont", (left, poly_top, right, poly_top + cut + 2 * enclosure), cut, kit.rule("cont_space"), enclosure)
+    return [("met1", metal), ("poly", poly)], [cuts]
+
+
+GATES = {"sky130": gate_sky130, "sg13g2": gate_sg13g2}
+
+
+def draw_gate(top, kit, shapes, trans):
+    """Draw a unit's gate shapes at `trans`; returns the metal 1 bar in top-cell um."""
+    boxes, cuts = shapes
+    placed = []
+    for name, box in boxes:
+        moved = trans * db.DBox(*box)
+        placed.append((moved.left, moved.bottom, moved.right, moved.top))
+        draw.rect(top, kit, name, placed[-1])
+    for name, box, cut, space, margin in cuts:
+        moved = trans * db.DBox(*box)
+        draw.cut_array(top, kit, name, (moved.left, moved.bottom, moved.right, moved.top), cut, space, margin)
+    return placed[0]

@@ -1,0 +1,77 @@
+from dataclasses import dataclass
+
+from .. import draw
+
+# ring stack per kit: diffusion, implant, contacts up to metal 1
+RINGS = {
+    "sky130": {
+        "width": 0.41,
+        "diffusion": "tap",
+        "implant": "psdm",
+        "implant_enclosure": 0.125,
+        "cuts": [("licon", 0.17, 0.17, 0.12), ("mcon", 0.17, 0.19, 0.12)],
+        "metals": ["li", "met1"],
+    },
+    "sg13g2": {
+        "width": 0.36,
+        "diffusion": "tap",
+        "implant": "psd",
+        "implant_enclosure": 0.1,
+        "cuts": [("cont", 0.16, 0.18, 0.10)],
+        "metals": ["met1"],
+    },
+}
+
+
+@dataclass
+class GuardRing:
+    """Substrate ring of tap, contacts and first metal around `box` (um, inner edge)."""
+    kit: object
+    box: tuple
+    net: str = "B"
+    name: str = "guardring"
+
+    def stack(self):
+        return RINGS[self.kit.name]
+
+    def sides(self):
+        width = self.stack()["width"]
+        x0, y0, x1, y1 = self.box
+        return {
+            "bottom": (x0 - width, y0 - width, x1 + width, y0),
+            "top": (x0 - width, y1, x1 + width, y1 + width),
+            "left": (x0 - width, y0, x0, y1),
+            "right": (x1, y0, x1 + width, y1),
+        }
+
+    def outer(self):
+        width = self.stack()["width"]
+        x0, y0, x1, y1 = self.box
+        return (x0 - width, y0 - width, x1 + width, y1 + width)
+
+    def draw_into(self, cell, label=True):
+        kit, stack = self.kit, self.stack()
+        grow = stack["implant_enclosure"]
+        for side, box in self.sides().items():
+            draw.rect(cell, kit, stack["diffusion"], box)
+            draw.rect(cell, kit, stack["implant"], (box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow))
+            for metal in stack["metals"]:
+                draw.rect(cell, kit, metal, box)
+            for layer, cut, space, margin in stack["cuts"]:
+                if side in ("left", "right"):
+                    # clear of the cuts in the top and bottom sides
+                    box = (box[0], box[1] + space, box[2], box[3] - space)
+                    draw.cut_array(cell, kit, layer, box, cut, space, margin)
+                    box = (box[0], box[1] - space, box[2], box[3] + space)
+                else:
+                    draw.cut_array(cell, kit, layer, box, cut, space, margin)
+        if label:
+            draw.label(cell, kit, "met1", self.net, self.sides()["left"])
+        return cell
+
+    def build(self, layout):
+        cell = layout.create_cell(self.name)
+        return self.draw_into(cell)
+
+    def netlist(self):
+        return f".subckt {self.name} {self.net}\n.ends {self.name}\n"

@@ -1,0 +1,58 @@
+# sagprim
+
+sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
+
+So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits. What is still to be built is listed in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do everything:
+
+```
+make        # every layout and netlist of both kits, from source, into build/
+make test   # pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Python packages and then calls these two.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with klayout and pytest | the library and its tests |
+| Magic 8.3 | SKY130 device generation, DRC, extraction |
+| KLayout 0.30 | SG13G2 PCells, DRC decks of both kits |
+| xschem 3.4 | schematics, netlisted during `make` |
+| netgen, ngspice 45 | LVS and simulation, through signoff |
+| `signoff` | the project's sign-off |
+| `PDK_ROOT` | holds `sky130A` and `ihp-sg13g2` |
+
+numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `sizing` extra in `pyproject.toml`). Nothing imports them yet, so CI does not install them.
+
+## Sign-off
+
+`signoff run signoff/scamp_sky130.toml` and `signoff run signoff/scamp_sg13g2.toml` judge what `make` has built: the kit's DRC (on SKY130 also Magic's full rules), LVS, extraction and the specification's rows over corners. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run. The limits files in `signoff/*.limits.toml` are exact copies of the locked specification and are never edited.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `sagprim/kits` | kit table, layers and rules of each kit |
+| `sagprim/devices.py` | one generator run per device list |
+| `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
+| `sagprim/primitives` | `diffpair`, `guardring` |
+| `xschem/KIT` | schematics and symbols of each cell |
+| `signoff` | configurations, locked limits, `pending` |
+| `doc` | design notes and the design review table |
+| `tests` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+
+## The input pair
+
+| Port | Function |
+|---|---|
+| GA, GB | gates of N1 and N2 |
+| DA, DB | drains of N1 and N2 |
+| S | common source |
+| B | substrate, on the guard ring |
+
+N1 and N2 have 8 fingers each of 2 um by 0.5 um on both kits. Each unit is a two-finger device with its drain in the middle, and the units sit in two rows, ABBA over BAAB, with one dummy finger at each end of every row. Dummies have gate, source and drain on the ring. The drains and the source run on metal 2 between the rows, and the A and B nets are joined in metal 3 at the left and right sides.
