@@ -1,0 +1,50 @@
+Input pair
+==========
+
+``diffpair`` is the common-centroid NMOS pair N1/N2 of the amplifier's first stage, drawn on both kits from the same Python code. The device cells come from each kit's own generator (Magic's ``sky130::sky130_fd_pr__nfet_01v8_draw`` on SKY130, the SG13_dev ``nmos`` PCell on SG13G2). Everything else is drawn in klayout.db.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - GA, GB
+     - gates of N1 and N2
+   * - DA, DB
+     - drains of N1 and N2
+   * - S
+     - common source (the tail)
+   * - B
+     - substrate, on the guard ring
+
+Each device has 8 fingers of 2 um by 0.5 um. A unit is a two-finger device with its drain in the middle, and the units sit in two rows, ABBA above BAAB. One dummy finger of the same size closes each end of every row, with gate, source and drain on the ring. The units are spaced 0.6 um apart, diffusion to diffusion, and the dummies at the same spacing, so every finger sees the same neighbourhood.
+
+Drains and source run on metal 2 between the rows, and the gates on metal 2 outside them. Net A has the outer drain and gate tracks of the top row and the inner ones of the bottom row, and net B the reverse. The A nets are joined in metal 3 on the left and the B nets on the right. The cell is therefore the same under a half turn with A and B exchanged, and the extracted wiring capacitance of each A net equals that of its B net.
+
+The substrate ring is tap diffusion with its implant, contacts and first metal, 1 um clear of the outermost devices and tracks. On SKY130 a single nsdm shape covers each row, because the generator's own implants leave gaps of 0.35 um between units, under the 0.38 um spacing rule.
+
+Results
+-------
+
+Figures from ``signoff run`` of both configurations on 2026-12-24, with ``parasitics = "c"``. DRC (both kits' KLayout decks, and Magic's full rules on SKY130) and LVS (2 devices and 6 ports) passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - area (um2)
+     - 265.4
+     - 271.9
+   * - wiring capacitance on DA and on DB (fF)
+     - 7.19 and 7.19
+     - 6.39 and 6.39
+   * - wiring capacitance on GA and on GB (fF)
+     - 7.99 and 7.99
+     - 7.92 and 7.92
+   * - wiring capacitance on S (fF)
+     - 11.67
+     - 8.50
+
+The capacitances are sums of the coupling capacitors of each net in signoff's extracted netlist. The centroid, ring and dummy checks of the layout are not written yet.

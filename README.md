@@ -46,13 +46,6 @@ numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `si
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
 
-## The input pair
+## Cells
 
-| Port | Function |
-|---|---|
-| GA, GB | gates of N1 and N2 |
-| DA, DB | drains of N1 and N2 |
-| S | common source |
-| B | substrate, on the guard ring |
-
-N1 and N2 have 8 fingers each of 2 um by 0.5 um on both kits. Each unit is a two-finger device with its drain in the middle, and the units sit in two rows, ABBA over BAAB, with one dummy finger at each end of every row. Dummies have gate, source and drain on the ring. The drains and the source run on metal 2 between the rows, and the A and B nets are joined in metal 3 at the left and right sides.
+The input pair and its guard ring are described in `doc/diffpair.rst`.
