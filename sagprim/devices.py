@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kits
+from . import draw, kits
 from .kits import KitError
 
 
@@ -152,10 +152,7 @@ def inspect(kit, device, path, log):
         raise GeneratorError(f"{device.name}: cell is empty in {path}\n{tail(log)}")
 
     def region(name):
-        index = layout.find_layer(*kit.layer(name))
-        if index is None:
-            return db.Region()
-        return db.Region(cell.begin_shapes_rec(index))
+        return draw.region(cell, kit, name)
 
     diffusion = region("diff")
     gates = region("poly") & diffusion

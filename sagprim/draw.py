@@ -13,6 +13,15 @@ def rect(cell, kit, name, box):
     cell.shapes(index).insert(db.DBox(*[snap(v) for v in box]))
 
 
+def region(cell, kit, name):
+    """Shapes of kit layer `name` in `cell` and below; empty where the layout lacks the layer."""
+    layout = cell.layout()
+    index = layout.find_layer(*kit.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
 def box_of(region, dbu):
     bbox = region.bbox()
     return (bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu)

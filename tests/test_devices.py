@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from sagprim import devices, kits
+from sagprim import devices, draw, kits
 from sagprim.devices import Device, GeneratorError
 
 UNIT = Device("t_unit", "nmos", 1.5, 0.35, 3)
@@ -20,8 +20,7 @@ def gates(kit, path, name):
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell(name)
-    region = lambda n: db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer(n))))
-    found = (region("poly") & region("diff")).merged()
+    found = (draw.region(cell, kit, "poly") & draw.region(cell, kit, "diff")).merged()
     return [(p.bbox().width() * layout.dbu, p.bbox().height() * layout.dbu) for p in found.each()]
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sagprim import devices, kits
+from sagprim import devices, draw, kits
 from sagprim.netlist import read_subckt
 from sagprim.primitives import DiffPair
 from sagprim.primitives.diffpair import PORTS
@@ -22,7 +22,7 @@ def built(request, tmp_path_factory):
 
 
 def region(kit, layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(name))))
+    return draw.region(top, kit, name)
 
 
 def test_patterns():
@@ -48,8 +48,7 @@ def test_gate_count(built):
     assert gates.count() == 2 * pair.fingers + 4
 
 
-def test_ports_labelled_on_metal(built):
-    kit, pair, layout, top = built
+def labels(kit, layout, top):
     found = {}
     for metal, (text_layer, _) in kit.labels.items():
         index = layout.find_layer(*text_layer)
@@ -58,6 +57,12 @@ def test_ports_labelled_on_metal(built):
         for shape in top.shapes(index).each():
             if shape.is_text():
                 found[shape.text.string] = metal
+    return found
+
+
+def test_ports_labelled_on_metal(built):
+    kit, pair, layout, top = built
+    found = labels(kit, layout, top)
     assert set(found) == set(PORTS)
     assert all(metal.startswith("met") for metal in found.values())
 
@@ -85,3 +90,13 @@ def test_schematic_matches_primitive(kit_name, tmp_path):
             assert size_um(other.params[key]) == pytest.approx(size_um(instance.params[key]))
         fingers = "nf" if kit.name == "sky130" else "ng"
         assert int(other.params[fingers]) == int(instance.params[fingers])
+
+
+def test_without_ring_still_has_body_port(tmp_path):
+    kit = kits.load("sky130")
+    pair = DiffPair(kit, ring=False)
+    gds = devices.generate(kit, pair.device_list(), tmp_path)
+    layout = db.Layout()
+    top = pair.build(layout, gds)
+    assert set(labels(kit, layout, top)) == set(PORTS)
+    assert region(kit, layout, top, "tap").is_empty()

@@ -1,5 +1,4 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -30,8 +29,7 @@ class Unit:
         dbu = layout.dbu
 
         def region(name):
-            index = layout.find_layer(*kit.layer(name))
-            return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+            return draw.region(cell, kit, name)
 
         diffusion = region("diff")
         fingers = sorted((draw.box_of(db.Region(p), dbu) for p in (region("poly") & diffusion).each()),
@@ -50,23 +48,20 @@ class DiffPair:
     l: float = 0.5
     fingers: int = 8            # per device
     unit_fingers: int = 2
-    rows: int = 2
-    dummies: bool = True
     ring: bool = True
     name: str = "diffpair"
 
     def __post_init__(self):
         units = self.fingers // self.unit_fingers
-        if self.fingers % self.unit_fingers or units % self.rows or (units // self.rows) < 1:
-            raise ValueError(f"{self.name}: {self.fingers} fingers do not split into {self.rows} rows "
+        if self.fingers % self.unit_fingers or units % 2 or units < 2:
+            raise ValueError(f"{self.name}: {self.fingers} fingers do not split into two rows "
                              f"of {self.unit_fingers}-finger units")
 
     def pattern(self):
         """Row letters, top row first; every row has as many A as B units."""
-        per_row = 2 * self.fingers // self.unit_fingers // self.rows
+        per_row = self.fingers // self.unit_fingers
         first = ("ABBA" * per_row)[:per_row]
-        swapped = first.translate(str.maketrans("AB", "BA"))
-        return [first if r % 2 == 0 else swapped for r in range(self.rows)]
+        return [first, first.translate(str.maketrans("AB", "BA"))]
 
     def device_list(self):
         return [
@@ -83,43 +78,35 @@ class DiffPair:
         dummy = Unit.read(devices.load_cell(layout, device_gds[unit_list[1].name], unit_list[1].name), kit)
         top = layout.create_cell(self.name)
 
-        gates = {id(g): GATES[kit.name](kit, g) for g in (unit, dummy)}
-        gate_top = max(box[3] for box in [b for _, b in gates[id(unit)][0]]) - unit.diff[1]
+        gate_shapes = {unit.cell.name: GATES[kit.name](kit, unit), dummy.cell.name: GATES[kit.name](kit, dummy)}
+        gate_top = max(box[3] for _, box in gate_shapes[unit.cell.name][0]) - unit.diff[1]
         track_width = max(draw.via_pad(kit, kit.vias["via1"]), kit.rule("met2_width"))
         join_width = max(draw.via_pad(kit, kit.vias["via2"]), kit.rule("met3_width"))
-        rows = self.pattern()
-        if self.rows != 2:
-            raise ValueError("the wiring plan takes two rows, the top one mirrored below")
 
         # ROW PLACEMENT
-        # row 0 above the shared tracks, row 1 mirrored below
-        drain_tracks = 2
-        half = TRACK_MARGIN + (drain_tracks + 0.5) * TRACK_PITCH
-        unit_width = unit.diff[2] - unit.diff[0]
-        dummy_width = dummy.diff[2] - dummy.diff[0]
+        # row 0 above the shared tracks, row 1 mirrored below, a dummy (D) at each end
+        half = TRACK_MARGIN + 2.5 * TRACK_PITCH
+        rows = ["D" + letters + "D" for letters in self.pattern()]
         placed = []     # (letter, row, trans, geometry)
         x = 0.0
-        sequence = (["D"] if self.dummies else []) + list(rows[0]) + (["D"] if self.dummies else [])
-        for column, _ in enumerate(sequence):
-            for row in range(2):
-                letter = (["D"] if self.dummies else []) + list(rows[row]) + (["D"] if self.dummies else [])
-                letter = letter[column]
-                geometry = dummy if letter == "D" else unit
+        for column in range(len(rows[0])):
+            for row, letters in enumerate(rows):
+                geometry = dummy if letters[column] == "D" else unit
                 dx = x - geometry.diff[0]
                 if row == 0:
                     trans = db.DTrans(db.DTrans.R0, db.DVector(dx, half - geometry.diff[1]))
                 else:
                     trans = db.DTrans(db.DTrans.M0, db.DVector(dx, -half + geometry.diff[1]))
                 top.insert(db.DCellInstArray(geometry.cell.cell_index(), trans))
-                placed.append((letter, row, trans, geometry))
-            x += (dummy_width if sequence[column] == "D" else unit_width) + UNIT_GAP
+                placed.append((letters[column], row, trans, geometry))
+            x += geometry.diff[2] - geometry.diff[0] + UNIT_GAP
 
         # one implant over each row, so that no narrow gaps are left between units
         implant = kit.rules.get("nmos_implant")
         if implant:
-            index = layout.find_layer(*kit.layer(implant))
             for row in range(2):
-                boxes = [trans * geometry.cell.dbbox_per_layer(index) for _, r, trans, geometry in placed if r == row]
+                boxes = [trans * (draw.region(geometry.cell, kit, implant).bbox().to_dtype(layout.dbu))
+                         for _, r, trans, geometry in placed if r == row]
                 draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
                                               max(b.right for b in boxes), max(b.top for b in boxes)))
 
@@ -152,7 +139,7 @@ class DiffPair:
                 y0, y1 = sorted((edge, target))
                 draw.rect(top, kit, "met1", (strip[0], y0, strip[2], y1))
                 draw.via_stack(top, kit, centre, target, "met1", "met2")
-            bar = draw_gate(top, kit, gates[id(geometry)], trans)
+            bar = draw_gate(top, kit, gate_shapes[geometry.cell.name], trans)
             centre = (bar[0] + bar[2]) / 2
             target = track_y[("G", letter, row)]
             y0, y1 = sorted(((bar[1] + bar[3]) / 2, target))
@@ -192,7 +179,7 @@ class DiffPair:
             if letter != "D":
                 continue
             diff = moved(trans, geometry.diff)
-            bar = draw_gate(top, kit, gates[id(geometry)], trans)
+            bar = draw_gate(top, kit, gate_shapes[geometry.cell.name], trans)
             outward_left = diff[0] < left
             strips = [moved(trans, s) for s in geometry.strips]
             y0 = min([s[1] for s in strips] + [bar[1]])
@@ -204,8 +191,11 @@ class DiffPair:
             draw.rect(top, kit, "met1", plate)
 
         # RING
+        # without it the level above ties the dummies, through B on a dummy plate
         if self.ring:
             GuardRing(kit, ring_box, "B").draw_into(top)
+        else:
+            draw.label(top, kit, "met1", "B", plate)
 
         # PORTS
         for net in ("GA", "GB", "DA", "DB"):
@@ -232,8 +222,8 @@ class DiffPair:
 def gate_sky130(kit, geometry):
     """Join the generator's gate pads with a metal 1 bar."""
     layout = geometry.cell.layout()
-    metal = db.Region(geometry.cell.begin_shapes_rec(layout.find_layer(*kit.layer("met1"))))
-    diffusion = db.Region(geometry.cell.begin_shapes_rec(layout.find_layer(*kit.layer("diff"))))
+    metal = draw.region(geometry.cell, kit, "met1")
+    diffusion = draw.region(geometry.cell, kit, "diff")
     pads = [draw.box_of(db.Region(p), layout.dbu) for p in metal.not_interacting(diffusion).merged().each()]
     pads = [p for p in pads if p[1] >= geometry.diff[3]]
     if not pads:
