@@ -211,7 +211,7 @@ class DiffPair:
         if self.kit.name == "sky130":
             line = "X{name} {d} {g} S B sky130_fd_pr__nfet_01v8 L={l:g} W={w:g} nf={nf} m=1"
         else:
-            line = "M{name} {d} {g} S B sg13_lv_nmos w={w:g}u l={l:g}u ng={nf} m=1"
+            line = "X{name} {d} {g} S B sg13_lv_nmos w={w:g}u l={l:g}u ng={nf} m=1"
         body = [line.format(name=n, d=d, g=g, l=self.l, w=total, nf=self.fingers)
                 for n, d, g in (("N1", "DA", "GA"), ("N2", "DB", "GB"))]
         return "\n".join([f".subckt {self.name} {' '.join(PORTS)}", *body, f".ends {self.name}"]) + "\n"
