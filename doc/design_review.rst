@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had only the requirements and the plan. Each finding below has a failing case that was worked through on the kits' own models, and the plan was changed to remove it. No limit of the specification was eased.
+The plan was reviewed once before any design work, by reviewers who had only the requirements and the plan. The review's report (Design review of the plan) gives a failing case for each finding, and its figures come from small ngspice runs on the kits' models; none of those runs has been repeated in this project. The plan was changed to remove each case, and no limit of the specification was eased.
 
 The last column names the test or run that covers each finding. Most of them belong to later build steps and do not exist yet, and the table says so. A finding counts as covered only when its test has run in CI and passed.
 

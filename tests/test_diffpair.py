@@ -21,10 +21,6 @@ def built(request, tmp_path_factory):
     return kit, pair, layout, top
 
 
-def region(kit, layout, top, name):
-    return draw.region(top, kit, name)
-
-
 def test_patterns():
     kit = kits.load("sky130")
     assert DiffPair(kit).pattern() == ["ABBA", "BAAB"]
@@ -43,7 +39,7 @@ def test_fingers_that_do_not_split(fingers, unit_fingers):
 
 def test_gate_count(built):
     kit, pair, layout, top = built
-    gates = (region(kit, layout, top, "poly") & region(kit, layout, top, "diff")).merged()
+    gates = (draw.region(top, kit, "poly") & draw.region(top, kit, "diff")).merged()
     # 8 fingers each, one dummy finger at each end of both rows
     assert gates.count() == 2 * pair.fingers + 4
 
@@ -99,4 +95,17 @@ def test_without_ring_still_has_body_port(tmp_path):
     layout = db.Layout()
     top = pair.build(layout, gds)
     assert set(labels(kit, layout, top)) == set(PORTS)
-    assert region(kit, layout, top, "tap").is_empty()
+    assert draw.region(top, kit, "tap").is_empty()
+
+
+def test_device_without_implant_refused(tmp_path):
+    kit = kits.load("sky130")
+    pair = DiffPair(kit)
+    gds = devices.generate(kit, pair.device_list(), tmp_path)
+    name, path = next(iter(gds.items()))
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.clear_layer(layout.find_layer(*kit.layer("nsdm")))
+    layout.write(str(path))
+    with pytest.raises(ValueError, match=f"{name} has no nsdm"):
+        pair.build(db.Layout(), gds)

@@ -90,6 +90,7 @@ class DiffPair:
         placed = []     # (letter, row, trans, geometry)
         x = 0.0
         for column in range(len(rows[0])):
+            # both rows hold the same kind (unit or dummy) in each column
             for row, letters in enumerate(rows):
                 geometry = dummy if letters[column] == "D" else unit
                 dx = x - geometry.diff[0]
@@ -105,8 +106,13 @@ class DiffPair:
         implant = kit.rules.get("nmos_implant")
         if implant:
             for row in range(2):
-                boxes = [trans * (draw.region(geometry.cell, kit, implant).bbox().to_dtype(layout.dbu))
-                         for _, r, trans, geometry in placed if r == row]
+                boxes = []
+                for _, r, trans, geometry in placed:
+                    shapes = draw.region(geometry.cell, kit, implant)
+                    if shapes.is_empty():
+                        raise ValueError(f"{self.name}: device cell {geometry.cell.name} has no {implant}")
+                    if r == row:
+                        boxes.append(trans * shapes.bbox().to_dtype(layout.dbu))
                 draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
                                               max(b.right for b in boxes), max(b.top for b in boxes)))
 
@@ -175,6 +181,7 @@ class DiffPair:
 
         # DUMMIES
         # gate, source and drain on the ring
+        plates = []
         for letter, row, trans, geometry in placed:
             if letter != "D":
                 continue
@@ -189,13 +196,14 @@ class DiffPair:
             else:
                 plate = (min(s[0] for s in strips), y0, ring_box[2], y1)
             draw.rect(top, kit, "met1", plate)
+            plates.append(plate)
 
         # RING
         # without it the level above ties the dummies, through B on a dummy plate
         if self.ring:
             GuardRing(kit, ring_box, "B").draw_into(top)
         else:
-            draw.label(top, kit, "met1", "B", plate)
+            draw.label(top, kit, "met1", "B", plates[-1])
 
         # PORTS
         for net in ("GA", "GB", "DA", "DB"):
