@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KITS := sky130 sg13g2
 CELLS := diffpair
+MATCHED := diffpair     # cells with matched devices, a guard ring and end dummies
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,7 +16,7 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists test pytest signoff clean
+.PHONY: all layouts netlists test pytest check-layout signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -40,8 +41,19 @@ build/$(1)/netlist/%.spice: xschem/$(1)/%.sch xschem/$(1)/%.sym
 endef
 $(foreach k,$(KITS),$(eval $(call netlist_rule,$(k))))
 
+# LAYOUT CHECKS
+# every check runs, so that one failure does not hide another
+check-layout: layouts
+	@status=0; \
+	for kit in $(KITS); do for cell in $(MATCHED); do \
+		$(PYTHON) -m sagprim.checks.centroid --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || status=1; \
+		$(PYTHON) -m sagprim.checks.rings --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || status=1; \
+	done; done; \
+	$(PYTHON) -m sagprim.checks.ihp_rules --kit sg13g2 $(foreach c,$(CELLS),build/sg13g2/gds/$(c).gds) || status=1; \
+	if [ $$status -ne 0 ]; then echo "check-layout: FAIL"; fi; exit $$status
+
 # TESTS
-test: pytest signoff
+test: pytest check-layout signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q

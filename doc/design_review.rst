@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had only the requirements and the plan. The review's report (Design review of the plan) gives a failing case for each finding, and its figures come from small ngspice runs on the kits' models; none of those runs has been repeated in this project. The plan was changed to remove each case, and no limit of the specification was eased.
+The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, and read twice more after it was amended (R14 to R20). The review's report (Design review of the plan) gives a failing case for each finding, and most of its figures come from small ngspice runs on the kits' models; none of those runs has been repeated in this project, except the switch resistances of R14 (see Second review of the plan). The plan was changed to remove each case, and no limit of the specification was eased.
 
 The last column names the test or run that covers each finding. Most of them belong to later build steps and do not exist yet, and the table says so. A finding counts as covered only when its test has run in CI and passed.
 
@@ -80,4 +80,79 @@ The last column names the test or run that covers each finding. Most of them bel
      - ``parasitics = "c"`` for the primitives' test cells and ``"rc"`` for the blocks.
      - the diffpair cell runs with ``"c"`` in both signoff configurations. The capacitor array is not built yet.
 
+   * - R14
+     - A CMOS switch at mid-supply barely conducts at the cold crossing on SKY130, so the PGA's sampling and reset switches cannot settle in a 50 ns phase, and no PGA row would show it.
+     - serious
+     - A switch table in the sizing code with every switch's resistance at every corner and crossing, a budget of seven time constants in a quarter phase, a bootstrapped NMOS switch where a CMOS pair misses it, and a transient bench of the extracted PGA at every code.
+     - switch table, bootswitch bench and PGA transient bench. Not built yet. The case itself was run, see below.
+   * - R15
+     - Held at +-0.8 V on SKY130 at 1.62 V, the load current pulls the output common mode down by some 7 mV at either sign while S3's residual charge pushes it up by some 12 mV, so both extremes read 5 mV and pass while zero output would read 12 mV.
+     - serious
+     - The hold bench also holds zero, and cm_error and cm_within take the worst of the three levels.
+     - hold bench. Not written yet, not run.
+   * - R16
+     - A3 and C5/C6 sense the outputs inside the cell, so a probe at the output pins opens neither the second common-mode loop nor, in the PGA, the loop through Co.
+     - serious
+     - The second loop is judged from the closed loop's response, compared once with a probe at G9 in a schematic copy. The PGA brings the output ends of Co to pins FBP/FBN for its probe.
+     - cmloop bench and the PGA loopgain bench. Not written yet, not run.
+   * - R17
+     - A cascode on the bootstrapped switch's gate pull-down rises only to VDD minus a threshold, so at a 1.04 V input it holds about 2 V on SKY130, over the kit's 1.8 V.
+     - serious
+     - The pull-down's middle node is held at VDD during the on phase. The bootswitch bench prints each device's largest terminal difference at the highest input, for both signs.
+     - bootswitch bench. Not built yet.
+   * - R18
+     - From a two-pole model: a current step into the outputs reads 39 degrees for a true 52, and an IBIAS step filtered by a slow bias pole shows no overshoot for a true 39.
+     - serious
+     - The second loop from a VREF step, which the output common mode follows as T/(1 + T). The first loop from the decay of successive ringing peaks at X1P/X1N. Each compared with a probe in a schematic copy at tt and at the corner with the least margin.
+     - cmloop bench. Not written yet, not run.
+   * - R19
+     - A bench that starts inside the on phase leaves the boost capacitor uncharged, so the bootstrapped gate reaches 1.67 V instead of 2.74 V and 71 mV of a 0.8 V difference remains after the first reset.
+     - minor
+     - The switched-capacitor benches start in the switches' off phase.
+     - hold bench and PGA transient bench. Not written yet, not run.
+   * - R20
+     - The PGA's transient rows ran only at tt and one extreme, so no code was ever clocked at ff_cold.
+     - minor
+     - The PGA transient bench runs at every locked corner.
+     - PGA transient bench. Not written yet, not run.
+
 The review also checked that xschem's commented-out top ``.subckt`` line is no fault. signoff restores it, and ``sagprim.netlist`` does the same when our tests read a schematic netlist (``tests/test_netlist.py``).
+
+Second review of the plan
+-------------------------
+
+A later reading of the plan and the specification, without simulation, raised three cases. They are the findings R14, R15 and R16 above, which the plan already carries.
+
+1. CMOS switches at mid-supply (R14). Held. The shortest run that shows it is one transmission gate at DC: ``python3 benches/switch_ron.py`` (SKY130 nfet 4/0.15 um with pfet 8/0.15 um, SG13G2 nmos 2/0.13 um with pmos 4/0.13 um, with the kits' models as signoff loads them). Run on 2026-12-24:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - SKY130 at 1.04 V (kOhm)
+        - SKY130 at 0.90 V (kOhm)
+        - SG13G2 at 0.60 V (kOhm)
+      * - tt, 27 C, nominal supply
+        - 2.33
+        - 1.91
+        - 2.36
+      * - tt_low, 27 C, minimum supply
+        - 2.21
+        - 7.95
+        - 3.52
+      * - ss_hot, 85 C, minimum supply
+        - 1.95
+        - 4.99
+        - 5.28
+      * - ff_cold, -40 C, nominal supply
+        - 3.96
+        - 1.59
+        - 1.69
+      * - ss, -40 C, minimum supply (crossing)
+        - 15.0
+        - 239
+        - 15.1
+
+   The budget of seven time constants with 1 pF in a quarter of a 50 ns phase allows 1.786 kOhm. Only the ff_cold points at 0.90 V on SKY130 and at 0.60 V on SG13G2 meet it, so the switches of the PGA and the output reset need the bootstrapped switch or much wider pairs, as the plan says. At the ss -40 C crossing these figures are lower than the plan's (40 and 580 kOhm on SKY130). The plan's figures match the kit's older ngspice model library (``libs.tech/ngspice``), which gave 39.5 and 584 kOhm at that point when the same deck was run once with it (a scratch run, not kept), while our benches and signoff use the combined models. The conclusion is the same with either. Not built yet: the switch table, ``bootswitch`` and the PGA transient bench, each listed in ``signoff/pending``.
+2. Hold bench reading the common mode only where two errors cancel (R15). Held for the plan as first written. No run was made, because the amplifier does not exist yet. Not built yet: the hold bench, listed with the three levels in its pending row.
+3. A probe at the output pins opens neither the second common-mode loop nor the PGA loop (R16). Held for the plan as first written. No run was made, for the same reason. Not built yet: the loopgain and cmloop benches and the PGA's FBP/FBN pins, listed in their pending rows.

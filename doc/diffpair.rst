@@ -47,4 +47,4 @@ Figures from ``signoff run`` of both configurations on 2026-12-24, with ``parasi
      - 11.67
      - 8.50
 
-The capacitances are sums of the coupling capacitors of each net in signoff's extracted netlist. The centroid, ring and dummy checks of the layout are not written yet.
+The capacitances are sums of the coupling capacitors of each net in signoff's extracted netlist. The centroid, guard ring and end dummies are checked from the GDS by ``make check-layout`` (see Layout checks).

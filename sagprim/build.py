@@ -27,6 +27,7 @@ def build_kit(kit_name, out, cells=None):
         path = out / "gds" / f"{primitive.name}.gds"
         options = db.SaveLayoutOptions()
         options.write_context_info = False
+        options.select_cell(top.cell_index())
         layout.write(str(path), options)
         written.append(path)
         print(f"{kit.name}: {path} {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")

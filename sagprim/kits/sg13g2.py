@@ -18,6 +18,10 @@ def make(root):
             "met2": (10, 0),
             "via2": (29, 0),
             "met3": (30, 0),
+            "met4": (50, 0),
+            "met5": (67, 0),
+            "topmetal1": (126, 0),
+            "topmetal2": (134, 0),
             "psd": (14, 0),
         },
         labels={

@@ -50,6 +50,7 @@ class DiffPair:
     unit_fingers: int = 2
     ring: bool = True
     name: str = "diffpair"
+    body: str = "B"             # ring and dummies
 
     def __post_init__(self):
         units = self.fingers // self.unit_fingers
@@ -62,6 +63,11 @@ class DiffPair:
         per_row = self.fingers // self.unit_fingers
         first = ("ABBA" * per_row)[:per_row]
         return [first, first.translate(str.maketrans("AB", "BA"))]
+
+    def matched(self):
+        """Devices by their nets, and the pairs that share a centroid."""
+        devices = {"N1": {"gate": "GA", "sd": "DA"}, "N2": {"gate": "GB", "sd": "DB"}}
+        return devices, [("N1", "N2")]
 
     def device_list(self):
         return [

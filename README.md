@@ -2,7 +2,7 @@
 
 sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
 
-So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits. What is still to be built is listed in `signoff/pending`.
+So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair. What is still to be built is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,8 +10,10 @@ On a fresh machine with the tools below, two commands do everything:
 
 ```
 make        # every layout and netlist of both kits, from source, into build/
-make test   # pytest, then signoff run on every configuration in signoff/
+make test   # pytest, make check-layout, then signoff run on every configuration in signoff/
 ```
+
+`make check-layout` alone runs the layout checks of our own on the built layouts.
 
 `.ci/run` installs the Python packages and then calls these two.
 
@@ -31,7 +33,7 @@ numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `si
 
 ## Sign-off
 
-`signoff run signoff/scamp_sky130.toml` and `signoff run signoff/scamp_sg13g2.toml` judge what `make` has built: the kit's DRC (on SKY130 also Magic's full rules), LVS, extraction and the specification's rows over corners. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run. The limits files in `signoff/*.limits.toml` are exact copies of the locked specification and are never edited.
+`signoff run signoff/scamp_sky130.toml` and `signoff run signoff/scamp_sg13g2.toml` judge what `make` has built: the kit's DRC (on SKY130 also Magic's full rules), LVS, extraction and the specification's rows over corners. It also applies each planted fault of `tests/faults/` to a copy of the project and confirms that the check named for it fails. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run. The limits files in `signoff/*.limits.toml` are exact copies of the locked specification and are never edited.
 
 ## Layout of the repository
 
@@ -41,11 +43,12 @@ numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `si
 | `sagprim/devices.py` | one generator run per device list |
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
 | `sagprim/primitives` | `diffpair`, `guardring` |
+| `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
 | `xschem/KIT` | schematics and symbols of each cell |
 | `signoff` | configurations, locked limits, `pending` |
 | `doc` | design notes and the design review table |
-| `tests` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 
 ## Cells
 
-The input pair and its guard ring are described in `doc/diffpair.rst`.
+The input pair and its guard ring are described in `doc/diffpair.rst`, and the layout checks in `doc/layout_checks.rst`.
