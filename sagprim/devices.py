@@ -71,7 +71,12 @@ def generate_sg13g2(kit, devices, outdir):
     spec = outdir / "devices.json"
     spec.write_text(json.dumps({"outdir": str(outdir), "devices": [asdict(d) for d in devices]}, indent=1))
     command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"spec={spec}"]
-    env = {"KLAYOUT_PATH": str(kit.files["klayout_path"])}
+
+    # The PCell library writes and deletes fixed names (bondpad_code_pre.py and others) in the
+    # temporary folder as it loads, so two runs at once sharing /tmp can break each other.
+    scratch = outdir / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = {"KLAYOUT_PATH": str(kit.files["klayout_path"]), "TMPDIR": str(scratch)}
     return run_tool(command, outdir, "klayout", env)
 
 

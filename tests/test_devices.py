@@ -125,3 +125,18 @@ def test_empty_missing_and_garbled_gds(generated, tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 8)
     with pytest.raises(GeneratorError, match="not readable"):
         devices.inspect(kit, UNIT, tmp_path / "garbled.gds", log)
+
+
+def test_pcell_runs_keep_their_own_temporary_folder(tmp_path, monkeypatch):
+    # two KLayout runs sharing /tmp can delete each other's preprocessed PCell modules
+    seen = {}
+
+    def record(command, outdir, tool, env=None):
+        seen.update(env or {})
+        raise GeneratorError("stopped after the command was built")
+
+    monkeypatch.setattr(devices, "run_tool", record)
+    with pytest.raises(GeneratorError, match="stopped"):
+        devices.generate("sg13g2", [Device("unit", "nmos", 1.0, 0.5)], tmp_path)
+    assert seen["TMPDIR"] == str((tmp_path / "tmp").resolve())
+    assert (tmp_path / "tmp").is_dir()
