@@ -136,3 +136,13 @@ def test_unknown_kit_fails(tmp_path, capsys):
     gds = pair_cases.write_case(tmp_path, "sky130", "common_centroid")
     assert report.main("rings", rings.measure, ["--kit", "nokit", str(gds)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_crash_is_an_error_not_a_failure(tmp_path, capsys):
+    gds = pair_cases.write_case(tmp_path, "sky130", "common_centroid")
+
+    def crashes(kit, path, cell):
+        raise ZeroDivisionError("division by zero")
+
+    assert report.main("rings", crashes, ["--kit", "sky130", str(gds)]) == 2
+    assert "the check crashed" in capsys.readouterr().err

@@ -1,12 +1,11 @@
-import argparse
 import math
 import sys
-import traceback
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from sagprim import draw, kits
+from sagprim.checks import report
 from sagprim.checks.gds import CheckError, read_top
 
 # LIMITS
@@ -176,43 +175,7 @@ def measure(gds, cell=None, kit="sg13g2"):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sagprim.checks.ihp_rules",
-                                     description="Measure LU.b and the wide-metal spacing rules of SG13G2.")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--cell")
-    parser.add_argument("gds", nargs="+")
-    args = parser.parse_args(argv)
-
-    # kit
-    try:
-        sg13g2_kit(args.kit)
-    except (kits.KitError, CheckError) as error:
-        print(f"ihp_rules: {error}", file=sys.stderr)
-        return 2
-
-    # files
-    errors = failures = 0
-    for path in args.gds:
-        try:
-            results = measure(path, args.cell, args.kit)
-        except (kits.KitError, CheckError) as error:
-            print(f"ihp_rules: {error}", file=sys.stderr)
-            errors += 1
-            continue
-        # A crash exits 2 like any other error, never 1, which means a measured failure.
-        except Exception:
-            traceback.print_exc()
-            print(f"ihp_rules: {path}: the check crashed", file=sys.stderr)
-            errors += 1
-            continue
-        for result in results:
-            print(result.line())
-            failures += not result.passed
-
-    # exit status
-    if errors:
-        return 2
-    return 1 if failures else 0
+    return report.main("ihp_rules", lambda kit, gds, cell: measure(gds, cell, kit.name), argv)
 
 
 if __name__ == "__main__":

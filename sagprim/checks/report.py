@@ -1,5 +1,6 @@
 import argparse
 import sys
+import traceback
 from dataclasses import dataclass
 
 from .. import kits
@@ -37,6 +38,14 @@ def main(check, measure, argv=None):
         for result in results:
             print(result.line())
         print(f"{check}: error: {error}", file=sys.stderr)
+        return 2
+
+    # a crash exits 2 like any other error, never 1, which means a measured failure
+    except Exception:
+        for result in results:
+            print(result.line())
+        traceback.print_exc()
+        print(f"{check}: error: the check crashed", file=sys.stderr)
         return 2
     for result in results:
         print(result.line())
