@@ -26,7 +26,22 @@ The substrate ring is tap diffusion with its implant, contacts and first metal, 
 Results
 -------
 
-Figures from ``signoff run`` of both configurations on 2026-12-24, with ``parasitics = "c"``. DRC (both kits' KLayout decks, and Magic's full rules on SKY130) and LVS (2 devices and 6 ports) passed.
+Figures from ``signoff run`` of both configurations on 2026-12-24, with ``parasitics = "c"``. DRC and LVS (2 devices and 6 ports) passed. The tools behind them, as signoff's help and its command logs show:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - DRC
+     - LVS
+   * - SKY130
+     - KLayout ``sky130A_mr.drc`` and Magic's full rules
+     - Magic extraction, netgen match
+   * - SG13G2
+     - KLayout ``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``
+     - Magic extraction, netgen match
+
+The specification names the kit's KLayout LVS on SG13G2. It has not run on this cell; the item is open in the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -22,12 +22,21 @@ make test   # pytest, make check-layout, then signoff run on every configuration
 | Tool | Used for |
 |---|---|
 | Python 3.11 with klayout and pytest | the library and its tests |
-| Magic 8.3 | SKY130 device generation, DRC, extraction |
-| KLayout 0.30 | SG13G2 PCells, DRC decks of both kits |
+| Magic 8.3 | SKY130 device generation; through signoff, SKY130 DRC (full rules) and the layout extraction for LVS on both kits |
+| KLayout 0.30 | SG13G2 PCells and our layout checks; through signoff, the DRC deck of each kit |
 | xschem 3.4 | schematics, netlisted during `make` |
-| netgen, ngspice 45 | LVS and simulation, through signoff |
+| netgen, ngspice 45 | through signoff, LVS on both kits and simulation |
 | `signoff` | the project's sign-off |
 | `PDK_ROOT` | holds `sky130A` and `ihp-sg13g2` |
+
+Layout checks that `signoff run` makes on each kit, as its help and its command logs under `build/signoff/` show:
+
+| Kit | DRC | LVS |
+|---|---|---|
+| SKY130 | KLayout `sky130A_mr.drc`, and Magic's full rules | Magic extraction (`sky130A.magicrc`), netgen match |
+| SG13G2 | KLayout `ihp-sg13g2.drc` (front and back end) and `sg13g2_maximal.drc` | Magic extraction (`ihp-sg13g2.magicrc`), netgen match |
+
+The specification names the kit's KLayout LVS on SG13G2. signoff does not run it and we do not run it ourselves, so it stays open in `signoff/pending` as `unbuilt:lvs:sg13g2_klayout`.
 
 numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `sizing` extra in `pyproject.toml`). Nothing imports them yet, so CI does not install them.
 
