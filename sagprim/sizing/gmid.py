@@ -1,0 +1,521 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy
+
+from sagprim.kits import KitError, canonical, pdk_root
+
+TABLES = pathlib.Path(__file__).resolve().parent / "tables"
+RUNS = pathlib.Path("build") / "gmid"
+WIDTH = 2.0  # um, one finger, as the primitives draw them
+TRIODE_VDS = 0.01
+
+HEADER = "l,vds,vsb,vgs,id,gm,gds,vth,vdsat,cgg,cgd,cdb"
+COLUMNS = HEADER.split(",")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# POINTS
+# process and temperature; the supply does not enter a device table
+POINTS = {
+    "tt": ("tt", 27),
+    "ss_hot": ("ss", 85),
+    "ff_cold": ("ff", -40),
+    "ss_cold": ("ss", -40),
+    "ff_hot": ("ff", 85),
+}
+
+# corner or crossing -> table point, supply
+CORNERS = {
+    "sky130": {
+        "tt": ("tt", 1.8),
+        "ss_hot": ("ss_hot", 1.62),
+        "ff_cold": ("ff_cold", 1.8),
+        "tt_low": ("tt", 1.62),
+        "ss_cold": ("ss_cold", 1.62),
+        "ff_hot": ("ff_hot", 1.62),
+    },
+    "sg13g2": {
+        "tt": ("tt", 1.2),
+        "ss_hot": ("ss_hot", 1.08),
+        "ff_cold": ("ff_cold", 1.2),
+        "tt_low": ("tt", 1.08),
+        "ss_cold": ("ss_cold", 1.08),
+        "ff_hot": ("ff_hot", 1.08),
+    },
+}
+LOCKED = ("tt", "ss_hot", "ff_cold", "tt_low")
+CROSSINGS = ("ss_cold", "ff_hot")
+
+
+# SWEEPS
+class Sweep:
+    def __init__(self, lengths, vds, vsb, vgs, triode_vsb, triode_vgs):
+        self.lengths = lengths
+        self.vds = vds
+        self.vsb = vsb
+        self.vgs = vgs  # start, stop, step
+        self.triode_vsb = triode_vsb
+        self.triode_vgs = triode_vgs
+
+
+SWEEPS = {
+    "sky130": Sweep(
+        lengths=(0.15, 0.5, 1.0, 2.0),
+        vds=(0.15, 0.4, 0.9),
+        vsb=(0.0, 0.6),
+        vgs=(0.3, 1.3, 0.025),
+        triode_vsb=(0.0, 1.6, 0.2),
+        triode_vgs=(0.0, 1.8, 0.1),
+    ),
+    "sg13g2": Sweep(
+        lengths=(0.13, 0.5, 1.0, 2.0),
+        vds=(0.1, 0.3, 0.6),
+        vsb=(0.0, 0.4),
+        vgs=(0.05, 0.85, 0.02),
+        triode_vsb=(0.0, 1.0, 0.1),
+        triode_vgs=(0.0, 1.2, 0.05),
+    ),
+}
+
+DEVICES = {
+    "sky130": {"nfet_01v8": "n", "pfet_01v8": "p"},
+    "sg13g2": {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"},
+}
+
+
+def grid(start, stop, step):
+    count = int(round((stop - start) / step))
+    return [round(start + index * step, 6) for index in range(count + 1)]
+
+
+# MODELS
+def sky130_models(root, process):
+    combined = root / "sky130A/libs.tech/combined"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        "rescap/res_typical__cap_typical.spice",
+        "rescap/res_typical__cap_typical__lin.spice",
+    ]
+    paths = [combined / name for name in files]
+    require(paths)
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return [f".param {switch}" for switch in switches] + [f".include {path}" for path in paths]
+
+
+def sg13g2_models(root, process):
+    library = root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    require([library])
+    return [f".lib {library} mos_{process}"]
+
+
+def spiceinit(kit, root):
+    # the kit's own .spiceinit spells the path with $PDK, which may name the other kit
+    if kit == "sky130":
+        lines = ["set ngbehavior=hsa"]
+    else:
+        osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+        require([osdi])
+        lines = [f"osdi '{osdi}'"]
+    return lines + ["set num_threads=1"]
+
+
+def require(paths):
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise TableError(f"{len(missing)} model file(s) missing, first {missing[0]}; is PDK_ROOT right?")
+
+
+# DECK
+def instance(kit, device, name, length):
+    if kit == "sky130":
+        return f"x{name} d g 0 b sky130_fd_pr__{device} w={WIDTH} l={length} nf=1"
+    return f"x{name} d g 0 b {device} w={WIDTH}u l={length}u ng=1"
+
+
+def probes(kit, device, name):
+    # operating-point names of the inner model device
+    if kit == "sky130":
+        inner = f"@m.x{name}.msky130_fd_pr__{device}"
+        return {
+            "id": f"{inner}[id]",
+            "gm": f"{inner}[gm]",
+            "gds": f"{inner}[gds]",
+            "vth": f"{inner}[vth]",
+            "vdsat": f"{inner}[vdsat]",
+            "cgg": f"{inner}[cgg]",
+            "cgso": f"{inner}[cgso]",
+            "cgdo": f"{inner}[cgdo]",
+            "cgd": f"{inner}[cgd]",
+            "cdb": f"{inner}[capbd]",
+        }
+    inner = f"@n.x{name}.n{device}"
+    return {
+        "id": f"{inner}[ids]",
+        "gm": f"{inner}[gm]",
+        "gds": f"{inner}[gds]",
+        "vth": f"{inner}[vth]",
+        "vdsat": f"{inner}[vdss]",
+        "cgg": f"{inner}[cgg]",
+        "cgso": f"{inner}[cgsol]",
+        "cgdo": f"{inner}[cgdol]",
+        "cgd": f"{inner}[cgd]",
+        "cdb": f"{inner}[cjd]",
+    }
+
+
+def deck(kit, device, process, temperature, root):
+    sweep = SWEEPS[kit]
+    sign = 1 if DEVICES[kit][device] == "n" else -1
+    lines = [f"gm/Id sweep, {kit} {device}, {process} at {temperature} C"]
+    lines += (sky130_models if kit == "sky130" else sg13g2_models)(root, process)
+    lines += [f".temp {temperature}", "vd d 0 0", "vg g 0 0", "vb b 0 0"]
+    names = [f"l{index}" for index in range(len(sweep.lengths))]
+    for name, length in zip(names, sweep.lengths):
+        lines.append(instance(kit, device, name, length))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6"]
+    saves = []
+    for name in names:
+        saves += probes(kit, device, name).values()
+    lines.append("save " + " ".join(saves))
+
+    start, stop, step = sweep.vgs
+    for vsb in sweep.vsb:
+        for vds in sweep.vds:
+            lines.append(f"alter vb dc={-sign * vsb}")
+            lines.append(f"alter vd dc={sign * vds}")
+            lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
+            for name in names:
+                vectors = " ".join(probes(kit, device, name).values())
+                lines.append(f"wrdata sat_{name}_{vds}_{vsb}.txt {vectors}")
+            lines.append("destroy all")
+
+    start, stop, step = sweep.triode_vgs
+    lines.append(f"alter vd dc={sign * TRIODE_VDS}")
+    for vsb in grid(*sweep.triode_vsb):
+        lines.append(f"alter vb dc={-sign * vsb}")
+        lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
+        vectors = " ".join(probes(kit, device, names[0]).values())
+        lines.append(f"wrdata triode_{names[0]}_{vsb}.txt {vectors}")
+        lines.append("destroy all")
+    lines += ["echo sweeps done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUN
+def run(kit, device, point, root, runs):
+    process, temperature = POINTS[point]
+    folder = runs / kit / f"{device}_{point}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "sweep.sp").write_text(deck(kit, device, process, temperature, root))
+    (folder / ".spiceinit").write_text("\n".join(spiceinit(kit, root)) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if result.returncode != 0 or "sweeps done" not in text:
+        raise TableError(f"ngspice failed in {folder} (exit {result.returncode})")
+    rows = collect(kit, device, folder)
+    write(TABLES / kit / f"{device}_{point}.csv", kit, device, point, rows)
+    return len(rows)
+
+
+def read_wrdata(path, names):
+    text = path.read_text().split("\n")
+    data = numpy.loadtxt(text[1:]) if len(text) > 2 else None
+    if data is None or data.ndim != 2 or data.shape[1] != 1 + len(names):
+        raise TableError(f"{path} does not hold {len(names)} vectors")
+    return data
+
+
+def collect(kit, device, folder):
+    sweep = SWEEPS[kit]
+    sign = 1 if DEVICES[kit][device] == "n" else -1
+    keys = list(probes(kit, device, "l0"))
+    rows = []
+
+    def convert(length, vds, vsb, line):
+        values = dict(zip(keys, line[1:]))
+        return [
+            length, vds, vsb, round(abs(line[0]), 6),
+            abs(values["id"]) / WIDTH,
+            values["gm"] / WIDTH,
+            values["gds"] / WIDTH,
+            abs(values["vth"]),
+            abs(values["vdsat"]),
+            (values["cgg"] + values["cgso"] + values["cgdo"]) / WIDTH,
+            (abs(values["cgd"]) + values["cgdo"]) / WIDTH,
+            values["cdb"] / WIDTH,
+        ]
+
+    for vsb in sweep.vsb:
+        for vds in sweep.vds:
+            for index, length in enumerate(sweep.lengths):
+                data = read_wrdata(folder / f"sat_l{index}_{vds}_{vsb}.txt", keys)
+                rows += [convert(length, vds, vsb, line) for line in data]
+    for vsb in grid(*sweep.triode_vsb):
+        data = read_wrdata(folder / f"triode_l0_{vsb}.txt", keys)
+        rows += [convert(sweep.lengths[0], TRIODE_VDS, vsb, line) for line in data]
+    return rows
+
+
+def write(path, kit, device, point, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    process, temperature = POINTS[point]
+    lines = [
+        f"# generated by python -m sagprim.sizing.gmid from ngspice sweeps; do not edit",
+        f"# {kit} {device}, {process} at {temperature} C, one finger W = {WIDTH} um; id, gm, gds, cgg, cgd, cdb per um of W",
+        HEADER,
+    ]
+    for row in rows:
+        lines.append(",".join(format_value(value) for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def format_value(value):
+    if value == 0:
+        return "0"
+    return f"{value:.4g}"
+
+
+# READ
+class Curve:
+    """One vgs sweep at fixed l, vds and vsb."""
+
+    def __init__(self, columns):
+        order = numpy.argsort(columns["vgs"])
+        self.columns = {key: numpy.asarray(values)[order] for key, values in columns.items()}
+
+    def at_vgs(self, key, vgs):
+        vgs_values = self.columns["vgs"]
+        if not vgs_values[0] - 1e-9 <= vgs <= vgs_values[-1] + 1e-9:
+            raise TableError(f"vgs {vgs:.3f} V is outside the table ({vgs_values[0]:.3f} to {vgs_values[-1]:.3f} V)")
+        return float(numpy.interp(vgs, vgs_values, self.columns[key]))
+
+    def vgs_for(self, key, value):
+        """vgs at which a monotonic column takes a value (log scale for id)."""
+        values = self.columns[key]
+        vgs_values = self.columns["vgs"]
+        if key == "id":
+            positive = values > 0
+            values, vgs_values, value = numpy.log(values[positive]), vgs_values[positive], math.log(value)
+        if key == "gm_id":
+            values, vgs_values = values[::-1], vgs_values[::-1]
+        monotonic = numpy.all(numpy.diff(values) > 0)
+        if not monotonic:
+            # keep the strictly rising part from the start of the sweep
+            keep = numpy.concatenate([[True], numpy.cumprod(numpy.diff(values) > 0).astype(bool)])
+            values, vgs_values = values[keep], vgs_values[keep]
+        if not values[0] <= value <= values[-1]:
+            raise TableError(f"{key} outside the table")
+        return float(numpy.interp(value, values, vgs_values))
+
+
+class Table:
+    def __init__(self, kit, device, point, folder=TABLES):
+        self.kit = canonical(kit)
+        if device not in DEVICES[self.kit]:
+            raise TableError(f"no device {device!r} in kit {self.kit}; known: {', '.join(DEVICES[self.kit])}")
+        if point not in POINTS:
+            raise TableError(f"no table point {point!r}; known: {', '.join(POINTS)}")
+        self.device = device
+        self.point = point
+        self.polarity = DEVICES[self.kit][device]
+        self.path = pathlib.Path(folder) / self.kit / f"{device}_{point}.csv"
+        self.rows = load(self.path)
+        sweep = SWEEPS[self.kit]
+        self.lengths = sweep.lengths
+        self.vds_grid = sweep.vds
+        self.vsb_grid = sweep.vsb
+        self.curves = {}
+        for row in self.rows:
+            key = (row["l"], row["vds"], row["vsb"])
+            self.curves.setdefault(key, []).append(row)
+        self.curves = {key: Curve(columns_of(rows)) for key, rows in self.curves.items()}
+        for length in self.lengths:
+            for vds in self.vds_grid:
+                for vsb in self.vsb_grid:
+                    if (length, vds, vsb) not in self.curves:
+                        raise TableError(f"{self.path}: no sweep at l {length}, vds {vds}, vsb {vsb}")
+        for vsb in grid(*sweep.triode_vsb):
+            if (self.lengths[0], TRIODE_VDS, vsb) not in self.curves:
+                raise TableError(f"{self.path}: no triode sweep at vsb {vsb}")
+
+    # neighbours on the vds and vsb grid, with weights
+    def _weights(self, grid_values, value, name):
+        if not grid_values[0] - 1e-9 <= value <= grid_values[-1] + 1e-9:
+            raise TableError(f"{name} {value:.3f} V is outside the table ({grid_values[0]} to {grid_values[-1]} V)")
+        for low, high in zip(grid_values, grid_values[1:]):
+            if value <= high + 1e-9:
+                fraction = (value - low) / (high - low)
+                return [(low, 1 - fraction), (high, fraction)]
+        return [(grid_values[-1], 1.0)]
+
+    def _length(self, length):
+        for known in self.lengths:
+            if abs(known - length) < 1e-9:
+                return known
+        raise TableError(f"l {length} um is not a tabulated length ({', '.join(map(str, self.lengths))} um)")
+
+    def _blend(self, length, vds, vsb, function):
+        length = self._length(length)
+        total = 0.0
+        for vds_node, vds_weight in self._weights(self.vds_grid, vds, "vds"):
+            for vsb_node, vsb_weight in self._weights(self.vsb_grid, vsb, "vsb"):
+                weight = vds_weight * vsb_weight
+                if weight:
+                    total += weight * function(self.curves[(length, vds_node, vsb_node)])
+        return total
+
+    def at_vgs(self, length, vds, vsb, vgs):
+        """Every column at a gate voltage (magnitudes for a PMOS)."""
+        point = {key: self._blend(length, vds, vsb, lambda curve, key=key: curve.at_vgs(key, vgs))
+                 for key in ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd", "cdb")}
+        point["vgs"] = vgs
+        return point
+
+    def vgs_at_current(self, length, vds, vsb, current_density):
+        # the blended curve is monotonic in vgs, so bisect on it
+        low, high = SWEEPS[self.kit].vgs[0], SWEEPS[self.kit].vgs[1]
+        density = lambda vgs: self._blend(length, vds, vsb, lambda curve: curve.at_vgs("id", vgs))
+        if not density(low) <= current_density <= density(high):
+            raise TableError(f"{self.device}: {current_density:.3g} A/um at l {length} is outside the table")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if density(middle) < current_density:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def at_current(self, length, vds, vsb, current_density):
+        return self.at_vgs(length, vds, vsb, self.vgs_at_current(length, vds, vsb, current_density))
+
+    def at_gm_id(self, length, vds, vsb, gm_id):
+        """Operating point where gm/Id takes a value."""
+        start, stop, step = SWEEPS[self.kit].vgs
+        ratio = lambda vgs: (lambda p: p["gm"] / p["id"])(self.at_vgs(length, vds, vsb, vgs))
+        # gm/Id falls monotonically only above its peak, which the table's low end may pass
+        low = max(grid(start, stop, step), key=ratio)
+        high = stop
+        if not ratio(high) <= gm_id <= ratio(low):
+            raise TableError(f"{self.device}: gm/Id {gm_id} at l {length} is outside the table "
+                             f"({ratio(high):.1f} to {ratio(low):.1f} /V)")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if ratio(middle) > gm_id:
+                low = middle
+            else:
+                high = middle
+        return self.at_vgs(length, vds, vsb, 0.5 * (low + high))
+
+    def triode(self, key, vgs, vsb):
+        """A column of the deep-triode sweep at the shortest length."""
+        sweep = SWEEPS[self.kit]
+        total = 0.0
+        for vsb_node, weight in self._weights(grid(*sweep.triode_vsb), vsb, "vsb"):
+            if weight:
+                curve = self.curves[(self.lengths[0], TRIODE_VDS, vsb_node)]
+                total += weight * curve.at_vgs(key, vgs)
+        return total
+
+    def conductance(self, vgs, vsb):
+        """Channel conductance per um of W at the shortest length, in deep triode."""
+        return self.triode("id", vgs, vsb) / TRIODE_VDS
+
+
+def columns_of(rows):
+    return {key: [row[key] for row in rows] for key in COLUMNS}
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no gm/Id table {path}; run python -m sagprim.sizing.gmid")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].strip() != HEADER:
+        raise TableError(f"{path}: the header is not {HEADER}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != len(COLUMNS):
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise TableError(f"{path}: garbled row {number}: {line[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{path}: row {number} is not finite")
+        rows.append(dict(zip(COLUMNS, values)))
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
+
+
+_CACHE = {}
+
+
+def table(kit, device, point):
+    key = (canonical(kit), device, point)
+    if key not in _CACHE:
+        _CACHE[key] = Table(*key)
+    return _CACHE[key]
+
+
+# MAIN
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="gm/Id tables of both kits by ngspice sweeps")
+    parser.add_argument("--kit", action="append", help="one kit (default both)")
+    parser.add_argument("--runs", type=pathlib.Path, default=RUNS)
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(arguments)
+    try:
+        kits = [canonical(kit) for kit in (options.kit or ["sky130", "sg13g2"])]
+        root = pdk_root()
+    except KitError as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 2
+    if shutil.which("ngspice") is None:
+        print("gmid: ngspice is not on PATH", file=sys.stderr)
+        return 2
+    jobs = [(kit, device, point) for kit in kits for device in DEVICES[kit] for point in POINTS]
+    start = time.monotonic()
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = {pool.submit(run, *job, root, options.runs.resolve()): job for job in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            kit, device, point = futures[future]
+            try:
+                print(f"{kit} {device} {point}: {future.result()} rows")
+            except TableError as error:
+                failed += 1
+                print(f"{kit} {device} {point}: {error}", file=sys.stderr)
+    print(f"{len(jobs)} sweeps, {options.jobs} at a time, {time.monotonic() - start:.1f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
