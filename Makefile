@@ -16,7 +16,7 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists test pytest check-layout signoff clean
+.PHONY: all layouts netlists test pytest check-layout sizing sizing-tables signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -52,8 +52,18 @@ check-layout: layouts
 	$(PYTHON) -m sagprim.checks.ihp_rules --kit sg13g2 $(foreach c,$(CELLS),build/sg13g2/gds/$(c).gds) || status=1; \
 	if [ $$status -ne 0 ]; then echo "check-layout: FAIL"; fi; exit $$status
 
+# SIZING
+# the hand design at every corner and crossing, from the committed gm/Id tables
+sizing:
+	$(PYTHON) -m sagprim.sizing.scamp
+
+# regenerate the gm/Id tables by ngspice sweeps, then the sizes tables
+sizing-tables:
+	$(PYTHON) -m sagprim.sizing.gmid
+	$(PYTHON) -m sagprim.sizing.scamp --write > /dev/null
+
 # TESTS
-test: pytest check-layout signoff
+test: pytest check-layout sizing signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q

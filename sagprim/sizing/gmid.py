@@ -335,7 +335,7 @@ class Curve:
 
 
 class Table:
-    def __init__(self, kit, device, point, folder=TABLES):
+    def __init__(self, kit, device, point, folder=None):
         self.kit = canonical(kit)
         if device not in DEVICES[self.kit]:
             raise TableError(f"no device {device!r} in kit {self.kit}; known: {', '.join(DEVICES[self.kit])}")
@@ -344,7 +344,7 @@ class Table:
         self.device = device
         self.point = point
         self.polarity = DEVICES[self.kit][device]
-        self.path = pathlib.Path(folder) / self.kit / f"{device}_{point}.csv"
+        self.path = pathlib.Path(folder or TABLES) / self.kit / f"{device}_{point}.csv"
         self.rows = load(self.path)
         sweep = SWEEPS[self.kit]
         self.lengths = sweep.lengths

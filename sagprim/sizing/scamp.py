@@ -6,12 +6,15 @@ import math
 import pathlib
 import sys
 
+import numpy
+
 from sagprim.kits import KitError, canonical
 from sagprim.sizing import gmid
 from sagprim.sizing.gmid import CORNERS, CROSSINGS, LOCKED, TableError
 
 SIZES = pathlib.Path(__file__).resolve().parent / "sizes"
 MARGIN = 0.05  # V, every headroom inequality
+SCALE = 1e9  # rad/s, frequency unit of the loop polynomials
 
 # BENCH CONDITIONS
 CI = 1e-12  # per side
@@ -119,7 +122,7 @@ def design_sky130():
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.5, vsd3=0.18, n6_body_on_source=True,
         switch_widths={"S2": 3.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
-        nulling_widths=(0.0, 2.0), a3_output_ohm=1e3, bias_branches=8)
+        nulling_widths=(0.0, 8.0), a3_output_ohm=1e3, bias_branches=8)
 
 
 def design_sg13g2():
@@ -144,7 +147,7 @@ def design_sg13g2():
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.44, vsd3=0.2, n6_body_on_source=False,
         switch_widths={"S2": 1.0, "S3": 5.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
-        nulling_widths=(2.0, 4.0), a3_output_ohm=1e3, bias_branches=8)
+        nulling_widths=(6.0, 12.0), a3_output_ohm=1e3, bias_branches=8)
 
 
 def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_length=None, ceiling=None):
@@ -276,31 +279,10 @@ def evaluate(design, corner_name):
     a1 = booster(corner, parts, "A1", p1["cgg"])
 
     # HEADROOM
-    rows = []
-
-    def headroom(name, value, limit, sense, text):
-        margin = (limit - value) if sense == "<=" else (value - limit)
-        rows.append(dict(name=name, value=value, limit=limit, sense=sense, margin=margin, text=text))
-
+    ops = dict(n1=n1, n3=n3, n8=n8, n4=n4, p1=p1, p3=p3, n6=n6, p5=p5, a1=a1, a2=a2)
+    rows = headroom_rows(design, vdd, fact.swing, ops, dict(tail=tail, cs2=cs2, x1=x1))
     output_low = cs2 + n6["vdsat"]
     output_high = vdd - p5["vdsat"]
-    quarter = fact.swing / 4
-    headroom("tail", design.vcmi - n1["vgs"], n3["vdsat"] + MARGIN, ">=", "VCMI - Vgs1 >= Vdsat3 + 50 mV")
-    headroom("tail_n8", tail, n8["vdsat"] + MARGIN, ">=", "tail node >= Vdsat8 + 50 mV")
-    headroom("input_pair", design.vx, design.vcmi - n1["vth"] + MARGIN, ">=", "V(X) >= VCMI - Vth1 + 50 mV")
-    headroom("n1_saturation", design.vx - tail, n1["vdsat"] + MARGIN, ">=", "V(X) - tail >= Vdsat1 + 50 mV")
-    headroom("cascode_gate", design.vx + n4["vgs"], a2["high"], "<=", "V(X) + Vgs4 <= highest output of A2")
-    headroom("n4_saturation", x1 - design.vx, n4["vdsat"] + MARGIN, ">=", "V(X1) - V(X) >= Vdsat4 + 50 mV")
-    headroom("first_output", x1, vdd - p3["vdsat"] - p1["vdsat"] - MARGIN, "<=",
-             "Vgs6 + Vgs8 <= VDD - Vdsat3 - Vdsat1 - 50 mV")
-    headroom("p1_saturation", vy - x1, p1["vdsat"] + MARGIN, ">=", "VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV")
-    headroom("p3_saturation", design.vsd3, p3["vdsat"] + MARGIN, ">=", "VSD3 >= Vdsat3 + 50 mV")
-    headroom("output_low", design.vref - quarter, output_low, ">=", "VREF - swing/4 >= Vgs8 + Vdsat6")
-    headroom("output_high", design.vref + quarter, output_high, "<=", "VREF + swing/4 <= VDD - Vdsat5")
-    headroom("a2_input", design.vx, a2["input_high"], "<=", "V(X) inside A2's input range")
-    headroom("a2_output_low", design.vx + n4["vgs"], a2["low"], ">=", "N4 gate above A2's lowest output")
-    headroom("a1_input", vy, a1["input_low"], ">=", "VDD - VSD3 inside A1's input range")
-    headroom("a1_output_low", vy - p1["vgs"], a1["low"], ">=", "P1 gate above A1's lowest output")
     result["headroom"] = rows
     result["nodes"] = dict(tail=tail, cs2=cs2, x1=x1, x=design.vx, y=vy, output_low=output_low,
                            output_high=output_high, n4_gate=design.vx + n4["vgs"], p1_gate=vy - p1["vgs"])
@@ -339,9 +321,9 @@ def evaluate(design, corner_name):
     slewed = max(0.0, STEP - linear_range)
     t_slew = slewed / (2 * slew)
     tau = 1 / loop_main["closed_bandwidth"]
-    t_linear = tau * math.log(min(STEP, linear_range) / (ACCURACY * STEP))
+    t_linear = linear_settling(loop_main, ACCURACY * STEP / min(STEP, linear_range))
     result.update(slew_v_per_us=slew / 1e6, t_slew_ns=t_slew * 1e9, tau_ns=tau * 1e9,
-                  settle_ns=(t_slew + t_linear) * 1e9)
+                  t_linear_ns=t_linear * 1e9, settle_ns=(t_slew + t_linear) * 1e9)
 
     # BOOSTER WINDOW
     low_edge = loop_main["closed_bandwidth"]
@@ -369,6 +351,38 @@ def evaluate(design, corner_name):
     result["supply_a"] = supply(design)
     result["clamped"] = corner.clamped
     return result
+
+
+def headroom_rows(design, vdd, swing, ops, nodes):
+    """Every headroom inequality as a margin in V; negative misses."""
+    rows = []
+
+    def row(name, value, limit, sense, text):
+        margin = (limit - value) if sense == "<=" else (value - limit)
+        rows.append(dict(name=name, value=value, limit=limit, sense=sense, margin=margin, text=text))
+
+    n1, n3, n8, n4, p1, p3, n6, p5, a1, a2 = (ops[key] for key in ("n1", "n3", "n8", "n4", "p1", "p3", "n6",
+                                                                    "p5", "a1", "a2"))
+    tail, cs2, x1 = nodes["tail"], nodes["cs2"], nodes["x1"]
+    vx, vy = design.vx, vdd - design.vsd3
+    quarter = swing / 4
+    row("tail", design.vcmi - n1["vgs"], n3["vdsat"] + MARGIN, ">=", "VCMI - Vgs1 >= Vdsat3 + 50 mV")
+    row("tail_n8", tail, n8["vdsat"] + MARGIN, ">=", "tail node >= Vdsat8 + 50 mV")
+    row("input_pair", vx, design.vcmi - n1["vth"] + MARGIN, ">=", "V(X) >= VCMI - Vth1 + 50 mV")
+    row("n1_saturation", vx - tail, n1["vdsat"] + MARGIN, ">=", "V(X) - tail >= Vdsat1 + 50 mV")
+    row("cascode_gate", vx + n4["vgs"], a2["high"], "<=", "V(X) + Vgs4 <= highest output of A2")
+    row("n4_saturation", x1 - vx, n4["vdsat"] + MARGIN, ">=", "V(X1) - V(X) >= Vdsat4 + 50 mV")
+    row("first_output", x1, vdd - p3["vdsat"] - p1["vdsat"] - MARGIN, "<=",
+        "Vgs6 + Vgs8 <= VDD - Vdsat3 - Vdsat1 - 50 mV")
+    row("p1_saturation", vy - x1, p1["vdsat"] + MARGIN, ">=", "VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV")
+    row("p3_saturation", design.vsd3, p3["vdsat"] + MARGIN, ">=", "VSD3 >= Vdsat3 + 50 mV")
+    row("output_low", design.vref - quarter, cs2 + n6["vdsat"], ">=", "VREF - swing/4 >= Vgs8 + Vdsat6")
+    row("output_high", design.vref + quarter, vdd - p5["vdsat"], "<=", "VREF + swing/4 <= VDD - Vdsat5")
+    row("a2_input", vx, a2["input_high"], "<=", "V(X) inside A2's input range")
+    row("a2_output_low", vx + n4["vgs"], a2["low"], ">=", "N4 gate above A2's lowest output")
+    row("a1_input", vy, a1["input_low"], ">=", "VDD - VSD3 inside A1's input range")
+    row("a1_output_low", vy - p1["vgs"], a1["low"], ">=", "P1 gate above A1's lowest output")
+    return rows
 
 
 def booster(corner, parts, name, load):
@@ -400,35 +414,74 @@ def booster(corner, parts, name, load):
 
 
 def loop(gm1, gm6, c1, x1_cap, ci, co, input_cap, load, rz, g1, g2):
+    """Gain-of-beta loop of the half circuit, from its two node equations."""
     beta = co / (ci + co + input_cap)
     c_load = load + co * (ci + input_cap) / (ci + co + input_cap)
-    # two-stage Miller amplifier with a nulling resistor
-    denominator = x1_cap * c_load + c1 * (x1_cap + c_load)
-    p2 = gm6 * c1 / denominator
-    p3 = 1 / (rz * x1_cap)
-    zero = 1 / (c1 * (rz - 1 / gm6)) if abs(rz - 1 / gm6) > 1e-12 else math.inf  # > 0 in the left half plane
-    gain = g1 * g2
-    p1 = gm1 / (c1 * gain)
+    # polynomials in u = s / SCALE, so the coefficients stay near one
+    a = numpy.poly1d([rz * c1 * SCALE, 1.0])
+    miller = numpy.poly1d([c1 * SCALE, 0.0])
+    numerator = gm1 * (gm6 * a - miller) * a
+    denominator = ((a * numpy.poly1d([x1_cap * SCALE, gm1 / g1]) + miller)
+                   * (a * numpy.poly1d([c_load * SCALE, gm6 / g2]) + miller) + miller * (gm6 * a - miller))
 
     def loop_gain(omega):
-        s = 1j * omega
-        numerator = 1 + s / zero if math.isfinite(zero) else 1
-        return beta * gain * numerator / ((1 + s / p1) * (1 + s / p2) * (1 + s / p3))
+        u = 1j * omega / SCALE
+        return beta * numerator(u) / denominator(u)
 
-    # crossover by bisection on a log scale
-    low, high = math.log(p1), math.log(1e13)
-    for _ in range(200):
+    # crossover: first fall below one, on a log grid from far below the dominant pole
+    omegas = numpy.logspace(0, 13, 13 * 400 + 1)
+    gains = beta * numerator(1j * omegas / SCALE) / denominator(1j * omegas / SCALE)
+    if abs(gains[0]) <= 1:
+        raise SizingError(f"loop gain {abs(gains[0]):.3g} at 1 rad/s does not exceed one")
+    below = numpy.nonzero(numpy.abs(gains) < 1)[0]
+    if not below.size:
+        raise SizingError("the loop gain never falls below one")
+    index = below[0]
+    low, high = math.log(omegas[index - 1]), math.log(omegas[index])
+    for _ in range(60):
         middle = 0.5 * (low + high)
         if abs(loop_gain(math.exp(middle))) > 1:
             low = middle
         else:
             high = middle
     crossover = math.exp(0.5 * (low + high))
-    margin = 180 + math.degrees(cmath.phase(loop_gain(crossover)))
-    return dict(beta=beta, load=c_load, p2=p2, p3=p3, zero=zero, crossover=crossover,
-                closed_bandwidth=beta * gm1 / c1, pm_deg=margin,
+    # the phase is followed from DC, so a loop past -180 degrees reads a negative margin
+    phases = numpy.unwrap(numpy.angle(numpy.append(gains[:index], loop_gain(crossover))))
+    margin = 180 + math.degrees(phases[-1])
+
+    # closed loop: poles and the linear step error
+    closed = denominator + beta * numerator
+    poles = closed.roots * SCALE
+    p2 = gm6 * c1 / (x1_cap * c_load + c1 * (x1_cap + c_load))
+    zero = 1 / (c1 * (rz - 1 / gm6)) if abs(rz - 1 / gm6) > 1e-12 else math.inf
+    return dict(beta=beta, load=c_load, p2=p2, zero=zero, crossover=crossover, pm_deg=margin,
+                poles=poles, closed_bandwidth=float(min(abs(poles))),
+                numerator=numerator, denominator=closed, gain=g1 * g2,
                 p2_mhz=p2 / (2 * math.pi) / 1e6, zero_mhz=zero / (2 * math.pi) / 1e6,
                 crossover_mhz=crossover / (2 * math.pi) / 1e6)
+
+
+def linear_settling(loop_result, error):
+    """Time for the closed loop's step error to fall from one to error and stay there."""
+    numerator, closed = loop_result["numerator"], loop_result["denominator"]
+    final = float(numerator(0.0) / closed(0.0))
+    # E(u) = (final closed(u) - numerator(u)) / (final u closed(u)); its poles are the loop's
+    top = final * closed - numerator
+    bottom = final * numpy.poly1d([1.0, 0.0]) * closed
+    slope = bottom.deriv()
+    poles = closed.roots
+    if numpy.any(poles.real >= 0):
+        return math.inf
+    residues = top(poles) / slope(poles)
+    horizon = 60 / float(min(abs(poles)))
+    times = numpy.linspace(0, horizon, 60001)
+    response = numpy.real(numpy.exp(numpy.outer(times, poles)) @ residues)
+    outside = numpy.nonzero(numpy.abs(response) > error)[0]
+    if not outside.size:
+        return 0.0
+    if outside[-1] == len(times) - 1:
+        raise SizingError("the step error has not settled inside the horizon")
+    return float(times[outside[-1] + 1]) / SCALE
 
 
 def nulling(design, corner, x1):
@@ -523,6 +576,9 @@ def charge(design, corner, cs2, vgs9, cgg8, cgg9):
             entry[label] = dict(charge_c=net, shift_v=-net / (2 * cap))
         rows[name] = entry
     rows["a3_output_ohm"] = design.a3_output_ohm
+    # A3's diode is a scaled copy of N9; the model holds while its time constant is under the edge
+    diode_cap = cgg9 * a3_diode_current(design) / design.devices["N9"].current
+    rows["a3_time_constant_s"] = design.a3_output_ohm * diode_cap
     return rows
 
 
@@ -676,8 +732,8 @@ def report(kit):
     return design, results
 
 
-def print_report(kit, design, results, out=sys.stdout):
-    fact = facts(kit)
+def print_report(kit, design, results, out=None):
+    out = out or sys.stdout
     corners = list(LOCKED) + list(CROSSINGS)
     say = lambda text="": print(text, file=out)
     say(f"== {kit}: hand design of scamp")
@@ -719,7 +775,8 @@ def print_report(kit, design, results, out=sys.stdout):
     row("Rz kOhm", lambda r: r["rz_ohm"] / 1e3)
     row("settling ns", lambda r: r["settle_ns"], "{:>9.1f}")
     row("  slewing ns", lambda r: r["t_slew_ns"], "{:>9.1f}")
-    row("  tau ns", lambda r: r["tau_ns"], "{:>9.2f}")
+    row("  linear ns", lambda r: r["t_linear_ns"], "{:>9.1f}")
+    row("  slowest pole ns", lambda r: r["tau_ns"], "{:>9.2f}")
     row("swing Vpp", lambda r: r["vpp_diff"], "{:>9.3f}")
     row("output low V", lambda r: r["nodes"]["output_low"], "{:>9.3f}")
     row("output high V", lambda r: r["nodes"]["output_high"], "{:>9.3f}")
@@ -753,6 +810,8 @@ def print_report(kit, design, results, out=sys.stdout):
         for label in ("none", "half", "full"):
             row(f"{switch} {label} fC", lambda r, s=switch, l=label: r["charge"][s][l]["charge_c"] * 1e15)
             row(f"  {node} shift mV", lambda r, s=switch, l=label: r["charge"][s][l]["shift_v"] * 1e3)
+    say(f"A3 output time constant {results['tt']['charge']['a3_time_constant_s'] * 1e12:.0f} ps at tt, "
+        f"against a {CLOCK_EDGE * 1e12:.0f} ps clock edge")
     say()
     fault = [(name, abs(results[name]["charge"]["S3"]["full"]["shift_v"]) * 1e3) for name in LOCKED]
     corner, value = min(fault, key=lambda item: item[1])
