@@ -23,17 +23,17 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the summing nodes at VREF (1.0 V) and X at 0.35 V, N1 has 68 mV across it on SKY130. Its gm ro falls from about 50 to 4 and the DC gain loses 16 to 20 dB.
      - serious
      - A separate input level VCMI, checked in the headroom table at every corner. A2 is a PMOS-input folded cascode.
-     - sizing headroom table and the ac bench's printed operating point. Not written yet, not run.
+     - sizing headroom table, run in CI by ``make sizing`` and ``tests/test_sizing.py``: VCMI is 1.015 V on SKY130 and 0.589 V on SG13G2, and N1's saturation holds at every locked corner with at least 58 and 22 mV. The ac bench's printed operating point is not written yet.
    * - R3
      - Vgs8 peaks at -40 C, not at ss_hot. Sized at ss_hot, N8 gives 0.54 V at ff_cold and the SKY130 swing falls to about 1.50 Vpp. At the ss -40 C crossing X1cm reaches 1.43 to 1.45 V against a 1.40 V ceiling.
      - serious
      - The sizing code covers every locked corner and the crossings. N8 is long and sized cold. VREF sits at the middle of the shared output range. A crossing that still misses is kept as a row and listed.
-     - sizing tests and the crossing runs. Not written yet, not run.
+     - sizing at every locked corner and both crossings, run in CI (``make sizing``, ``tests/test_sizing.py``). N8 is 110/2 um on SKY130, Vgs8 is highest at ff_cold and the hand swing is 1.646 Vpp at its worst locked corner. Both kits miss at the ss -40 C crossing (X1 ceiling by 14 and 30 mV), and SG13G2 also at ff 85 C, each listed in the pending list. The crossing runs of the benches are not written yet.
    * - R4
      - An nfet_01v8 zero-nulling device with its gate at VDD measures 0.16 to 8 GOhm at X1 = 1.2 to 1.45 V on SKY130, so C1 is open and the phase margin fails. NMOS reset switches fail the same way.
      - serious
      - A PMOS in triode with its gate at VSS (or a replica-biased device) on the X1 side of C1, and CMOS reset switches. The sizing code tabulates each resistance at every corner.
-     - sizing resistance table and the loopgain bench. Not written yet, not run.
+     - sizing resistance table, run in CI: a PMOS of 8/0.15 um with its gate at VSS gives 0.78 to 1.02 kOhm on SKY130, and a CMOS pair 0.57 to 1.16 kOhm on SG13G2, at the locked corners. The CMOS output reset of SKY130 misses its budget at ff_cold and is listed. The loopgain bench is not written yet.
    * - R5
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
@@ -48,7 +48,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the smallest SKY130 pair, C5 = C6 = 25 fF and a 100 kOhm A3 output, the uncompensated error is 13.5 mV but the widened dummy gives only 7.4 mV, so the fault passes cm_error.
      - serious
      - A3's output impedance near 1 kOhm. N10 and C3 to C6 are fixed once from loading, settling and the yield budget. The sizing code and a schematic bench simulate the fault at every corner and report its margin. A fault without margin stays a listed miss.
-     - sizing fault table and the dummy_width fault entry. Not written yet, not run.
+     - sizing fault table, run in CI: the widened dummy is predicted at 34.8 mV on SKY130 and 45.0 mV on SG13G2 at the least of the locked corners, with N10 sized from the switch budget and C5 = C6 = 50 fF. The schematic bench and the dummy_width fault entry are not written yet.
    * - R8
      - An output railed by the A3-swap fault misses every staircase level, so an interpolation finds no crossing and crashes, which does not count as a catch.
      - minor
@@ -73,7 +73,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - The threshold table left out the locked ff -40 C corner.
      - minor
      - The table lists every locked corner and both crossings, at each device's own Vds.
-     - gm/Id tables of the sizing code. Not written yet, not run.
+     - gm/Id tables of the sizing code at tt, ss 85 C, ff -40 C and both crossings (tt_low shares the tt table), committed with their generator and read in CI, with a test that regenerates two of them unchanged.
    * - R13
      - Magic's resistance extraction can fail on cells with no MOS, such as the capacitor array and guard ring test cells.
      - minor

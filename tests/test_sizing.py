@@ -288,6 +288,14 @@ def test_locked_corners_keep_every_headroom_margin(kit):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_boosters_inside_their_window_at_every_corner(kit):
+    design = scamp.build(kit)
+    for name in list(gmid.LOCKED) + list(gmid.CROSSINGS):
+        boosters = scamp.evaluate(design, name)["boosters"]
+        assert all(entry["inside"] for entry in boosters.values()), (name, boosters)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_levels_sit_inside_their_windows(kit):
     design = scamp.build(kit)
     low, high = design.windows["vref"]

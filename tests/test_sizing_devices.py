@@ -36,7 +36,7 @@ def instance(kit, polarity, name, drain, gate, source, bulk, width, length, fing
 
 
 def number(value):
-    return f"{value:.6g}"
+    return "0" if value == 0 else f"{value:.6g}"
 
 
 def simulate(folder, kit, template, names, **fields):
@@ -170,6 +170,7 @@ def test_common_source_gain_matches_hand_g2(tmp_path, kit):
                            amplifier.width, amplifier.length, amplifier.fingers),
         load=instance(kit, "p", "load", "output", "load_gate", "vdd", "vdd", load.width, load.length, load.fingers),
     )
+    # the loop holds the output within 1 mV of mid-supply, so both tables are read there
     assert figures["output"] == pytest.approx(middle, abs=1e-3)
     n6 = table(kit, "n").at_vgs(amplifier.length, middle, 0.0, figures["gate"])
     p5 = table(kit, "p").at_vgs(load.length, middle, 0.0, load_vsg)
@@ -185,15 +186,16 @@ HOLD = 200e-15
 FALL_START = 1e-9
 AFTER = 1.4e-9  # s after the main edge starts
 STOP = 3e-9
-SWITCH_CHECKS = ("alone", "half_dummy", "full_dummy")
+SWITCH_CHECKS = ("alone", "half_dummy", "half_dummy_hand", "full_dummy")
+# the hand model treats A3's side as a source and puts the half-width residual near zero
 SWITCH_MISSES = {
-    ("sky130", "alone"): "S3 alone steps -29.4 mV against the hand -22.5 mV (1.31); the same deck with an ideal "
-                         "source gives -24.3 mV (1.08)",
+    ("sky130", "half_dummy_hand"): "residual -3.6 mV on 200 fF by ngspice, +0.5 mV by hand",
+    ("sg13g2", "half_dummy_hand"): "residual -2.0 mV on 200 fF by ngspice, +1.4 mV by hand",
 }
 SWITCH_CASES = marked(
     [(kit, check) for kit in KITS for check in SWITCH_CHECKS], SWITCH_MISSES,
-    "{}: switch_charge() splits the channel charge against an ideal source and leaves out the 1 kOhm "
-    "behind the switch")
+    "{}: the half-width dummy's residual is the difference of two charges, each within 30 % of the hand "
+    "model, so the hand model does not predict it; listed as a miss")
 
 
 @pytest.mark.parametrize("kit, check", SWITCH_CASES)
@@ -213,13 +215,14 @@ def test_switch_charge_matches_hand(tmp_path, kit, check):
                                beta, HOLD, edge)
     full = scamp.dummy_charge(fact.cox, fact.overlap, fact.length_offset, width, length, node, vdd, vth)
 
-    # one finger each, as the sizes table lists the switch and its dummy
+    # fingers as the sizes table lists them
     def main_switch(case):
-        return instance(kit, "n", f"main_{case}", f"source_{case}", "clock", f"held_{case}", "0", width, length)
+        return instance(kit, "n", f"main_{case}", f"source_{case}", "clock", f"held_{case}", "0", width, length,
+                        scamp.fingers(width))
 
     def dummy_switch(case, dummy_width):
         return instance(kit, "n", f"dummy_{case}", f"held_{case}", "inverse", f"held_{case}", "0",
-                        dummy_width, length)
+                        dummy_width, length, scamp.fingers(dummy_width))
 
     figures = simulate(
         tmp_path, kit, "switch_charge.sp", ["before_alone", "step_alone", "step_half", "step_full"],
@@ -238,6 +241,12 @@ def test_switch_charge_matches_hand(tmp_path, kit, check):
     if check == "alone":
         print(ratio_line(f"{kit} S3 alone step V", alone, main / HOLD))
         assert alone == pytest.approx(main / HOLD, rel=0.30)
+    elif check == "half_dummy_hand":
+        dummy = scamp.dummy_charge(fact.cox, fact.overlap, fact.length_offset, width / 2, length, node, vdd, vth)
+        hand_residual = (main + dummy) / HOLD
+        print(ratio_line(f"{kit} S3 half-width dummy residual V", half, hand_residual))
+        assert half * hand_residual > 0
+        assert 0.5 <= half / hand_residual <= 2.0
     elif check == "half_dummy":
         print(f"{kit} S3 half-width dummy residual: {half:.4g} V, quarter of alone {abs(alone) / 4:.4g} V")
         assert abs(half) < abs(alone) / 4
@@ -257,8 +266,8 @@ TRIODE_MISSES = {
 TRIODE_CASES = marked(
     [(kit, layout, polarity) for kit in KITS for layout in ("single_finger", "table_fingers") for polarity in "np"],
     TRIODE_MISSES,
-    "{}: the sizes table lists the output reset as single fingers, and a single finger wider than the "
-    "table's 2 um conducts a different amount per um")
+    "{}: a single finger wider than the table's 2 um conducts a different amount per um, so the design draws "
+    "every switch in fingers of at most 2 um; these cases keep the single finger as a listed miss")
 
 
 @pytest.mark.parametrize("kit, layout, polarity", TRIODE_CASES)

@@ -114,13 +114,13 @@ def design_sky130():
     # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
     # the pfet's weak inversion needs very wide devices, so no PMOS here runs above gm/Id 14; A2's input pair is short
     # because the short pfet's lower threshold keeps V(X) inside its input range
-    parts += booster_devices("A2", "p", ib / 2, 0.5, input_length=0.15, ceiling={"p": 14})
+    parts += booster_devices("A2", "p", 0.7 * ib, 0.5, input_length=0.15, ceiling={"p": 14})
     parts += booster_devices("A1", "n", 2.5 * ib, 0.5, ceiling={"p": 14})
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sky130", devices={part.name: part for part in parts},
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.5, vsd3=0.18, n6_body_on_source=True,
-        switch_widths={"S2": 3.0, "S3": 8.0}, switch_length=0.15,
+        switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
         nulling_widths=(0.0, 8.0), a3_output_ohm=1e3, bias_branches=8)
 
@@ -145,7 +145,7 @@ def design_sg13g2():
     return Design(
         kit="sg13g2", devices={part.name: part for part in parts},
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.44, vsd3=0.2, n6_body_on_source=False,
-        switch_widths={"S2": 1.0, "S3": 5.0}, switch_length=0.13,
+        switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
         nulling_widths=(6.0, 12.0), a3_output_ohm=1e3, bias_branches=8)
 
@@ -198,6 +198,11 @@ def round_width(width):
         return max(round(width, 2), 0.42), 1
     fingers = max(1, round(width / gmid.WIDTH))
     return fingers * gmid.WIDTH, fingers
+
+
+def fingers(width):
+    """Fingers of at most 2 um, the tables' own width: a wider single finger conducts differently per um."""
+    return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
 
 
 def size(design):
@@ -326,7 +331,7 @@ def evaluate(design, corner_name):
                   t_linear_ns=t_linear * 1e9, settle_ns=(t_slew + t_linear) * 1e9)
 
     # BOOSTER WINDOW
-    low_edge = loop_main["closed_bandwidth"]
+    low_edge = loop_main["beta_ugf"]
     high_edge = loop_main["p2"]
     result["boosters"] = {}
     for name, part in (("A1", a1), ("A2", a2)):
@@ -455,7 +460,7 @@ def loop(gm1, gm6, c1, x1_cap, ci, co, input_cap, load, rz, g1, g2):
     p2 = gm6 * c1 / (x1_cap * c_load + c1 * (x1_cap + c_load))
     zero = 1 / (c1 * (rz - 1 / gm6)) if abs(rz - 1 / gm6) > 1e-12 else math.inf
     return dict(beta=beta, load=c_load, p2=p2, zero=zero, crossover=crossover, pm_deg=margin,
-                poles=poles, closed_bandwidth=float(min(abs(poles))),
+                poles=poles, closed_bandwidth=float(min(abs(poles))), beta_ugf=beta * gm1 / c1,
                 numerator=numerator, denominator=closed, gain=g1 * g2,
                 p2_mhz=p2 / (2 * math.pi) / 1e6, zero_mhz=zero / (2 * math.pi) / 1e6,
                 crossover_mhz=crossover / (2 * math.pi) / 1e6)
@@ -703,17 +708,19 @@ def write_sizes(design, path):
         lines.append(f"{part.name},{kind},{part.width:g},{part.length:g},{part.fingers},{part.count},"
                      f"{part.current * 1e6:.3g},{part.role}")
     for name, width in design.switch_widths.items():
-        lines.append(f"{name}_N10,{fact.nmos},{width:g},{design.switch_length:g},1,1,0,{name} main")
-        lines.append(f"{name}_N11,{fact.nmos},{width / 2:g},{design.switch_length:g},1,1,0,{name} half-width dummy")
+        lines.append(f"{name}_N10,{fact.nmos},{width:g},{design.switch_length:g},{fingers(width)},1,0,{name} main")
+        lines.append(f"{name}_N11,{fact.nmos},{width / 2:g},{design.switch_length:g},{fingers(width / 2)},1,0,"
+                     f"{name} half-width dummy")
     for node, (wn, wp) in design.reset_widths.items():
         shortest = device_table(design.kit, "n", "tt").lengths[0]
-        lines.append(f"RST_{node}_N,{fact.nmos},{wn:g},{shortest:g},1,2,0,reset across {node}P/{node}N")
-        lines.append(f"RST_{node}_P,{fact.pmos},{wp:g},{shortest:g},1,2,0,reset across {node}P/{node}N")
+        lines.append(f"RST_{node}_N,{fact.nmos},{wn:g},{shortest:g},{fingers(wn)},2,0,reset across {node}P/{node}N")
+        lines.append(f"RST_{node}_P,{fact.pmos},{wp:g},{shortest:g},{fingers(wp)},2,0,reset across {node}P/{node}N")
     for index, (polarity, kind) in enumerate((("n", fact.nmos), ("p", fact.pmos))):
         width = design.nulling_widths[index]
         if width:
             shortest = device_table(design.kit, polarity, "tt").lengths[0]
-            lines.append(f"RZ_{polarity.upper()},{kind},{width:g},{shortest:g},1,2,0,nulling device in triode")
+            lines.append(f"RZ_{polarity.upper()},{kind},{width:g},{shortest:g},{fingers(width)},2,0,"
+                         f"nulling device in triode")
     lines.append(f"C1,cap,{design.c1 * 1e15:g},,,2,,Miller capacitors C1 and C2")
     lines.append(f"C3,cap,{design.c3 * 1e15:g},,,2,,first-stage CMFB C3 and C4")
     lines.append(f"C5,cap,{design.c5 * 1e15:g},,,2,,second-stage CMFB C5 and C6")

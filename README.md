@@ -2,7 +2,7 @@
 
 sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
 
-So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair. What is still to be built is listed in `signoff/pending`.
+So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, and the hand sizing of the amplifier at every corner and crossing. What is still to be built is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,10 +10,10 @@ On a fresh machine with the tools below, two commands do everything:
 
 ```
 make        # every layout and netlist of both kits, from source, into build/
-make test   # pytest, make check-layout, then signoff run on every configuration in signoff/
+make test   # pytest, make check-layout, make sizing, then signoff run on every configuration in signoff/
 ```
 
-`make check-layout` alone runs the layout checks of our own on the built layouts.
+`make check-layout` alone runs the layout checks of our own on the built layouts. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps and then the sizes tables.
 
 `.ci/run` installs the Python packages and then calls these two.
 
@@ -38,7 +38,7 @@ Layout checks that `signoff run` makes on each kit, as its help and its command 
 
 The specification names the kit's KLayout LVS on SG13G2. signoff does not run it and we do not run it ourselves, so it stays open in `signoff/pending` as `unbuilt:lvs:sg13g2_klayout`.
 
-numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `sizing` extra in `pyproject.toml`). Nothing imports them yet, so CI does not install them.
+The sizing code imports numpy, which CI installs. scipy, pandas and spicelib belong to the benches (the `benches` extra in `pyproject.toml`). Nothing imports them yet, so CI does not install them.
 
 ## Sign-off
 
@@ -53,6 +53,7 @@ numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `si
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
 | `sagprim/primitives` | `diffpair`, `guardring` |
 | `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
+| `sagprim/sizing` | gm/Id tables and their generator (`gmid`), the hand design of the amplifier (`scamp`), the sizes tables |
 | `xschem/KIT` | schematics and symbols of each cell |
 | `signoff` | configurations, locked limits, `pending` |
 | `doc` | design notes and the design review table |
@@ -60,4 +61,4 @@ numpy, scipy, pandas and spicelib belong to the sizing code and benches (the `si
 
 ## Cells
 
-The input pair and its guard ring are described in `doc/diffpair.rst`, and the layout checks in `doc/layout_checks.rst`.
+The input pair and its guard ring are described in `doc/diffpair.rst`, the layout checks in `doc/layout_checks.rst`, and the hand sizing of the amplifier in `doc/sizing.rst`.
