@@ -253,7 +253,6 @@ def read_wrdata(path, names):
 
 def collect(kit, device, folder):
     sweep = SWEEPS[kit]
-    sign = 1 if DEVICES[kit][device] == "n" else -1
     keys = list(probes(kit, device, "l0"))
     rows = []
 

@@ -1,6 +1,4 @@
 import argparse
-import cmath
-import csv
 import dataclasses
 import math
 import pathlib
@@ -499,7 +497,6 @@ def nulling(design, corner, x1):
 
 
 def switches(design, corner, x1, cs2, n9, n8, x1_cap, load, source):
-    fact = facts(design.kit)
     vdd = corner.vdd
     budget = PHASE / 4 / 7
     rows = []
