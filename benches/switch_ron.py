@@ -10,6 +10,10 @@ import time
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 REPOSITORY = BENCHES.parent
+# run as a script from benches/, so the library is found by path
+sys.path.insert(0, str(REPOSITORY))
+
+from sagprim import simulation  # noqa: E402
 RUNS = REPOSITORY / "build" / "switch_ron"
 PARALLEL_RUNS = 2
 
@@ -66,67 +70,19 @@ def check_setup(root):
         spiceinit_lines(kit, root)
 
 
-def require(paths):
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise SetupError(f"{len(missing)} model file(s) missing, first {missing[0]}; is PDK_ROOT right?")
-
-
 # MODELS
-def sky130_models(root, corner):
-    # the kit's own .lib section, without parsing the whole library file
-    combined = root / "sky130A/libs.tech/combined"
-    files = [
-        f"continuous/parameters_fet_{corner}.spice",
-        "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{corner}.spice",
-        f"corners/{corner}/specialized_cells.spice",
-        "rescap/res_typical__cap_typical.spice",
-        "rescap/res_typical__cap_typical__lin.spice",
-    ]
-    paths = [combined / name for name in files]
-    require(paths)
-    switches = [
-        "MC_MM_SWITCH=0",
-        "MC_PR_SWITCH=0",
-        "corner_factor=1",
-        "process_mc_factor=1",
-        "mismatch_factor=1",
-    ]
-    lines = [f".param {switch}" for switch in switches]
-    lines += [f".include {path}" for path in paths]
-    return lines
-
-
-def sg13g2_models(root, corner):
-    library = root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    require([library])
-    return [f".lib {library} mos_{corner}"]
-
-
-MODELS = {"sky130": sky130_models, "sg13g2": sg13g2_models}
-
-
 def model_lines(kit, root, corner):
-    return MODELS[kit](root, corner)
+    try:
+        return simulation.model_lines(kit, root, corner)
+    except simulation.ModelError as error:
+        raise SetupError(str(error)) from None
 
 
 def spiceinit_lines(kit, root):
-    # the kit's own .spiceinit spells the path with $PDK, which may name the other kit
-    if kit == "sky130":
-        lines = ["set ngbehavior=hsa"]
-    else:
-        osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-        require([osdi])
-        lines = [f"osdi '{osdi}'"]
-    return lines + ["set num_threads=1"]
+    try:
+        return simulation.spiceinit_lines(kit, root)
+    except simulation.ModelError as error:
+        raise SetupError(str(error)) from None
 
 
 # ONE RUN

@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from sagprim.kits import pdk_root
+from sagprim import simulation
 from sagprim.sizing import gmid, scamp
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "sizing"
@@ -44,9 +45,8 @@ def simulate(folder, kit, template, names, **fields):
     root = pdk_root()
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    models = gmid.sky130_models(root, PROCESS) if kit == "sky130" else gmid.sg13g2_models(root, PROCESS)
-    (folder / "models.spice").write_text("\n".join(models) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(gmid.spiceinit(kit, root)) + "\n")
+    (folder / "models.spice").write_text("\n".join(simulation.model_lines(kit, root, PROCESS)) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(simulation.spiceinit_lines(kit, root)) + "\n")
     deck = (CASES / template).read_text().format(temperature=TEMPERATURE, **fields)
     (folder / template).write_text(deck)
     try:

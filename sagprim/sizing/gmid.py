@@ -11,6 +11,7 @@ import time
 import numpy
 
 from sagprim.kits import KitError, canonical, pdk_root
+from sagprim.simulation import ModelError, model_lines, spiceinit_lines
 
 TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 RUNS = pathlib.Path("build") / "gmid"
@@ -99,53 +100,6 @@ def grid(start, stop, step):
     return [round(start + index * step, 6) for index in range(count + 1)]
 
 
-# MODELS
-def sky130_models(root, process):
-    combined = root / "sky130A/libs.tech/combined"
-    files = [
-        f"continuous/parameters_fet_{process}.spice",
-        "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{process}.spice",
-        f"corners/{process}/specialized_cells.spice",
-        "rescap/res_typical__cap_typical.spice",
-        "rescap/res_typical__cap_typical__lin.spice",
-    ]
-    paths = [combined / name for name in files]
-    require(paths)
-    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
-    return [f".param {switch}" for switch in switches] + [f".include {path}" for path in paths]
-
-
-def sg13g2_models(root, process):
-    library = root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    require([library])
-    return [f".lib {library} mos_{process}"]
-
-
-def spiceinit(kit, root):
-    # the kit's own .spiceinit spells the path with $PDK, which may name the other kit
-    if kit == "sky130":
-        lines = ["set ngbehavior=hsa"]
-    else:
-        osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-        require([osdi])
-        lines = [f"osdi '{osdi}'"]
-    return lines + ["set num_threads=1"]
-
-
-def require(paths):
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise TableError(f"{len(missing)} model file(s) missing, first {missing[0]}; is PDK_ROOT right?")
-
-
 # DECK
 def instance(kit, device, name, length):
     if kit == "sky130":
@@ -188,7 +142,7 @@ def deck(kit, device, process, temperature, root):
     sweep = SWEEPS[kit]
     sign = 1 if DEVICES[kit][device] == "n" else -1
     lines = [f"gm/Id sweep, {kit} {device}, {process} at {temperature} C"]
-    lines += (sky130_models if kit == "sky130" else sg13g2_models)(root, process)
+    lines += model_lines(kit, root, process)
     lines += [f".temp {temperature}", "vd d 0 0", "vg g 0 0", "vb b 0 0"]
     names = [f"l{index}" for index in range(len(sweep.lengths))]
     for name, length in zip(names, sweep.lengths):
@@ -229,8 +183,11 @@ def run(kit, device, point, root, runs):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(deck(kit, device, process, temperature, root))
-    (folder / ".spiceinit").write_text("\n".join(spiceinit(kit, root)) + "\n")
+    try:
+        (folder / "sweep.sp").write_text(deck(kit, device, process, temperature, root))
+        (folder / ".spiceinit").write_text("\n".join(spiceinit_lines(kit, root)) + "\n")
+    except ModelError as error:
+        raise TableError(str(error)) from None
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,

@@ -284,8 +284,8 @@ def evaluate(design, corner_name):
     # HEADROOM
     ops = dict(n1=n1, n3=n3, n8=n8, n4=n4, p1=p1, p3=p3, n6=n6, p5=p5, a1=a1, a2=a2)
     rows = headroom_rows(design, vdd, fact.swing, ops, dict(tail=tail, cs2=cs2, x1=x1))
-    output_low = cs2 + n6["vdsat"]
-    output_high = vdd - p5["vdsat"]
+    limits = {row["name"]: row["limit"] for row in rows}
+    output_low, output_high = limits["output_low"], limits["output_high"]
     result["headroom"] = rows
     result["nodes"] = dict(tail=tail, cs2=cs2, x1=x1, x=design.vx, y=vy, output_low=output_low,
                            output_high=output_high, n4_gate=design.vx + n4["vgs"], p1_gate=vy - p1["vgs"])

@@ -50,6 +50,7 @@ The sizing code imports numpy, which CI installs. scipy, pandas and spicelib bel
 |---|---|
 | `sagprim/kits` | kit table, layers and rules of each kit |
 | `sagprim/devices.py` | one generator run per device list |
+| `sagprim/simulation.py` | model and .spiceinit lines of each kit for our own ngspice runs |
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
 | `sagprim/primitives` | `diffpair`, `guardring` |
 | `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
