@@ -1,13 +1,14 @@
 PYTHON ?= python3
 KITS := sky130 sg13g2
 CELLS := diffpair
+SCHEMATICS := diffpair scamp
 MATCHED := diffpair     # cells with matched devices, a guard ring and end dummies
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SOURCES := $(shell find sagprim -name '*.py')
 LAYOUTS := $(foreach k,$(KITS),build/$(k)/gds/.built)
-NETLISTS := $(foreach k,$(KITS),$(foreach c,$(CELLS),build/$(k)/netlist/$(c).spice))
+NETLISTS := $(foreach k,$(KITS),$(foreach c,$(SCHEMATICS),build/$(k)/netlist/$(c).spice))
 
 # xschem wants a writable ~/.xschem; keep it inside build/
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
@@ -16,7 +17,7 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists test pytest check-layout sizing sizing-tables signoff clean
+.PHONY: all layouts netlists schematics test pytest check-layout sizing sizing-tables signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -32,10 +33,11 @@ build/%/gds/.built: $(SOURCES)
 
 # NETLISTS
 define netlist_rule
-build/$(1)/netlist/%.spice: xschem/$(1)/%.sch xschem/$(1)/%.sym
+build/$(1)/netlist/%.spice: xschem/$(1)/%.sch xschem/$(1)/%.sym $(wildcard xschem/$(1)/*.sch xschem/$(1)/*.sym)
 	@mkdir -p $$(@D) $(XSCHEM_HOME)/.xschem
 	rm -f $$@
-	cd xschem/$(1) && HOME=$(XSCHEM_HOME) PDK=$(PDK_$(1)) xschem --rcfile $(XSCHEM_RC_$(1)) -n -s -q -x \
+	cd xschem/$(1) && HOME=$(XSCHEM_HOME) PDK=$(PDK_$(1)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem/$(1) \
+		xschem --rcfile $(XSCHEM_RC_$(1)) -n -s -q -x \
 		--tcl 'set undo_type memory' -o $(CURDIR)/$$(@D) -N $$(@F) $$*.sch > $(CURDIR)/$$@.log 2>&1
 	@test -s $$@ || { cat $$@.log; echo "xschem wrote no $$@"; exit 1; }
 endef
@@ -61,6 +63,12 @@ sizing:
 sizing-tables:
 	$(PYTHON) -m sagprim.sizing.gmid
 	$(PYTHON) -m sagprim.sizing.scamp --write > /dev/null
+	$(PYTHON) -m sagprim.schematic.scamp > /dev/null
+
+# SCHEMATICS
+# the amplifier's xschem cells from the sizes tables; committed, so run it after a resize
+schematics:
+	$(PYTHON) -m sagprim.schematic.scamp
 
 # TESTS
 test: pytest check-layout sizing signoff

@@ -23,7 +23,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the summing nodes at VREF (1.0 V) and X at 0.35 V, N1 has 68 mV across it on SKY130. Its gm ro falls from about 50 to 4 and the DC gain loses 16 to 20 dB.
      - serious
      - A separate input level VCMI, checked in the headroom table at every corner. A2 is a PMOS-input folded cascode.
-     - sizing headroom table, run in CI by ``make sizing`` and ``tests/test_sizing.py``: VCMI is 1.015 V on SKY130 and 0.589 V on SG13G2, and N1's saturation holds at every locked corner with at least 58 and 22 mV. The ac bench's printed operating point is not written yet.
+     - sizing headroom table, run in CI by ``make sizing`` and ``tests/test_sizing.py``: VCMI is 1.059 V on SKY130 and 0.569 V on SG13G2, and N1's saturation holds at every locked corner. The ac bench runs in CI on the schematic at every locked corner and prints its operating point (``vcmi_v``, ``x1p_v``, ``cs2_v``), with a DC gain of at least 141 dB on SKY130 and 108 dB on SG13G2.
    * - R3
      - Vgs8 peaks at -40 C, not at ss_hot. Sized at ss_hot, N8 gives 0.54 V at ff_cold and the SKY130 swing falls to about 1.50 Vpp. At the ss -40 C crossing X1cm reaches 1.43 to 1.45 V against a 1.40 V ceiling.
      - serious
@@ -33,7 +33,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - An nfet_01v8 zero-nulling device with its gate at VDD measures 0.16 to 8 GOhm at X1 = 1.2 to 1.45 V on SKY130, so C1 is open and the phase margin fails. NMOS reset switches fail the same way.
      - serious
      - A PMOS in triode with its gate at VSS (or a replica-biased device) on the X1 side of C1, and CMOS reset switches. The sizing code tabulates each resistance at every corner.
-     - sizing resistance table, run in CI: a PMOS of 8/0.15 um with its gate at VSS gives 0.78 to 1.02 kOhm on SKY130, and a CMOS pair 0.57 to 1.16 kOhm on SG13G2, at the locked corners. The CMOS output reset of SKY130 misses its budget at ff_cold and is listed. The loopgain bench is not written yet.
+     - sizing resistance table, run in CI: a PMOS of 8/0.15 um with its gate at VSS gives 0.78 to 1.02 kOhm on SKY130, and a CMOS pair 0.57 to 1.16 kOhm on SG13G2, at the locked corners. The CMOS output reset of SKY130 misses its budget at ff_cold and is listed. The loopgain bench runs in CI on the schematic, where the SKY130 phase margin is at least 71.2 deg (ff_cold) with the PMOS nulling device.
    * - R5
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
@@ -43,7 +43,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - The loop from X1 through CS2 and D to N8 never reaches a port, so a probe at the outputs reports the second loop only.
      - serious
      - The first loop is judged from its response to an IBIAS step at X1P and X1N, compared once with a probe at D in a schematic-only copy.
-     - cmloop bench. Not written yet, not run.
+     - cmprobe bench, in CI on the schematic at every locked corner: a probe at D in a copy of the netlist reads 64.2 deg (SKY130) and 73.5 deg (SG13G2) at the least. The IBIAS step of the cmloop bench runs too, but the first loop rings too little for its peak decay to read a margin, which is a listed miss.
    * - R7
      - With the smallest SKY130 pair, C5 = C6 = 25 fF and a 100 kOhm A3 output, the uncompensated error is 13.5 mV but the widened dummy gives only 7.4 mV, so the fault passes cm_error.
      - serious
@@ -68,7 +68,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - The loopgain bench's summing nodes touch only capacitors and gates, so they settle at a capacitive divider of the supply ramp.
      - minor
      - They are biased at VCMI through a large bench resistor, and the bench prints the level.
-     - loopgain bench. Not written yet, not run.
+     - loopgain bench, in CI on the schematic: 100 MOhm to VCMI with a DC-only differential servo, and the bench prints the summing nodes' level (``sump_v``, ``sumn_v``), within 1.2 mV of VCMI at every locked corner.
    * - R12
      - The threshold table left out the locked ff -40 C corner.
      - minor
@@ -94,7 +94,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - A3 and C5/C6 sense the outputs inside the cell, so a probe at the output pins opens neither the second common-mode loop nor, in the PGA, the loop through Co.
      - serious
      - The second loop is judged from the closed loop's response, compared once with a probe at G9 in a schematic copy. The PGA brings the output ends of Co to pins FBP/FBN for its probe.
-     - cmloop bench and the PGA loopgain bench. Not written yet, not run.
+     - cmprobe bench, in CI on the schematic: a probe at G9 in a copy of the netlist reads 49.5 deg (SKY130) and 80.0 deg (SG13G2) at ff_cold, the least. The cmloop bench's VREF step runs beside it. The PGA loopgain bench is not built yet.
    * - R17
      - A cascode on the bootstrapped switch's gate pull-down rises only to VDD minus a threshold, so at a 1.04 V input it holds about 2 V on SKY130, over the kit's 1.8 V.
      - serious
@@ -104,7 +104,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - From a two-pole model: a current step into the outputs reads 39 degrees for a true 52, and an IBIAS step filtered by a slow bias pole shows no overshoot for a true 39.
      - serious
      - The second loop from a VREF step, which the output common mode follows as T/(1 + T). The first loop from the decay of successive ringing peaks at X1P/X1N. Each compared with a probe in a schematic copy at tt and at the corner with the least margin.
-     - cmloop bench. Not written yet, not run.
+     - cmloop and cmprobe benches, in CI on the schematic at every locked corner. Compared at tt and ff_cold: the VREF step reads the second loop 6 deg below the probe at G9 on SKY130 and 18 deg below on SG13G2, and the first loop does not ring enough for the peak decay. The step methods are kept as stretch rows, and the project's rows read the probes (Hand sizing of scamp, The schematic against the hand design).
    * - R19
      - A bench that starts inside the on phase leaves the boost capacitor uncharged, so the bootstrapped gate reaches 1.67 V instead of 2.74 V and 71 mV of a 0.8 V difference remains after the first reset.
      - minor

@@ -1,7 +1,7 @@
 Hand sizing of scamp
 ====================
 
-The hand design of the amplifier is code (``sagprim.sizing``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every figure below comes from ``make sizing`` on 2026-12-24, which prints the same tables. The sizes tables that the schematics will carry are ``sagprim/sizing/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.sizing.scamp --write``.
+The hand design of the amplifier is code (``sagprim.sizing``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every figure below comes from ``make sizing`` on 2026-12-24, which prints the same tables. The sizes tables that the schematics carry are ``sagprim/sizing/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.sizing.scamp --write``.
 
 gm/Id tables
 ------------
@@ -13,7 +13,7 @@ Each table holds one 2 um finger at four lengths (0.15 or 0.13, 0.5, 1 and 2 um)
 The design
 ----------
 
-Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in each second-stage branch and 600 uA in N9. N3 carries seven eighths of the first-stage tail and N8 the rest. The main devices are listed here. The sizes tables also hold the boosters, A3, the switches and the levels.
+Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in each second-stage branch and 600 uA in N9. N3 carries seven eighths of the first-stage tail and N8 the rest. A3 runs two 20 uA tails with its input pairs at gm/Id 20, and its output diode, an N9 replica at 50 uA, sets 2 kOhm at G9A. The main devices are listed here. The sizes tables also hold the boosters, A3 with its output diode, its pair of N6 replicas and its trimmed source, the switches, the inverter T1 and the RST inverter, the bias block and the levels. A capacitor's row gives the sides of its square MIM plate as w and l and the model's capacitance of that plate in the column value.
 
 .. list-table::
    :header-rows: 1
@@ -59,24 +59,29 @@ Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in eac
      - 192/0.5
      - Vgs9, which is S3's node voltage
    * - C1, C2
-     - 600 fF
-     - 600 fF
+     - 600 fF, 17.17 um plate
+     - 600 fF, 19.95 um plate
      - unity-gain frequency about 150 MHz at tt
    * - C3 to C6
-     - 50 fF
-     - 50 fF
+     - 50 fF, 4.85 um plate
+     - 50 fF, 5.72 um plate
      - loading of X1 and the outputs, residual charge on 100 fF
    * - S2, S3 main N10
      - 4/0.15, 8/0.15
      - 2/0.13, 6/0.13
-     - seven time constants of D and G9 in a quarter phase at ss_hot
+     - seven time constants of D and G9 in a quarter phase at ss_hot, G9 with a 1 kOhm A3 (S3 now misses, see Switches)
 
 On SKY130 the pfet needs very wide devices in weak inversion, so no PMOS there runs above gm/Id 14. A2's input pair is a short pfet (0.15 um), whose lower threshold keeps V(X) inside its input range. N6 and N7 sit in an isolated p-well with their bodies on CS2, which the headroom of X1 needs on SKY130. On SG13G2 their bodies stay on VSS. The zero-nulling device is a PMOS of 8/0.15 um in triode with its gate at VSS on SKY130, and a CMOS pair (6 and 12 um at 0.13 um) on SG13G2, where X1 sits near mid-supply.
+
+Bias block
+~~~~~~~~~~
+
+The bias block mirrors the 10 uA IBIAS from a long NMOS reference diode into 8 NMOS branch sinks and, through a long PMOS diode, into 8 PMOS branch sources, all 2 um long at gm/Id 10, so it runs 17 branches of 10 uA. The branches feed a replica diode for every current source of the amplifier, a long diode for each booster cascode gate that leaves 0.2 V under the cascode, the VX diode and the VY follower. Schematic of scamp, section Bias block, gives the circuit.
 
 VREF and VCMI
 -------------
 
-VREF is placed at the middle of the output range that the four locked corners share, and VCMI at the middle of the window between the tail limit (VCMI - Vgs1 >= Vdsat3 + 50 mV) and N1's saturation.
+VREF is placed at the middle of the output range that the four locked corners share, and VCMI at the middle of the window between the tail limit (VCMI - Vgs1 >= Vdsat3 + 50 mV) and N1's saturation. V(X) and VSD3 are no longer fixed. V(X) is the gate voltage of the VX diode, and VSD3 is the source-gate voltage of the VY diode less that of the P1 replica whose gate it sets, so the sizing code computes both at each corner and the headroom rows use them. The table gives them at tt and, in brackets, over the four locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -86,18 +91,18 @@ VREF is placed at the middle of the output range that the four locked corners sh
      - SG13G2
    * - VREF (window for the swing row)
      - 1.085 V (1.073 to 1.097 V)
-     - 0.634 V (0.596 to 0.672 V)
+     - 0.635 V (0.597 to 0.672 V)
    * - VCMI (window)
-     - 1.015 V (0.957 to 1.073 V)
-     - 0.589 V (0.567 to 0.611 V)
+     - 1.059 V (0.961 to 1.158 V)
+     - 0.569 V (0.562 to 0.576 V)
    * - V(X), A2's reference
-     - 0.50 V
-     - 0.44 V
+     - 0.60 V (0.58 to 0.63 V)
+     - 0.42 V (0.39 to 0.46 V)
    * - VSD3, A1's reference below VDD
-     - 0.18 V
-     - 0.20 V
+     - 0.18 V (0.16 to 0.20 V)
+     - 0.20 V (0.17 to 0.23 V)
 
-The SKY130 VREF window is 24 mV wide. The swing row is met at the locked corners with 46 mV of margin in Vpp, as the review expected.
+The SKY130 VREF window is 24 mV wide. The swing row is met at the locked corners with 46 mV of margin in Vpp, as the review expected. The SG13G2 VCMI window is narrow. The tail bounds it at ss_hot and N1's saturation at ff_cold, each 7 mV from VCMI.
 
 Rows of the specification
 -------------------------
@@ -115,34 +120,34 @@ Each row as the hand design predicts it at its worst locked corner. The supply c
      - Margin
    * - DC gain
      - >= 70 dB
-     - 122.1 dB (ss_hot)
-     - 52.1 dB
-     - 103.0 dB (ss_hot)
-     - 33.0 dB
+     - 122.3 dB (ss_hot)
+     - 52.3 dB
+     - 103.9 dB (ss_hot)
+     - 33.9 dB
    * - phase margin, gain of 2
      - >= 55 deg
      - 81.7 deg (tt_low)
      - 26.7 deg
-     - 79.5 deg (ff_cold)
-     - 24.5 deg
+     - 79.6 deg (ff_cold)
+     - 24.6 deg
    * - phase margin, -6 dB code
      - >= 55 deg
      - 80.8 deg (tt_low)
      - 25.8 deg
-     - 77.9 deg (ff_cold)
-     - 22.9 deg
+     - 78.0 deg (ff_cold)
+     - 23.0 deg
    * - swing
      - >= 1.6 / 1.0 Vpp
      - 1.646 Vpp (ss_hot)
      - 0.046 V
-     - 1.152 Vpp (ss_hot)
-     - 0.152 V
+     - 1.149 Vpp (ss_hot)
+     - 0.149 V
    * - settling
      - <= 40 ns
-     - 15.5 ns (ss_hot)
-     - 24.5 ns
-     - 16.5 ns (ss_hot)
-     - 23.5 ns
+     - 15.4 ns (ss_hot)
+     - 24.6 ns
+     - 16.4 ns (ss_hot)
+     - 23.6 ns
    * - CM error, S3 residual only
      - <= 10 mV
      - 0.26 mV (ff_cold)
@@ -151,10 +156,10 @@ Each row as the hand design predicts it at its worst locked corner. The supply c
      - 8.8 mV
    * - supply current
      - <= 3 / 2.5 mA
-     - 1.02 mA (tt)
-     - 1.98 mA
-     - 1.09 mA (tt)
-     - 1.41 mA
+     - 1.07 mA (tt)
+     - 1.93 mA
+     - 1.14 mA (tt)
+     - 1.36 mA
 
 The gain is G1 G2 with G1 = gmN1 (roN1 A2 gmN4 roN4 || roP3 A1 gmP1 roP1) and G2 = gmN6 (roN6 || roP5). G2 is 34 dB on SKY130 and about 22 dB on SG13G2, where the short N6 has little intrinsic gain. The boosters give 36 to 55 dB. These gains come from small-signal resistances in the tables and take no account of the output's excursion, so the swing and hold benches will read less.
 
@@ -176,27 +181,27 @@ Settling is slewing plus linear settling. The slew rate is the smaller of 2 I1 /
      - SKY130
      - SG13G2
    * - gm1, gm6
-     - 0.56 mS, 4.5 mS
+     - 0.57 mS, 4.5 mS
      - 0.71 mS, 6.6 mS
    * - gm1 / C1
      - 150 MHz
-     - 188 MHz
+     - 189 MHz
    * - nulling resistance
-     - 0.93 kOhm (0.78 to 1.02 over the corners)
-     - 0.80 kOhm (0.57 to 1.16)
+     - 0.93 kOhm (0.78 to 1.02 over the locked corners)
+     - 0.80 kOhm (0.57 to 1.15)
    * - phase margin, gain of 2 and -6 dB code
-     - 82.5 and 81.9 deg
-     - 83.3 and 82.5 deg
+     - 82.5 and 81.8 deg
+     - 83.3 and 82.4 deg
    * - settling (slewing + linear)
      - 14.0 ns
      - 13.3 ns
 
-Both boosters have their unity-gain frequency inside the window from beta times the amplifier's unity-gain frequency to the second pole, at every locked corner and crossing on both kits (SKY130: A1 135 to 169 MHz, A2 99 to 144 MHz, against 64 to 248 MHz; SG13G2: A1 106 to 143 MHz, A2 89 to 132 MHz, against 76 to 266 MHz). The doublet's time constant is therefore at most 1.8 ns, well inside the 40 ns.
+Both boosters have their unity-gain frequency inside the window from beta times the amplifier's unity-gain frequency to the second pole, at every locked corner and crossing on both kits (SKY130 A1 135 to 169 MHz and A2 99 to 141 MHz, against 65 to 249 MHz. SG13G2 A1 105 to 143 MHz and A2 90 to 131 MHz, against 75 to 266 MHz). The doublet's time constant is therefore at most 1.8 ns, well inside the 40 ns.
 
 Headroom
 --------
 
-Every inequality of the plan's headroom table is printed with its margin at every corner, together with the saturation of N1, N4, P1 and P3 and the input and output ranges of both boosters. All margins are positive at the four locked corners on both kits. The tightest are listed here.
+Every inequality of the plan's headroom table is printed with its margin at every corner, together with the saturation of N1, N4, P1 and P3 and the input and output ranges of both boosters. V(X) and VSD3 in these rows are the bias block's values at each corner. On SKY130 all margins are positive at the four locked corners. On SG13G2 ss_hot misses two rows. There the diodes raise V(X) to 0.46 V and VSD3 to 0.23 V, so N4's gate sits 6 mV above A2's highest output and P1 is 4 mV short of its saturation limit. This is a listed miss, a strict xfail in the sizing tests and a row in the pending list. The tightest margins at the locked corners are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -205,36 +210,36 @@ Every inequality of the plan's headroom table is printed with its margin at ever
      - Inequality
      - Least margin (corner)
    * - SKY130
-     - VSD3 >= Vdsat3 + 50 mV
-     - 7 mV (ss_hot)
+     - VREF + swing/4 <= VDD - Vdsat5
+     - 12 mV (ss_hot)
    * - SKY130
      - VREF - swing/4 >= Vgs8 + Vdsat6
      - 12 mV (ff_cold)
    * - SKY130
-     - VREF + swing/4 <= VDD - Vdsat5
-     - 12 mV (ss_hot)
-   * - SKY130
-     - VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV
-     - 21 mV (tt_low)
-   * - SG13G2
      - VSD3 >= Vdsat3 + 50 mV
-     - 10 mV (ss_hot)
+     - 13 mV (ff_cold)
+   * - SKY130
+     - V(X) + Vgs4 <= highest output of A2
+     - 15 mV (tt_low)
    * - SG13G2
      - V(X) + Vgs4 <= highest output of A2
-     - 12 mV (ss_hot)
+     - -6 mV (ss_hot), misses
+   * - SG13G2
+     - VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV
+     - -4 mV (ss_hot), misses
    * - SG13G2
      - V(X) - tail >= Vdsat1 + 50 mV
-     - 22 mV (ss_hot)
+     - 7 mV (ff_cold)
    * - SG13G2
      - VCMI - Vgs1 >= Vdsat3 + 50 mV
-     - 22 mV (ss_hot)
+     - 7 mV (ss_hot)
 
 Vdsat is the model's own saturation voltage. PSP, the SG13G2 model, reports 0.11 to 0.14 V even in weak inversion, so the SG13G2 margins are conservative.
 
 Switches
 --------
 
-The budget is seven time constants in a quarter of the 50 ns phase (12.5 ns). The reset across OUTP/OUTN sees half of each output's load, the reset across X1P/X1N half of X1's capacitance, and S2 and S3 the held node through the resistance of what drives it (CS2, or A3's 1 kOhm).
+The budget is seven time constants in a quarter of the 50 ns phase (12.5 ns). The reset across OUTP/OUTN sees half of each output's load, the reset across X1P/X1N half of X1's capacitance, and S2 and S3 the held node through the resistance of what drives it (CS2, or A3's 2 kOhm).
 
 .. list-table::
    :header-rows: 1
@@ -247,15 +252,17 @@ The budget is seven time constants in a quarter of the 50 ns phase (12.5 ns). Th
      - 3.6 ns (ss_hot)
    * - reset across the outputs, CMOS
      - 14.3 ns (ff_cold), misses
-     - 10.0 ns (ss_hot)
+     - 9.9 ns (ss_hot)
    * - S2
-     - 7.3 ns (ss_hot)
+     - 7.2 ns (ss_hot)
      - 5.1 ns (ss_hot)
    * - S3
-     - 11.9 ns (ss_hot)
-     - 10.8 ns (ss_hot)
+     - 17.4 ns (ss_hot), misses
+     - 16.7 ns (ss_hot), misses
 
 The CMOS output reset of SKY130 misses at ff_cold (2.4 kOhm at 1.085 V, where both devices are near threshold at -40 C), as the plan expected. The switch table of the next build step decides it, probably as a bootstrapped switch.
+
+S3 misses at every locked corner on both kits, with 12.8 to 17.4 ns on SKY130 and 13.7 to 16.7 ns on SG13G2. A3's output resistance of 2 kOhm is most of S3's 3.2 kOhm (SKY130) and 2.8 kOhm (SG13G2) at ss_hot, so a wider N10 gains little. A3 was given 2 kOhm for the accuracy and margin of the second common-mode loop (Schematic of scamp). G9 sits inside that loop, which settles faster than the open RC suggests, so the hold bench decides whether phase 1 is long enough. The miss is listed.
 
 Charge of S2 and S3
 -------------------
@@ -278,14 +285,14 @@ The main device's channel charge and overlap are split by the slope model of She
      - -46.2 / -35.4 / -45.0 / -34.8
      - -53.9 / -45.0 / -55.5 / -46.2
 
-A transient of S3's main device on a 200 fF held capacitor, with a 1 kOhm source in place of A3 (``tests/test_sizing_devices.py``), leaves 27 % more charge than the hand model on SKY130 and 9 % less on SG13G2. With the half-width dummy it leaves -3.6 mV on SKY130 and -2.0 mV on SG13G2, where the hand model gives +0.5 and +1.4 mV. The residual is the difference of two charges of similar size, so the hand model cannot predict it. Moved onto C5 + C6 = 100 fF, the simulated residual is about 7 mV of output CM error on SKY130 and 4 mV on SG13G2, which leaves little of the 10 mV for A3's offset and the load current. The hold bench on the schematic decides the cm_error row, and the miss of the hand model is listed in the pending list.
+A transient of S3's main device on a 200 fF held capacitor, with a 1 kOhm source in place of A3 (``tests/test_sizing_devices.py``), leaves 27 % more charge than the hand model on SKY130 and 9 % less on SG13G2. The test still drives the switch through 1 kOhm, the output resistance of the earlier A3. With the half-width dummy it leaves -3.6 mV on SKY130 and -2.0 mV on SG13G2, where the hand model gives +0.5 and +1.4 mV. The residual is the difference of two charges of similar size, so the hand model cannot predict it. Moved onto C5 + C6 = 100 fF, the simulated residual is about 7 mV of output CM error on SKY130 and 4 mV on SG13G2, which leaves little of the 10 mV for A3's offset and the load current. The hold bench on the schematic decides the cm_error row, and the miss of the hand model is listed in the pending list.
 
 The widened-dummy fault is predicted at 34.8 mV on SKY130 (tt_low) and 45.0 mV on SG13G2 (ss_hot), the least of the locked corners, so its margin over 10 mV is 24.8 mV and 35.0 mV. N10's widths come from the switch budget above and C5, C6 from the load and residual budget. Neither was chosen for the fault.
 
 Supply current
 --------------
 
-At tt the hand design draws 1.02 mA on SKY130 and 1.09 mA on SG13G2: 80 uA in the first stage, 600 uA in the second, 128 and 200 uA in the four boosters, 120 uA in A3 (its 1 kOhm output needs about 100 uA) and 90 uA in the bias block with IBIAS.
+At tt the hand design draws 1.07 mA on SKY130 and 1.14 mA on SG13G2: 80 uA in the first stage, 600 uA in the second, 128 and 200 uA in the four boosters, 90 uA in A3 (two 20 uA tails and the 50 uA diode of its 2 kOhm output) and 170 uA in the bias block, 17 branches of 10 uA with IBIAS's own.
 
 Crossings
 ---------
@@ -298,11 +305,11 @@ Both crossings were evaluated and these miss. They are listed in ``signoff/pendi
    * - Kit, crossing
      - Misses
    * - SKY130, ss -40 C at 1.62 V
-     - X1 ceiling by 14 mV, P1 saturation by 98 mV, output low by 28 mV, swing 1.49 Vpp, S3 does not conduct (cm_error 32 mV from the dummy alone)
+     - X1 ceiling by 15 mV, P1 saturation by 66 mV, A2's output ceiling by 84 mV and its input range by 98 mV, output low by 27 mV, swing 1.49 Vpp, S3 does not conduct (cm_error 32 mV from the dummy alone)
    * - SG13G2, ss -40 C at 1.08 V
-     - X1 ceiling by 30 mV, P1 saturation by 133 mV, output low by 22 mV, swing 0.91 Vpp
+     - X1 ceiling by 31 mV, P1 saturation by 107 mV, A2's output ceiling by 13 mV, the tail by 10 mV, output low by 22 mV, swing 0.91 Vpp
    * - SG13G2, ff 85 C at 1.08 V
-     - N1 saturation by 66 mV and N4 saturation by 198 mV, because X1 falls to 0.48 V
+     - N1 saturation by 116 mV, N4 saturation by 127 mV and the input pair's limit by 19 mV, because X1 falls to 0.43 V
 
 Comparisons with simulation
 ---------------------------
@@ -345,15 +352,131 @@ Each kind of hand figure is compared once with ngspice, in ``tests/test_sizing_d
    * - crossover, phase margin (both feedback factors)
      - AC loop gain of a macromodel with the design's numbers
      - 5 %, 3 deg
-     - 70.0 MHz, 82.5 deg, equal
-     - 78.0 MHz, 83.3 deg, equal
+     - 70.2 MHz, 82.5 deg, equal
+     - 78.1 MHz, 83.3 deg, equal
    * - linear settling
      - transient of the same macromodel
      - 10 %
-     - 13.4 / 13.7 ns
+     - 13.4 / 13.6 ns
      - 12.5 / 12.6 ns
 
-Five cases stay in as listed misses: three single fingers of 4 to 8 um against the 2 um table (0.73 to 1.32 times the resistance), and the half-width residual on each kit. The macromodel check compares the node equations with a circuit built from the same numbers, so it proves the arithmetic and the phase bookkeeping, not the transistor-level amplifier. That comparison comes with the schematic's loopgain bench.
+Five cases stay in as listed misses: three single fingers of 4 to 8 um against the 2 um table (0.73 to 1.32 times the resistance), and the half-width residual on each kit. The macromodel check compares the node equations with a circuit built from the same numbers, so it proves the arithmetic and the phase bookkeeping, not the transistor-level amplifier. The schematic's benches below make that comparison.
+
+The schematic against the hand design
+-------------------------------------
+
+The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and the small-signal and supply benches run on their netlists through signoff. The figures below come from ``signoff run signoff/scamp_sky130.toml`` and ``signoff run signoff/scamp_sg13g2.toml`` on 2026-12-24, which simulate every bench on the schematic at the four locked corners. Each run's deck and printed figures are in ``build/signoff/scamp_KIT/spec/BENCH/CORNER/``, and ``signoff sim signoff/scamp_KIT.toml BENCH --schematic`` repeats one bench. The hand figures are those of ``make sizing``.
+
+.. list-table:: SKY130, tt / ss_hot / ff_cold / tt_low
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Hand
+   * - DC gain (ac)
+     - 145.9 / 141.3 / 149.0 / 143.1 dB
+     - 138.7 / 122.3 / 147.6 / 133.0 dB
+   * - open-loop unity gain (ac)
+     - 166 / 128 / 209 / 155 MHz
+     - 150 / 133 / 175 / 150 MHz (gm1 / C1)
+   * - phase margin, gain of 2 (loopgain)
+     - 76.0 / 78.5 / 71.2 / 74.6 deg
+     - 82.5 / 82.1 / 82.0 / 81.7 deg
+   * - crossover, gain of 2
+     - 73 / 58 / 93 / 72 MHz
+     - 70 / 62 / 81 / 70 MHz
+   * - phase margin, -6 dB code
+     - 73.1 / 76.1 / 67.2 / 71.4 deg
+     - 81.8 / 81.3 / 81.2 / 80.8 deg
+   * - crossover, -6 dB code
+     - 98 / 78 / 124 / 95 MHz
+     - 93 / 82 / 108 / 92 MHz
+   * - first CM loop, probe at D (cmprobe)
+     - 68.7 / 69.9 / 64.2 / 66.6 deg
+     - none
+   * - second CM loop, probe at G9 (cmprobe)
+     - 51.4 / 55.3 / 49.5 / 53.3 deg
+     - none
+   * - second CM loop, VREF step (cmloop)
+     - 45.5 / 49.5 / 43.0 / 47.0 deg
+     - none
+   * - X1 common mode, CS2 (ac)
+     - 1.257, 0.545 / 1.213, 0.513 / 1.321, 0.590 / 1.256, 0.546 V
+     - 1.270, 0.555 / 1.236, 0.528 / 1.325, 0.592 / 1.270, 0.555 V
+   * - output CM against VREF, phase 1 (ac)
+     - -2.7 / -2.1 / -0.8 / -0.1 mV
+     - none
+   * - PSRR at 1 MHz, differential and single-ended (psrr)
+     - 102.6, 75.6 / 100.4, 71.4 / 104.6, 77.1 / 102.0, 71.4 dB
+     - none
+   * - input noise at 1 MHz (noise)
+     - 23.9 / 25.4 / 22.5 / 23.9 nV/rtHz
+     - none
+   * - supply current at tt (supply)
+     - 1.075 mA
+     - 1.068 mA
+
+.. list-table:: SG13G2, tt / ss_hot / ff_cold / tt_low
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Hand
+   * - DC gain (ac)
+     - 119.6 / 107.6 / 124.2 / 118.0 dB
+     - 112.4 / 103.9 / 119.7 / 110.2 dB
+   * - open-loop unity gain (ac)
+     - 161 / 123 / 205 / 157 MHz
+     - 189 / 163 / 227 / 189 MHz (gm1 / C1)
+   * - phase margin, gain of 2 (loopgain)
+     - 79.1 / 82.1 / 74.3 / 79.0 deg
+     - 83.3 / 87.6 / 79.6 / 84.8 deg
+   * - crossover, gain of 2
+     - 75 / 58 / 100 / 74 MHz
+     - 78 / 69 / 93 / 78 MHz
+   * - phase margin, -6 dB code
+     - 75.9 / 79.9 / 69.4 / 75.7 deg
+     - 82.4 / 87.7 / 78.0 / 84.3 deg
+   * - crossover, -6 dB code
+     - 100 / 77 / 132 / 98 MHz
+     - 103 / 92 / 122 / 104 MHz
+   * - first CM loop, probe at D (cmprobe)
+     - 75.4 / 74.1 / 73.5 / 73.8 deg, read one turn down
+     - none
+   * - second CM loop, probe at G9 (cmprobe)
+     - 84.5 / 86.9 / 80.0 / 84.9 deg
+     - none
+   * - second CM loop, VREF step (cmloop)
+     - 66.1 / 67.3 / 63.3 / 66.5 deg
+     - none
+   * - X1 common mode, CS2 (ac)
+     - 0.674, 0.229 / 0.693, 0.232 / 0.667, 0.232 / 0.671, 0.229 V
+     - 0.644, 0.213 / 0.660, 0.210 / 0.642, 0.221 / 0.644, 0.213 V
+   * - output CM against VREF, phase 1 (ac)
+     - -4.2 / +7.2 / -7.7 / +1.0 mV
+     - none
+   * - PSRR at 1 MHz, differential and single-ended (psrr)
+     - 107.2, 65.2 / 104.4, 60.7 / 109.9, 69.9 / 106.8, 64.4 dB
+     - none
+   * - input noise at 1 MHz (noise)
+     - 11.5 / 13.8 / 9.1 / 11.5 nV/rtHz
+     - none
+   * - supply current at tt (supply)
+     - 1.312 mA
+     - 1.140 mA
+
+Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees.
+
+These differences exceed 20 % and have a reason.
+
+- The DC gain in dB agrees within 16 %, but above 100 dB that is a factor of 10 or more in gain. Both figures depend on the output conductances of boosted cascodes, which the tables give at three drain voltages only. The row holds with more than 37 dB to spare either way.
+- The open-loop unity gain of SG13G2 at ss_hot reads 25 % below gm1 / C1. The second pole lies close above it there, and the ac bench reads the 0 dB point of the whole two-pole response, while the hand figure ignores the second pole. The crossover of the gain-of-2 loop, which the hand design computes with both poles, is 16 % low at that corner.
+
+The phase margins read 4 to 15 degrees below the hand figures, most at ff_cold. The hand loop holds two nodes, while the schematic adds the boosters' doublets, A3's and the CM loops' load on the outputs, and the nulling device's own capacitance. The supply current of SG13G2 is 15 % above the hand figure, because its bias branches carry 5 to 15 % more than 10 uA (N9 668 uA at tt against 600 uA), as the long reference devices leave them.
+
+The common-mode margins come from a Tian probe that the cmprobe bench inserts at S2's (S3's) held node in a copy of the netlist, in the gain-of-2 hold network of the cmloop bench. On SG13G2 the first loop's phase, followed from DC, rises through +180 degrees before the crossover. With D held fixed, the rest of the circuit is unstable in this network, which adds a pair of right-half-plane poles to T. A scratch transient at tt with D held by a source at its operating level showed it, with X1's common mode drifting from 0.674 to 0.603 V in 100 us. The closed loop is stable, as every transient of the cmloop bench shows, and the margin is read one turn down at the crossover (the bench prints ``cm1_turns = 1``). A scratch run of the probe with the inputs held at VCMI instead of the hold network read 75.5 degrees at 23.1 MHz with no turn. Neither scratch run is kept as a bench. The plan's step methods, the peak decay after an IBIAS step and the overshoot after a VREF step, are printed as stretch rows beside the probes. The first loop rings too little for the peak decay on either kit (at most one peak above 0.2 % of the excursion), and the VREF step reads the second loop 6 degrees low on SKY130 and 18 degrees low on SG13G2. These are listed misses in the probe tests, and the rows read the probes.
+
+The ac bench also reads the output common mode in phase 1, with both loops running. On SG13G2 it spreads over 15 mV across the corners, around a trimmed centre (Schematic of scamp), before any charge from S3 adds to it in hold. The hold bench decides the cm_error row.
 
 Commands
 --------
@@ -366,6 +489,8 @@ Commands
    * - ``make sizing``
      - prints the hand design of both kits (part of ``make test``)
    * - ``make sizing-tables``
-     - regenerates the gm/Id tables by ngspice, then the sizes tables
+     - regenerates the gm/Id tables by ngspice, then the sizes tables and the schematics
+   * - ``make schematics``
+     - regenerates the schematics from the sizes tables
    * - ``python -m sagprim.sizing.scamp --kit sky130``
      - one kit

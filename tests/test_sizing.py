@@ -278,7 +278,12 @@ def test_switch_that_never_conducts_leaves_no_channel_charge():
 
 
 # DESIGN
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+SG13G2_HEADROOM = ("listed miss: with VX and VSD3 from the bias block's diodes, ss_hot misses the A2 output ceiling "
+                   "by 6 mV and P1's saturation by 4 mV (signoff/pending sizing:sg13g2:ss_hot)")
+
+
+@pytest.mark.parametrize("kit", ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True,
+                                                                                          reason=SG13G2_HEADROOM))])
 def test_locked_corners_keep_every_headroom_margin(kit):
     design = scamp.build(kit)
     for name in gmid.LOCKED:

@@ -43,15 +43,20 @@ class KitFacts:
     length_offset: float  # um, drawn minus effective length
     mim: float  # F/um2
     min_width: float  # um, smallest width the kit models or draws for a switch
+    mim_model: str = ""
+    mim_grow: float = 0.0  # um the model adds to each side
+    mim_edge: float = 0.0  # F/um of perimeter
 
 
 FACTS = {
     "sky130": KitFacts(
         nmos="nfet_01v8", pmos="pfet_01v8", vdd=1.8, swing=1.6, supply_limit=3e-3,
-        cox=8.3e-15, overlap=0.25e-15, length_offset=0.024, mim=2e-15, min_width=0.42),
+        cox=8.3e-15, overlap=0.25e-15, length_offset=0.024, mim=2e-15, min_width=0.42,
+        mim_model="cap_mim_m3_1", mim_grow=0.15),
     "sg13g2": KitFacts(
         nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", vdd=1.2, swing=1.0, supply_limit=2.5e-3,
-        cox=9.9e-15, overlap=0.64e-15, length_offset=0.059, mim=1.5e-15, min_width=0.3),
+        cox=9.9e-15, overlap=0.64e-15, length_offset=0.059, mim=1.5e-15, min_width=0.3,
+        mim_model="cap_cmim", mim_edge=40e-18),
 }
 
 
@@ -89,6 +94,9 @@ class Design:
     bias_branches: int  # 10 uA branches in the bias block
     vref: float = 0.0  # set by choose_levels()
     vcmi: float = 0.0
+    bias: dict = dataclasses.field(default_factory=dict)  # set by bias_design()
+    logic: dict = dataclasses.field(default_factory=dict)  # inverters: (nmos W, pmos W), shortest length
+    a3_source_trim: float = 1.0  # width of A3's diode source against a P5 replica
 
 
 def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=1):
@@ -96,7 +104,7 @@ def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=
 
 
 def design_sky130():
-    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 10e-6
+    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
     f8 = 0.125
     parts = [
         device("N1", "n", 0.5, i1, 15, 0.4, 0.25, "input pair (and N2)", 2),
@@ -117,14 +125,15 @@ def design_sky130():
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sky130", devices={part.name: part for part in parts},
-        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.5, vsd3=0.18, n6_body_on_source=True,
+        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
         switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
-        nulling_widths=(0.0, 8.0), a3_output_ohm=1e3, bias_branches=8)
+        nulling_widths=(0.0, 8.0), a3_output_ohm=2e3, bias_branches=17,
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.97)
 
 
 def design_sg13g2():
-    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 10e-6
+    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
     f8 = 0.125
     parts = [
         device("N1", "n", 0.5, i1, 18, 0.2, 0.2, "input pair (and N2)", 2),
@@ -142,10 +151,11 @@ def design_sg13g2():
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sg13g2", devices={part.name: part for part in parts},
-        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.44, vsd3=0.2, n6_body_on_source=False,
+        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
         switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
-        nulling_widths=(6.0, 12.0), a3_output_ohm=1e3, bias_branches=8)
+        nulling_widths=(6.0, 12.0), a3_output_ohm=2e3, bias_branches=17,
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.82)
 
 
 def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_length=None, ceiling=None):
@@ -171,7 +181,7 @@ def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_leng
 def a3_devices(ia, length):
     """Two NMOS pairs on PMOS loads, output into a diode that N9 mirrors."""
     return [
-        device("A3_in", "n", length, ia / 2, 12, 0.3, 0.2, "A3 input pairs", 4),
+        device("A3_in", "n", length, ia / 2, 20, 0.3, 0.2, "A3 input pairs", 4),
         device("A3_tail", "n", length, ia, 12, 0.3, 0, "A3 tails", 2),
         device("A3_load", "p", length, ia, 12, 0.3, 0, "A3 loads", 2),
     ]
@@ -207,7 +217,118 @@ def size(design):
     for part in design.devices.values():
         point = device_table(design.kit, part.polarity, "tt").at_gm_id(part.length, part.vds, part.vsb, part.gm_id)
         part.width, part.fingers = round_width(part.current / point["id"])
+    return bias_design(design)
+
+
+# BIAS BLOCK
+BRANCH = 10e-6  # A, every bias branch
+CASCODE_STEP = 0.2  # V, drain-source of the device under each booster cascode
+DIODE_LENGTH = 2.0  # um, gate-bias diodes that are no replica
+REFERENCE_GM_ID = 10  # /V, reference and branch mirrors
+
+
+def sized(name, polarity, length, width, current, role, count=1):
+    width = round(width, 2)
+    return Device(name, polarity, length, current, role=role, count=count, width=width, fingers=fingers(width))
+
+
+def replica(design, name, of, current, role, count=1):
+    part = design.devices[of]
+    return sized(name, part.polarity, part.length, part.width * current / part.current, current, role, count)
+
+
+def diode_vgs(table, length, density):
+    """Gate voltage of a diode-connected device, whose drain sits at its gate."""
+    low, high = table.vds_grid[0], table.vds_grid[-1]
+    vgs = 0.5 * (low + high)
+    for _ in range(6):
+        vgs = table.vgs_at_current(length, min(max(vgs, low), high), 0.0, density)
+    return vgs
+
+
+def diode_width(table, length, vgs, current):
+    vds = min(max(vgs, table.vds_grid[0]), table.vds_grid[-1])
+    return current / table.at_vgs(length, vds, 0.0, vgs)["id"]
+
+
+def cascode_gate(design, name, step):
+    """Gate-source voltage of a booster cascode at tt, plus the step under its source."""
+    part = design.devices[name]
+    table = device_table(design.kit, part.polarity, "tt")
+    return step + table.at_current(part.length, 0.3, step, part.current / part.width)["vgs"]
+
+
+def bias_design(design):
+    """One 10 uA reference into N3's replica; every bias voltage from a diode of its own branch."""
+    kit = design.kit
+    ntable, ptable = device_table(kit, "n", "tt"), device_table(kit, "p", "tt")
+    # long reference and mirror devices: their drains sit far from their diodes' gate voltage
+    reference = {}
+    for polarity, table in (("n", ntable), ("p", ptable)):
+        point = table.at_gm_id(DIODE_LENGTH, table.vds_grid[1], 0.0, REFERENCE_GM_ID)
+        reference[polarity] = BRANCH / point["id"]
+    parts = [
+        sized("B_REF", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias reference diode (IBIAS)"),
+        sized("B_SINK", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias branch sinks", count=8),
+        sized("B_PREF", "p", DIODE_LENGTH, reference["p"], BRANCH, "bias source diode"),
+        sized("B_SOURCE", "p", DIODE_LENGTH, reference["p"], BRANCH, "bias branch sources", count=8),
+        replica(design, "B_N3", "N3", BRANCH, "N3 gate diode"),
+        replica(design, "B_P3", "P3", BRANCH, "P3 gate diode"),
+        replica(design, "B_P5", "P5", BRANCH, "P5 gate diode"),
+        replica(design, "B_A2T", "A2_tail", BRANCH, "A2 tail gate diode"),
+        replica(design, "B_A2F", "A2_fold", BRANCH, "A2 folding source gate diode"),
+        replica(design, "B_A1T", "A1_tail", BRANCH, "A1 tail gate diode"),
+        replica(design, "B_A1F", "A1_fold", BRANCH, "A1 folding source gate diode"),
+        replica(design, "B_A3T", "A3_tail", BRANCH, "A3 tail gate diode"),
+    ]
+    for name, cascode in (("B_A2NC", "A2_foldcasc"), ("B_A2PC", "A2_mirrorcasc"),
+                          ("B_A1PC", "A1_foldcasc"), ("B_A1NC", "A1_mirrorcasc")):
+        polarity = design.devices[cascode].polarity
+        table = ntable if polarity == "n" else ptable
+        vgs = cascode_gate(design, cascode, CASCODE_STEP)
+        width = diode_width(table, DIODE_LENGTH, vgs, BRANCH)
+        parts.append(sized(name, polarity, DIODE_LENGTH, width, BRANCH, f"{cascode.replace('_', ' ')} gate diode"))
+
+    # VX: a diode at the A2 reference level
+    parts.append(sized("B_VX", "n", DIODE_LENGTH, diode_width(ntable, DIODE_LENGTH, design.vx, BRANCH), BRANCH,
+                       "A2 reference diode (VX)"))
+
+    # VY = VDD - VSD3: a P1 replica under a diode whose source-gate voltage is VSD3 larger
+    follower = replica(design, "B_VYR", "P1", BRANCH, "A1 reference follower (VY), P1 replica")
+    vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], design.vsd3, BRANCH / follower.width)["vgs"]
+    parts.append(follower)
+    parts.append(sized("B_VYC", "p", DIODE_LENGTH, diode_width(ptable, DIODE_LENGTH, vsg + design.vsd3, BRANCH),
+                       BRANCH, "A1 reference diode (VY)"))
+
+    # A3's output diode and its source
+    diode_current = a3_diode_current(design)
+    parts.append(replica(design, "A3_diode", "N9", diode_current, "A3 output diode, N9 replica"))
+    parts.append(replica(design, "A3_level", "N6", diode_current / 2, "A3 diode's drain at CS2, N6 replicas", count=2))
+    # the replica sits at VDD - V(G9), P5 at VDD - VREF, and A3's mirror sees a similar drain difference; both are
+    # systematic, so the source is trimmed to put the output common mode on VREF at tt (schematic operating point)
+    source = replica(design, "A3_source", "P5", diode_current, "A3 output diode source, trimmed P5 replica")
+    parts.append(sized(source.name, "p", source.length, source.width * design.a3_source_trim,
+                       diode_current * design.a3_source_trim, source.role))
+    design.bias = {part.name: part for part in parts}
     return design
+
+
+def references(design, corner):
+    """VX and VSD3 as the bias block makes them at a corner."""
+    if not design.bias:
+        return design.vx, design.vsd3
+    ntable = device_table(design.kit, "n", corner.point)
+    ptable = device_table(design.kit, "p", corner.point)
+    vx_diode = design.bias["B_VX"]
+    vx = diode_vgs(ntable, vx_diode.length, vx_diode.current / vx_diode.width)
+    diode, follower = design.bias["B_VYC"], design.bias["B_VYR"]
+    vsg_diode = diode_vgs(ptable, diode.length, diode.current / diode.width)
+    vsd3 = design.vsd3
+    for _ in range(4):
+        vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], vsd3,
+                                follower.current / follower.width)["vgs"]
+        vsd3 = vsg_diode - vsg
+    return vx, vsd3
 
 
 # OPERATING POINTS
@@ -255,12 +376,14 @@ def evaluate(design, corner_name):
     parts = design.devices
     vdd = corner.vdd
     result = {"corner": corner_name, "vdd": vdd}
+    vx, vsd3 = references(design, corner)
+    result["vx"], result["vsd3"] = vx, vsd3
 
     # tail node and input pair, with N1's body effect
     tail = 0.3 * vdd / 1.8
     for _ in range(12):
         n8 = corner.op(parts["N8"], tail)
-        n1 = corner.op(parts["N1"], design.vx - tail, tail)
+        n1 = corner.op(parts["N1"], vx - tail, tail)
         tail = 0.5 * tail + 0.5 * (design.vcmi - n1["vgs"])
     n3 = corner.op(parts["N3"], tail)
     cs2 = n8["vgs"]
@@ -272,10 +395,10 @@ def evaluate(design, corner_name):
     x1 = n6["vgs"] + cs2
 
     # cascodes
-    vy = vdd - design.vsd3
-    n4 = corner.op(parts["N4"], x1 - design.vx, design.vx)
-    p1 = corner.op(parts["P1"], vy - x1, design.vsd3)
-    p3 = corner.op(parts["P3"], design.vsd3)
+    vy = vdd - vsd3
+    n4 = corner.op(parts["N4"], x1 - vx, vx)
+    p1 = corner.op(parts["P1"], vy - x1, vsd3)
+    p3 = corner.op(parts["P3"], vsd3)
 
     # BOOSTERS
     a2 = booster(corner, parts, "A2", n4["cgg"])
@@ -283,12 +406,12 @@ def evaluate(design, corner_name):
 
     # HEADROOM
     ops = dict(n1=n1, n3=n3, n8=n8, n4=n4, p1=p1, p3=p3, n6=n6, p5=p5, a1=a1, a2=a2)
-    rows = headroom_rows(design, vdd, fact.swing, ops, dict(tail=tail, cs2=cs2, x1=x1))
+    rows = headroom_rows(design, vdd, fact.swing, ops, dict(tail=tail, cs2=cs2, x1=x1, vx=vx, vsd3=vsd3))
     limits = {row["name"]: row["limit"] for row in rows}
     output_low, output_high = limits["output_low"], limits["output_high"]
     result["headroom"] = rows
-    result["nodes"] = dict(tail=tail, cs2=cs2, x1=x1, x=design.vx, y=vy, output_low=output_low,
-                           output_high=output_high, n4_gate=design.vx + n4["vgs"], p1_gate=vy - p1["vgs"])
+    result["nodes"] = dict(tail=tail, cs2=cs2, x1=x1, x=vx, y=vy, output_low=output_low,
+                           output_high=output_high, n4_gate=vx + n4["vgs"], p1_gate=vy - p1["vgs"])
 
     # GAIN
     down = (1 / n1["gds"]) * (1 + a2["gain"]) * n4["gm"] / n4["gds"]
@@ -367,7 +490,8 @@ def headroom_rows(design, vdd, swing, ops, nodes):
     n1, n3, n8, n4, p1, p3, n6, p5, a1, a2 = (ops[key] for key in ("n1", "n3", "n8", "n4", "p1", "p3", "n6",
                                                                     "p5", "a1", "a2"))
     tail, cs2, x1 = nodes["tail"], nodes["cs2"], nodes["x1"]
-    vx, vy = design.vx, vdd - design.vsd3
+    vx, vsd3 = nodes.get("vx", design.vx), nodes.get("vsd3", design.vsd3)
+    vy = vdd - vsd3
     quarter = swing / 4
     row("tail", design.vcmi - n1["vgs"], n3["vdsat"] + MARGIN, ">=", "VCMI - Vgs1 >= Vdsat3 + 50 mV")
     row("tail_n8", tail, n8["vdsat"] + MARGIN, ">=", "tail node >= Vdsat8 + 50 mV")
@@ -378,7 +502,7 @@ def headroom_rows(design, vdd, swing, ops, nodes):
     row("first_output", x1, vdd - p3["vdsat"] - p1["vdsat"] - MARGIN, "<=",
         "Vgs6 + Vgs8 <= VDD - Vdsat3 - Vdsat1 - 50 mV")
     row("p1_saturation", vy - x1, p1["vdsat"] + MARGIN, ">=", "VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV")
-    row("p3_saturation", design.vsd3, p3["vdsat"] + MARGIN, ">=", "VSD3 >= Vdsat3 + 50 mV")
+    row("p3_saturation", vsd3, p3["vdsat"] + MARGIN, ">=", "VSD3 >= Vdsat3 + 50 mV")
     row("output_low", design.vref - quarter, cs2 + n6["vdsat"], ">=", "VREF - swing/4 >= Vgs8 + Vdsat6")
     row("output_high", design.vref + quarter, vdd - p5["vdsat"], "<=", "VREF + swing/4 <= VDD - Vdsat5")
     row("a2_input", vx, a2["input_high"], "<=", "V(X) inside A2's input range")
@@ -591,7 +715,7 @@ def supply(design):
     second = 2 * parts["P5"].current
     boosters = 2 * (2 * parts["A1_tail"].current) + 2 * (2 * parts["A2_tail"].current)
     a3 = 2 * parts["A3_tail"].current + a3_diode_current(design)
-    bias = design.bias_branches * 10e-6 + 10e-6
+    bias = design.bias_branches * BRANCH  # IBIAS's own branch included
     return dict(first=first, second=second, boosters=boosters, a3=a3, bias=bias,
                 total=first + second + boosters + a3 + bias)
 
@@ -692,40 +816,97 @@ def summary(kit, results):
 
 
 # SIZES TABLE
+def mim_side(kit, capacitance):
+    """Side of a square MIM plate, um, from the model's area, grown edge and perimeter terms."""
+    fact = facts(kit)
+    # area * (w + grow)^2 + 4 * edge * w = C, solved for w
+    a, b = fact.mim, 4 * fact.mim_edge
+    side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a) - fact.mim_grow
+    return round(side, 2)
+
+
+def mim_value(kit, side):
+    fact = facts(kit)
+    return fact.mim * (side + fact.mim_grow) ** 2 + 4 * fact.mim_edge * side
+
+
+def size_line(name, kind, part, role):
+    return (f"{name},{kind},{part.width:g},{part.length:g},{part.fingers},{part.count},"
+            f"{part.current * 1e6:.3g},,{role}")
+
+
 def write_sizes(design, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
         f"# generated by python -m sagprim.sizing.scamp --write from the gm/Id tables; do not edit",
-        f"# {design.kit} scamp; widths and lengths in um, currents in uA, capacitors in fF, levels in V",
-        "name,kind,w,l,fingers,count,current_ua,role",
+        f"# {design.kit} scamp; widths and lengths in um, currents in uA, value in fF (capacitors) or V (levels)",
+        "name,kind,w,l,fingers,count,current_ua,value,role",
     ]
     fact = facts(design.kit)
+    kind = lambda polarity: fact.nmos if polarity == "n" else fact.pmos
+    shortest = device_table(design.kit, "n", "tt").lengths[0]
     for part in design.devices.values():
-        kind = fact.nmos if part.polarity == "n" else fact.pmos
-        lines.append(f"{part.name},{kind},{part.width:g},{part.length:g},{part.fingers},{part.count},"
-                     f"{part.current * 1e6:.3g},{part.role}")
+        lines.append(size_line(part.name, kind(part.polarity), part, part.role))
     for name, width in design.switch_widths.items():
-        lines.append(f"{name}_N10,{fact.nmos},{width:g},{design.switch_length:g},{fingers(width)},1,0,{name} main")
-        lines.append(f"{name}_N11,{fact.nmos},{width / 2:g},{design.switch_length:g},{fingers(width / 2)},1,0,"
+        lines.append(f"{name}_N10,{fact.nmos},{width:g},{design.switch_length:g},{fingers(width)},1,0,,{name} main")
+        lines.append(f"{name}_N11,{fact.nmos},{width / 2:g},{design.switch_length:g},{fingers(width / 2)},1,0,,"
                      f"{name} half-width dummy")
     for node, (wn, wp) in design.reset_widths.items():
-        shortest = device_table(design.kit, "n", "tt").lengths[0]
-        lines.append(f"RST_{node}_N,{fact.nmos},{wn:g},{shortest:g},{fingers(wn)},2,0,reset across {node}P/{node}N")
-        lines.append(f"RST_{node}_P,{fact.pmos},{wp:g},{shortest:g},{fingers(wp)},2,0,reset across {node}P/{node}N")
-    for index, (polarity, kind) in enumerate((("n", fact.nmos), ("p", fact.pmos))):
+        lines.append(f"RST_{node}_N,{fact.nmos},{wn:g},{shortest:g},{fingers(wn)},1,0,,reset across {node}P/{node}N")
+        lines.append(f"RST_{node}_P,{fact.pmos},{wp:g},{shortest:g},{fingers(wp)},1,0,,reset across {node}P/{node}N")
+    for index, polarity in enumerate("np"):
         width = design.nulling_widths[index]
         if width:
-            shortest = device_table(design.kit, polarity, "tt").lengths[0]
-            lines.append(f"RZ_{polarity.upper()},{kind},{width:g},{shortest:g},{fingers(width)},2,0,"
+            lines.append(f"RZ_{polarity.upper()},{kind(polarity)},{width:g},{shortest:g},{fingers(width)},2,0,,"
                          f"nulling device in triode")
-    lines.append(f"C1,cap,{design.c1 * 1e15:g},,,2,,Miller capacitors C1 and C2")
-    lines.append(f"C3,cap,{design.c3 * 1e15:g},,,2,,first-stage CMFB C3 and C4")
-    lines.append(f"C5,cap,{design.c5 * 1e15:g},,,2,,second-stage CMFB C5 and C6")
-    lines.append(f"VREF,level,{design.vref:g},,,,,output common mode")
-    lines.append(f"VCMI,level,{design.vcmi:g},,,,,input common mode")
-    lines.append(f"VX,level,{design.vx:g},,,,,A2 reference (N1 drain)")
-    lines.append(f"VSD3,level,{design.vsd3:g},,,,,A1 reference below VDD (P3 source-drain)")
+    counts = {"T1": 2, "RSTINV": 1}
+    roles = {"T1": "inverter T1 of S2 and S3", "RSTINV": "RST inverter of the reset switches"}
+    for name, (wn, wp) in design.logic.items():
+        for polarity, width in (("n", wn), ("p", wp)):
+            lines.append(f"{name}_{polarity.upper()},{kind(polarity)},{width:g},{shortest:g},{fingers(width)},"
+                         f"{counts[name]},0,,{roles[name]}")
+    for part in design.bias.values():
+        lines.append(size_line(part.name, kind(part.polarity), part, part.role))
+    for name, value, role in (("C1", design.c1, "Miller capacitors C1 and C2"),
+                              ("C3", design.c3, "first-stage CMFB C3 and C4"),
+                              ("C5", design.c5, "second-stage CMFB C5 and C6")):
+        side = mim_side(design.kit, value)
+        lines.append(f"{name},{fact.mim_model},{side:g},{side:g},,2,,{mim_value(design.kit, side) * 1e15:.4g},{role}")
+    lines.append(f"VREF,level,,,,,,{design.vref:g},output common mode")
+    lines.append(f"VCMI,level,,,,,,{design.vcmi:g},input common mode")
+    lines.append(f"VX,level,,,,,,{design.vx:g},A2 reference (N1 drain) at tt")
+    lines.append(f"VSD3,level,,,,,,{design.vsd3:g},A1 reference below VDD (P3 source-drain) at tt")
     path.write_text("\n".join(lines) + "\n")
+
+
+SIZE_COLUMNS = ("name", "kind", "w", "l", "fingers", "count", "current_ua", "value", "role")
+
+
+def read_sizes(kit, folder=None):
+    """The committed sizes table of a kit, one dict per row name."""
+    path = pathlib.Path(folder or SIZES) / f"scamp_{canonical(kit)}.csv"
+    if not path.is_file():
+        raise SizingError(f"no sizes table {path}")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != SIZE_COLUMNS:
+        raise SizingError(f"{path}: header is not {','.join(SIZE_COLUMNS)}")
+    rows = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",", len(SIZE_COLUMNS) - 1)
+        if len(fields) != len(SIZE_COLUMNS):
+            raise SizingError(f"{path}: row {number} has {len(fields)} fields: {line!r}")
+        row = dict(zip(SIZE_COLUMNS, fields))
+        try:
+            for key in ("w", "l", "current_ua", "value"):
+                row[key] = float(row[key]) if row[key] else None
+            for key in ("fingers", "count"):
+                row[key] = int(row[key]) if row[key] else None
+        except ValueError:
+            raise SizingError(f"{path}: row {number} has a field that is not a number: {line!r}") from None
+        if row["name"] in rows:
+            raise SizingError(f"{path}: row {row['name']} appears twice")
+        rows[row["name"]] = row
+    return rows
 
 
 # REPORT
@@ -787,6 +968,8 @@ def print_report(kit, design, results, out=None):
     row("X1 common mode V", lambda r: r["nodes"]["x1"], "{:>9.3f}")
     row("CS2 = D V", lambda r: r["nodes"]["cs2"], "{:>9.3f}")
     row("tail V", lambda r: r["nodes"]["tail"], "{:>9.3f}")
+    row("V(X) from its diode V", lambda r: r["vx"], "{:>9.3f}")
+    row("VSD3 from VY V", lambda r: r["vsd3"], "{:>9.3f}")
     row("N4 gate V", lambda r: r["nodes"]["n4_gate"], "{:>9.3f}")
     row("P1 gate V", lambda r: r["nodes"]["p1_gate"], "{:>9.3f}")
     say()

@@ -1,0 +1,395 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+REPOSITORY = BENCHES.parent
+# run as a script from benches/, so the library is found by path
+sys.path.insert(0, str(REPOSITORY))
+
+from sagprim.kits import KitError, canonical  # noqa: E402
+
+# PROBES
+# figure prefix, switch instance in the top cell, the net its HELD terminal drives
+PROBES = (("cm1", "XS2", "D"), ("cm2", "XS3", "G9"))
+TOP = "scamp"
+HELD = "HELD"
+
+# SWEEP
+# The DC gain is |T| at the first point, which must lie within FLAT_DB of |T| a decade higher. The
+# first loop's |T| falls by 0.09 dB from 0.1 Hz to 1 Hz on SG13G2 at tt, so the sweep starts at 0.01 Hz.
+POINTS_PER_DECADE = 40
+START = 0.01
+STOP = 10e9
+FLAT_DB = 0.1
+
+# FILES
+# written into the run folder
+COPY = "probed.spice"
+DECK = "cmprobe.sp"
+LOG = "cmprobe.log"
+VOLTAGE_COLUMNS = ("load", "driver")
+CURRENT_COLUMNS = ("branch",)
+
+# signoff sets PDK to the kit's folder name in a command bench's environment
+ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "PDK")
+
+# BENCH NETWORK
+# the cmloop bench without its step sources: the gain-of-2 hold configuration, PHI1 high, RST low
+NETWORK = """\
+* SUPPLY, BIAS AND CLOCKS
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+vref vref 0 {vref}
+vphi1 phi1 0 {vdd}
+vrst rst 0 0
+vcm vcm 0 {vcmi}
+
+* AMPLIFIER
+xdut vdd 0 inp inn outp outn vref ibias phi1 rst scamp
+
+* FEEDBACK NETWORK AND LOADS
+cop outp inn 1p
+con outn inp 1p
+cip inp vcm 1p
+cin inn vcm 1p
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* SUMMING-NODE BIAS
+* 100 MOhm to vcmi, with the DC-only differential servo of the loopgain bench
+bbiasp biasp 0 V = {vcmi} - V(servo)/2
+bbiasn biasn 0 V = {vcmi} + V(servo)/2
+rbiasp inp biasp 100meg
+rbiasn inn biasn 100meg
+bsense sense 0 V = V(outp,outn)
+rservo sense servo 1
+cservo servo 0 1e6
+"""
+
+
+class ProbeError(Exception):
+    pass
+
+
+# NETLIST COPY
+def cards(lines, start, end):
+    """First and last line of each card between two line indices, continuation lines included."""
+    found = []
+    for index in range(start, end):
+        if lines[index].lstrip().startswith("+") and found:
+            found[-1][1] = index
+        else:
+            found.append([index, index])
+    return found
+
+
+def card_words(lines, first, last):
+    """Words of one card as (line, start, end, text), without the continuation marks."""
+    words = []
+    for index in range(first, last + 1):
+        line = lines[index]
+        body = len(line) - len(line.lstrip()) + (1 if index > first else 0)
+        words += [(index, body + match.start(), body + match.end(), match.group())
+                  for match in re.finditer(r"\S+", line[body:])]
+    return words
+
+
+def is_card(word, card):
+    # xschem writes the top cell's .subckt and .ends as comments
+    return re.fullmatch(rf"\**\.{card}", word, re.I) is not None
+
+
+def subckt_ports(lines, name):
+    for first, last in cards(lines, 0, len(lines)):
+        words = [word[3] for word in card_words(lines, first, last)]
+        if len(words) > 1 and is_card(words[0], "subckt") and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    return None
+
+
+def top_cell(lines):
+    """Line indices of the top cell's .subckt and .ends."""
+    begins = [index for index, line in enumerate(lines)
+              if len(line.split()) > 1 and is_card(line.split()[0], "subckt") and line.split()[1].lower() == TOP]
+    if not begins:
+        raise ProbeError(f"no .subckt {TOP} in the netlist")
+    if len(begins) > 1:
+        raise ProbeError(f"{len(begins)} .subckt {TOP} in the netlist")
+    for index in range(begins[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and is_card(words[0], "ends"):
+            return begins[0], index
+        if words and is_card(words[0], "subckt"):
+            break
+    raise ProbeError(f".subckt {TOP} has no .ends")
+
+
+def probe_net(held):
+    return f"PROBE_{held}"
+
+
+def probed_netlist(text, probes=PROBES):
+    """The netlist with each switch's HELD terminal on a net of its own and a probe from there to the held net."""
+    lines = text.splitlines()
+    begin, end = top_cell(lines)
+    for index in (begin, end):
+        lines[index] = re.sub(r"^\*+(?=\.)", "", lines[index])
+    inside = cards(lines, begin + 1, end)
+    nets = {word[3].lower() for first, last in inside for word in card_words(lines, first, last)[1:]}
+    added = []
+    for name, switch, held in probes:
+        matches = [(first, last) for first, last in inside
+                   if lines[first].split() and lines[first].split()[0].lower() == switch.lower()]
+        if not matches:
+            raise ProbeError(f"no instance {switch} in .subckt {TOP}")
+        if len(matches) > 1:
+            raise ProbeError(f"{len(matches)} instances named {switch} in .subckt {TOP}")
+        positional = [word for word in card_words(lines, *matches[0])[1:] if "=" not in word[3]]
+        if len(positional) < 2:
+            raise ProbeError(f"{switch} names no nets and subcircuit")
+        model = positional[-1][3]
+        ports = [port.upper() for port in subckt_ports(lines, model) or []]
+        if HELD not in ports:
+            raise ProbeError(f"no .subckt {model} with a port {HELD}, so the held terminal of {switch} is not known")
+        if len(positional) - 1 != len(ports):
+            raise ProbeError(f"{switch} has {len(positional) - 1} nets for the {len(ports)} ports of {model}")
+        index, start, stop, net = positional[ports.index(HELD)]
+        if net.lower() != held.lower():
+            raise ProbeError(f"{switch} holds net {net}, not {held}")
+        new = probe_net(held)
+        if new.lower() in nets:
+            raise ProbeError(f"net {new} is already in .subckt {TOP}")
+        lines[index] = lines[index][:start] + new + lines[index][stop:]
+        added += [f"V{new} {new} {net} dc 0 ac 0", f"I{new} 0 {net} dc 0 ac 0"]
+    lines[end:end] = added
+    return "\n".join(lines) + "\n"
+
+
+# DECK
+def levels(kit):
+    """The .param line of the kit's cmloop deck, which the levels test holds to the sizes table."""
+    deck = BENCHES / kit / "cmloop.sp"
+    if not deck.is_file():
+        raise ProbeError(f"no deck {deck} to take the levels from")
+    found = [line for line in deck.read_text().splitlines() if line.lower().startswith(".param")]
+    if len(found) != 1 or not all(re.search(rf"\b{name}\s*=", found[0]) for name in ("vcmi", "vref")):
+        raise ProbeError(f"{deck}: no single .param line with vcmi and vref")
+    return found[0]
+
+
+def runs(probes):
+    """Control lines of the two AC runs of each probe, each with one probe source at 1 and one record."""
+    lines = []
+    for name, _, held in probes:
+        net = probe_net(held).lower()
+        voltages = (f"v(xdut.{held.lower()})", f"v(xdut.{net})")
+        vectors = {
+            ("voltage", f"v.xdut.v{net}"): dict(zip(VOLTAGE_COLUMNS, voltages)),
+            ("current", f"i.xdut.i{net}"): dict(zip(CURRENT_COLUMNS, (f"v.xdut.v{net}#branch",))),
+        }
+        for (kind, source), columns in vectors.items():
+            lines += [f"alter @{source}[acmag]=1", f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}"]
+            names = []
+            for column, vector in columns.items():
+                for part in ("real", "imag"):
+                    names.append(f"{column}_{part}")
+                    lines.append(f"let {names[-1]} = {part}({vector})")
+            lines += [f"wrdata {name}_{kind}.txt {' '.join(names)}", f"alter @{source}[acmag]=0"]
+    return lines
+
+
+def deck(header, kit, probes=PROBES):
+    return "\n".join([
+        f"scamp common-mode loop gains by Tian probes at the held nets, {kit}",
+        f".include {header}",
+        f".include {COPY}",
+        "",
+        "* LEVELS",
+        levels(kit),
+        "",
+        NETWORK,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+        *runs(probes),
+        ".endc",
+        "",
+        ".end",
+    ]) + "\n"
+
+
+# RECORDS
+def read_record(path, columns):
+    """Frequency and the complex columns of one wrdata record, refused whole if anything is off."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ProbeError(f"{path.name}: no such record")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    names = [f"{column}_{part}" for column in columns for part in ("real", "imag")]
+    if not rows or rows[0] != ["frequency", *names]:
+        raise ProbeError(f"{path.name}: the first line is not frequency {' '.join(names)}")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(rows[0]):
+            raise ProbeError(f"{path.name}, line {number}: {len(row)} fields for {len(rows[0])} names")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]]).reshape(-1, len(rows[0]))
+    except ValueError:
+        raise ProbeError(f"{path.name}: a value is not a number") from None
+    if len(data) < 2:
+        raise ProbeError(f"{path.name}: {len(data)} points, not a sweep")
+    if not np.all(np.isfinite(data)):
+        raise ProbeError(f"{path.name}: a value is not finite")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise ProbeError(f"{path.name}: frequency does not rise at every point")
+    return frequency, [data[:, 1 + 2 * number] + 1j * data[:, 2 + 2 * number] for number in range(len(columns))]
+
+
+# PROBE ARITHMETIC
+def loop_gain(load_voltage, driver_voltage, branch_current, injected=1.0):
+    """Loop gain T from the two runs of a Tian probe.
+
+    The voltage run drives the probe's series source from the load side to the driver side. The current
+    run injects `injected` into the joined node and reads the series source's branch current, which
+    ngspice counts from the driver side to the load side.
+    """
+    voltage_ratio = -driver_voltage / load_voltage
+    into_driver = -branch_current
+    into_load = injected - into_driver
+    current_ratio = into_driver / into_load
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margin(frequency, gain, what):
+    """DC gain in dB, crossover in Hz and phase margin in degrees of one loop gain."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    decade = int(np.searchsorted(frequency, 10 * frequency[0]))
+    if decade == len(frequency):
+        raise ProbeError(f"{what}: the sweep spans less than a decade")
+    change = magnitude[decade] - magnitude[0]
+    if abs(change) > FLAT_DB:
+        raise ProbeError(f"{what}: |T| changes by {change:+.3f} dB over the decade from {frequency[0]:g} Hz, "
+                         f"more than {FLAT_DB} dB, so the first point is not DC")
+
+    # CROSSING
+    above = magnitude >= 0
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if len(crossings) == 0:
+        side = "above" if above[0] else "below"
+        raise ProbeError(f"{what}: |T| stays {side} 1 from {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+    if len(crossings) > 1:
+        near = ", ".join(f"{frequency[index]:.4g} Hz" for index in crossings)
+        raise ProbeError(f"{what}: |T| crosses 1 {len(crossings)} times, near {near}, so no one crossing "
+                         f"gives the margin")
+    index = int(crossings[0])
+    if not above[0]:
+        raise ProbeError(f"{what}: |T| is below 1 at {frequency[0]:g} Hz and rises past 1 near "
+                         f"{frequency[index]:.4g} Hz")
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logs = np.log10(frequency[index:index + 2])
+    crossover = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+
+    # PHASE
+    # T is real at DC, so its phase there is 0, or 180 for a loop that is positive feedback at DC. The
+    # first point's phase is taken in (-270, 90], where the latter reads -180 from either side and gives
+    # a margin near or below 0, and is then followed point by point.
+    start = float(np.angle(gain[0], deg=True))
+    if start > 90:
+        start -= 360
+    phase = start + np.degrees(np.unwrap(np.angle(gain)) - np.angle(gain[0]))
+    there = phase[index] + share * (phase[index + 1] - phase[index])
+    # Above 0 at the crossover, T has turned the other way from DC, as a pair of right-half-plane poles of T
+    # makes it turn: the circuit is unstable with this loop broken, and the closed loop's stability is shown
+    # by its transients. The margin is then read one turn down, and the turn is printed with it. At -360 or
+    # below, or a turn or more above 0, no margin is read.
+    turns = 0
+    if 0 < there <= 360:
+        there -= 360
+        turns = 1
+    if not -360 < there <= 0:
+        raise ProbeError(f"{what}: the phase of T followed from DC is {there + 360 * turns:+.1f} deg at the "
+                         f"crossover, {crossover / 1e6:.4g} MHz, outside -360 to 360 deg, so no phase margin is "
+                         f"read (|T| is {magnitude[0]:.1f} dB at {frequency[0]:g} Hz)")
+    return float(magnitude[0]), float(crossover), float(180 + there), turns
+
+
+# RUN
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise ProbeError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
+    try:
+        kit = canonical(os.environ["PDK"])
+    except KitError as error:
+        raise ProbeError(str(error)) from None
+    netlist, header = pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    for path in (netlist, header):
+        if not path.is_file():
+            raise ProbeError(f"no file {path}")
+    return kit, netlist, header, pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def simulate(folder, kit, netlist, header, probes=PROBES):
+    """Write the copy and the deck into the folder and run ngspice on them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / COPY).write_text(probed_netlist(netlist.read_text(), probes))
+    (folder / DECK).write_text(deck(header, kit, probes))
+    for name, _, _ in probes:
+        for kind in ("voltage", "current"):
+            (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / LOG).write_text(log)
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit {done.returncode}"
+        raise ProbeError(f"ngspice failed ({reason}), its output is in {folder / LOG}")
+
+
+def measure(folder, probes=PROBES):
+    """Figure lines of every probe that gives a margin, and the reason of each that does not."""
+    lines, reasons = [], []
+    for name, _, held in probes:
+        try:
+            frequency, (load, driver) = read_record(folder / f"{name}_voltage.txt", VOLTAGE_COLUMNS)
+            current_frequency, (branch,) = read_record(folder / f"{name}_current.txt", CURRENT_COLUMNS)
+            if not np.array_equal(frequency, current_frequency):
+                raise ProbeError(f"{name}: the voltage and current runs have different frequencies")
+            with np.errstate(divide="ignore", invalid="ignore"):
+                gain = loop_gain(load, driver, branch)
+            if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+                raise ProbeError(f"probe at {held}: T is 0 or not finite at a point, so a probe source did not act")
+            dc, crossover, phase_margin, turns = margin(frequency, gain, f"probe at {held}")
+        except ProbeError as error:
+            reasons.append(str(error))
+            continue
+        lines += [f"{name}_pm_deg = {phase_margin:.3f}", f"{name}_crossover_mhz = {crossover / 1e6:.4g}",
+                  f"{name}_dc_db = {dc:.2f}", f"{name}_turns = {turns}"]
+    return lines, reasons
+
+
+def main():
+    try:
+        kit, netlist, header, folder = environment()
+        simulate(folder, kit, netlist, header)
+    except ProbeError as error:
+        print(f"cmprobe: {error}", file=sys.stderr)
+        return 2
+    lines, reasons = measure(folder)
+    if lines:
+        print("\n".join(lines))
+    for reason in reasons:
+        print(f"cmprobe: {reason}", file=sys.stderr)
+    return 2 if reasons else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

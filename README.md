@@ -2,7 +2,7 @@
 
 sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
 
-So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, and the hand sizing of the amplifier at every corner and crossing. What is still to be built is listed in `signoff/pending`.
+So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, the hand sizing of the amplifier at every corner and crossing, and the amplifier's schematic on both kits with its small-signal and supply benches. What is still to be built is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make        # every layout and netlist of both kits, from source, into build/
 make test   # pytest, make check-layout, make sizing, then signoff run on every configuration in signoff/
 ```
 
-`make check-layout` alone runs the layout checks of our own on the built layouts. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps and then the sizes tables.
+`make check-layout` alone runs the layout checks of our own on the built layouts. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone.
 
 `.ci/run` installs the Python packages and then calls these two.
 
@@ -38,11 +38,11 @@ Layout checks that `signoff run` makes on each kit, as its help and its command 
 
 The specification names the kit's KLayout LVS on SG13G2. signoff does not run it and we do not run it ourselves, so it stays open in `signoff/pending` as `unbuilt:lvs:sg13g2_klayout`.
 
-The sizing code imports numpy, which CI installs. scipy, pandas and spicelib belong to the benches (the `benches` extra in `pyproject.toml`). Nothing imports them yet, so CI does not install them.
+The sizing code and the post script of the cmloop bench import numpy, which CI installs. scipy, pandas and spicelib are listed as the `benches` extra in `pyproject.toml`. Nothing imports them yet, so CI does not install them.
 
 ## Sign-off
 
-`signoff run signoff/scamp_sky130.toml` and `signoff run signoff/scamp_sg13g2.toml` judge what `make` has built: the kit's DRC (on SKY130 also Magic's full rules), LVS, extraction and the specification's rows over corners. It also applies each planted fault of `tests/faults/` to a copy of the project and confirms that the check named for it fails. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run. The limits files in `signoff/*.limits.toml` are exact copies of the locked specification and are never edited.
+`signoff run signoff/scamp_sky130.toml` and `signoff run signoff/scamp_sg13g2.toml` judge what `make` has built: the kit's DRC (on SKY130 also Magic's full rules), LVS, extraction and the specification's rows over corners. It also applies each planted fault of `tests/faults/` to a copy of the project and confirms that the check named for it fails. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run. The limits files in `signoff/*.limits.toml` are exact copies of the locked specification and are never edited. Until the amplifier is laid out, `signoff run` simulates its rows on the schematic netlist and reports them as met or missed on the schematic, and each row stays open in the pending list. `signoff sim signoff/scamp_sky130.toml ac --schematic --corner tt` runs one bench alone.
 
 ## Layout of the repository
 
@@ -55,11 +55,13 @@ The sizing code imports numpy, which CI installs. scipy, pandas and spicelib bel
 | `sagprim/primitives` | `diffpair`, `guardring` |
 | `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
 | `sagprim/sizing` | gm/Id tables and their generator (`gmid`), the hand design of the amplifier (`scamp`), the sizes tables |
-| `xschem/KIT` | schematics and symbols of each cell |
+| `sagprim/schematic` | the amplifier's topology and the generator of its xschem schematics and symbols |
+| `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
+| `benches/KIT` | ngspice decks of the amplifier's benches, and `benches/cmloop.py`, `benches/cmprobe.py` |
 | `signoff` | configurations, locked limits, `pending` |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 
 ## Cells
 
-The input pair and its guard ring are described in `doc/diffpair.rst`, the layout checks in `doc/layout_checks.rst`, and the hand sizing of the amplifier in `doc/sizing.rst`.
+The input pair and its guard ring are described in `doc/diffpair.rst`, the layout checks in `doc/layout_checks.rst`, the hand sizing of the amplifier and its figures on the schematic in `doc/sizing.rst`, and the amplifier's schematic in `doc/scamp.rst`.
