@@ -35,8 +35,7 @@ LOG = "cmprobe.log"
 VOLTAGE_COLUMNS = ("load", "driver")
 CURRENT_COLUMNS = ("branch",)
 
-# signoff sets PDK to the kit's folder name in a command bench's environment
-ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "PDK")
+ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
 
 # BENCH NETWORK
 # the cmloop bench without its step sources: the gain-of-2 hold configuration, PHI1 high, RST low
@@ -321,12 +320,14 @@ def margin(frequency, gain, what):
 
 
 # RUN
-def environment():
+def environment(arguments):
+    if len(arguments) != 1:
+        raise ProbeError("usage: cmprobe.py KIT, in a signoff command bench")
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         raise ProbeError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
     try:
-        kit = canonical(os.environ["PDK"])
+        kit = canonical(arguments[0])
     except KitError as error:
         raise ProbeError(str(error)) from None
     netlist, header = pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -378,7 +379,7 @@ def measure(folder, probes=PROBES):
 
 def main():
     try:
-        kit, netlist, header, folder = environment()
+        kit, netlist, header, folder = environment(sys.argv[1:])
         simulate(folder, kit, netlist, header)
     except ProbeError as error:
         print(f"cmprobe: {error}", file=sys.stderr)

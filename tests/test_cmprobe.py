@@ -58,7 +58,7 @@ LOOPS = {
 }
 
 
-def run(folder, netlist=IDEAL, kit="sky130A", environment=None, **parameters):
+def run(folder, netlist=IDEAL, kit="sky130", environment=None, **parameters):
     """The bench command as signoff starts it, on a header that sets the ideal loops' parameters."""
     folder.mkdir(parents=True, exist_ok=True)
     values = LOOPS | parameters
@@ -67,10 +67,10 @@ def run(folder, netlist=IDEAL, kit="sky130A", environment=None, **parameters):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     settings = {
         "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder),
-        "PDK": kit, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1",
+        "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1",
     } | (environment or {})
     merged = {name: value for name, value in (os.environ | settings).items() if value is not None}
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=ROOT, env=merged)
+    return subprocess.run([sys.executable, str(SCRIPT), kit], capture_output=True, text=True, cwd=ROOT, env=merged)
 
 
 def changed(folder, old, new):
@@ -163,6 +163,12 @@ def test_missing_setting_fails(tmp_path, name):
     done = run(tmp_path, environment={name: None})
     assert done.returncode == 2
     assert f"{name} not set" in done.stderr
+
+
+def test_missing_kit_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2
+    assert "usage: cmprobe.py KIT" in done.stderr
 
 
 def test_unknown_kit_fails(tmp_path):
