@@ -128,7 +128,7 @@ def synthetic():
     design = scamp.Design(
         kit="sky130", devices={}, c1=0, c3=0, c5=0, vx=0.5, vsd3=0.2, n6_body_on_source=True,
         switch_widths={}, switch_length=0.15, reset_widths={}, nulling_widths=(0, 1), a3_output_ohm=1e3,
-        bias_branches=0, vref=1.0, vcmi=1.0)
+        vref=1.0, vcmi=1.0)
     vdd = 1.8
     ops = dict(
         n1=dict(vgs=0.75, vth=0.65, vdsat=0.10),  # tail 0.25 = vdsat3 0.10 + 0.05 + 0.1

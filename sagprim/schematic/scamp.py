@@ -76,7 +76,7 @@ def cmfb_a3(kit):
         mos("MREFN", "A3_in", "OUT", "VREF", "SN", "VSS"),
         mos("MLOADA", "A3_load", "LA", "LA", "VDD", "VDD"),
         mos("MLOADB", "A3_load", "OUT", "LA", "VDD", "VDD"),
-        # the diode sets the output resistance near 1 kOhm, so the switch's dummy cancels; the N6/N7
+        # the diode sets the output resistance near 2 kOhm, so the switch's dummy cancels; the N6/N7
         # replicas above it hold its drain at CS2, so that it mirrors N9 exactly
         mos("MLEVELP", "A3_level", "OUT", "X1N", "LEVEL", body),
         mos("MLEVELN", "A3_level", "OUT", "X1P", "LEVEL", body),
@@ -102,10 +102,10 @@ def switchpair(name):
 
 # BIAS
 # PMOS diodes fed by sinks, NMOS diodes fed by sources, net names as the amplifier uses them
-PMOS_DIODES = [("B_PREF", "VBPREF"), ("B_P3", "VBP3"), ("B_P5", "VBP5"), ("B_A2T", "VBT2"), ("B_A1F", "VBF1"), ("B_A2PC", "VBPC2"),
-               ("B_A1PC", "VBPC1"), ("B_VYC", "VYC")]
-NMOS_DIODES = [("B_N3", "VBN3"), ("B_A2F", "VBF2"), ("B_A1T", "VBT1"), ("B_A3T", "VBT3"), ("B_A2NC", "VBNC2"), ("B_A1NC", "VBNC1"),
-               ("B_VX", "VX")]
+PMOS_DIODES = [("B_PREF", "VBPREF"), ("B_P3", "VBP3"), ("B_P5", "VBP5"), ("B_A2T", "VBT2"), ("B_A1F", "VBF1"),
+               ("B_A2PC", "VBPC2"), ("B_A1PC", "VBPC1"), ("B_VYC", "VYC")]
+NMOS_DIODES = [("B_N3", "VBN3"), ("B_A2F", "VBF2"), ("B_A1T", "VBT1"), ("B_A3T", "VBT3"), ("B_A2NC", "VBNC2"),
+               ("B_A1NC", "VBNC1"), ("B_VX", "VX")]
 
 
 def bias():

@@ -71,11 +71,11 @@ def label(x, y, side, net, index):
     dx, dy = {"left": (-WIRE, 0), "right": (WIRE, 0), "up": (0, -WIRE), "down": (0, WIRE)}[side]
     flip = 0 if side == "left" else 1
     return [f"N {x} {y} {x + dx} {y + dy} {{lab={net}}}",
-            f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{index} sig_type=std_logic lab={net}}}"]
+            f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{index} lab={net}}}"]
 
 
 def pin_side(terminal):
-    return {"g": "left", "b": "right", "d": "right", "s": "right", "c0": "up", "c1": "down"}.get(terminal, "right")
+    return {"g": "left", "b": "right", "d": "right", "s": "right", "c0": "up", "c1": "down"}[terminal]
 
 
 def symbol_pins(cell):
@@ -98,41 +98,33 @@ def schematic(kit, cell, sizes, generator, known):
     ports = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
     for number, (name, direction) in enumerate(cell.ports):
         lines.append(f"C {{{ports[direction]}}} {-200} {20 * number} 0 0 {{name=p{number + 1} lab={name}}}")
-    slots = [(part, None) for part in cell.parts] + [(None, use) for use in cell.uses]
-    rows = (len(cell.parts) + COLUMNS - 1) // COLUMNS
-    for position, (part, use) in enumerate(slots):
-        if part is not None:
-            x = 100 + GRID * (position % COLUMNS)
-            y = GRID * (position // COLUMNS)
-        else:
-            # symbols of our own cells in a row of their own, wide apart
-            number = position - len(cell.parts)
-            x = 200 + USE_GRID * (number % USE_COLUMNS)
-            y = GRID * rows + 200 + USE_ROW * (number // USE_COLUMNS)
-        if part is not None:
-            if part.row not in sizes:
-                raise SchematicError(f"{cell.name}.{part.name}: no row {part.row!r} in the sizes table")
-            size = sizes[part.row]
-            polarity = POLARITY.get(size["kind"])
-            if polarity is None:
-                raise SchematicError(f"{cell.name}.{part.name}: row {part.row} is a {size['kind']}, not a device")
-            pins = CAP_PINS if polarity == "cap" else MOS_PINS[polarity]
-            if set(part.pins) != set(pins):
-                raise SchematicError(f"{cell.name}.{part.name}: terminals {sorted(part.pins)}, "
-                                     f"expected {sorted(pins)}")
-            lines.append(f"C {{{SYMBOLS[kit][polarity]}}} {x} {y} 0 0 {{{properties(kit, part.name, size)}\n}}")
-            for terminal, (px, py) in pins.items():
-                index += 1
-                lines += label(x + px, y + py, pin_side(terminal), part.pins[terminal], index)
-        else:
-            lines.append(f"C {{{use.cell}.sym}} {x} {y} 0 0 {{name={use.name}}}")
-            positions = symbol_pins(known[use.cell])[0]
-            if set(use.pins) != set(positions):
-                raise SchematicError(f"{cell.name}.{use.name}: ports {sorted(use.pins)}, "
-                                     f"expected {sorted(positions)}")
-            for port, (px, py) in positions.items():
-                index += 1
-                lines += label(x + px, y + py, "left" if px < 0 else "right", use.pins[port], index)
+    for position, part in enumerate(cell.parts):
+        x, y = 100 + GRID * (position % COLUMNS), GRID * (position // COLUMNS)
+        if part.row not in sizes:
+            raise SchematicError(f"{cell.name}.{part.name}: no row {part.row!r} in the sizes table")
+        size = sizes[part.row]
+        polarity = POLARITY.get(size["kind"])
+        if polarity is None:
+            raise SchematicError(f"{cell.name}.{part.name}: row {part.row} is a {size['kind']}, not a device")
+        pins = CAP_PINS if polarity == "cap" else MOS_PINS[polarity]
+        if set(part.pins) != set(pins):
+            raise SchematicError(f"{cell.name}.{part.name}: terminals {sorted(part.pins)}, expected {sorted(pins)}")
+        lines.append(f"C {{{SYMBOLS[kit][polarity]}}} {x} {y} 0 0 {{{properties(kit, part.name, size)}\n}}")
+        for terminal, (px, py) in pins.items():
+            index += 1
+            lines += label(x + px, y + py, pin_side(terminal), part.pins[terminal], index)
+
+    # symbols of our own cells in rows of their own, wide apart
+    top = GRID * ((len(cell.parts) + COLUMNS - 1) // COLUMNS) + 200
+    for number, use in enumerate(cell.uses):
+        x, y = 200 + USE_GRID * (number % USE_COLUMNS), top + USE_ROW * (number // USE_COLUMNS)
+        lines.append(f"C {{{use.cell}.sym}} {x} {y} 0 0 {{name={use.name}}}")
+        positions = symbol_pins(known[use.cell])[0]
+        if set(use.pins) != set(positions):
+            raise SchematicError(f"{cell.name}.{use.name}: ports {sorted(use.pins)}, expected {sorted(positions)}")
+        for port, (px, py) in positions.items():
+            index += 1
+            lines += label(x + px, y + py, "left" if px < 0 else "right", use.pins[port], index)
     return "\n".join(lines) + "\n"
 
 

@@ -91,7 +91,6 @@ class Design:
     reset_widths: dict  # node: (nmos W, pmos W), um, at the shortest length
     nulling_widths: tuple  # NMOS (gate at VDD) and PMOS (gate at VSS) in triode, um, shortest length
     a3_output_ohm: float
-    bias_branches: int  # 10 uA branches in the bias block
     vref: float = 0.0  # set by choose_levels()
     vcmi: float = 0.0
     bias: dict = dataclasses.field(default_factory=dict)  # set by bias_design()
@@ -128,7 +127,7 @@ def design_sky130():
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
         switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
-        nulling_widths=(0.0, 8.0), a3_output_ohm=2e3, bias_branches=17,
+        nulling_widths=(0.0, 8.0), a3_output_ohm=2e3,
         logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.97)
 
 
@@ -154,7 +153,7 @@ def design_sg13g2():
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
         switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
-        nulling_widths=(6.0, 12.0), a3_output_ohm=2e3, bias_branches=17,
+        nulling_widths=(6.0, 12.0), a3_output_ohm=2e3,
         logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.82)
 
 
@@ -259,7 +258,7 @@ def cascode_gate(design, name, step):
 
 
 def bias_design(design):
-    """One 10 uA reference into N3's replica; every bias voltage from a diode of its own branch."""
+    """IBIAS into a long reference diode; every bias voltage from a diode on a branch of its own."""
     kit = design.kit
     ntable, ptable = device_table(kit, "n", "tt"), device_table(kit, "p", "tt")
     # long reference and mirror devices: their drains sit far from their diodes' gate voltage
@@ -315,8 +314,6 @@ def bias_design(design):
 
 def references(design, corner):
     """VX and VSD3 as the bias block makes them at a corner."""
-    if not design.bias:
-        return design.vx, design.vsd3
     ntable = device_table(design.kit, "n", corner.point)
     ptable = device_table(design.kit, "p", corner.point)
     vx_diode = design.bias["B_VX"]
@@ -715,7 +712,9 @@ def supply(design):
     second = 2 * parts["P5"].current
     boosters = 2 * (2 * parts["A1_tail"].current) + 2 * (2 * parts["A2_tail"].current)
     a3 = 2 * parts["A3_tail"].current + a3_diode_current(design)
-    bias = design.bias_branches * BRANCH  # IBIAS's own branch included
+    # IBIAS's own branch, then one branch behind each sink and each source
+    bias = sum(design.bias[name].current * design.bias[name].count
+               for name in ("B_REF", "B_SINK", "B_SOURCE") if name in design.bias)
     return dict(first=first, second=second, boosters=boosters, a3=a3, bias=bias,
                 total=first + second + boosters + a3 + bias)
 
