@@ -1,10 +1,11 @@
-import argparse
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from held import MIN_POINTS, RecordError, post_main, read_record  # noqa: E402,F401
 
 # RECORDS
 # written by benches/KIT/cmloop.sp with wrdata, wr_singlescale and wr_vecnames
@@ -18,49 +19,10 @@ SECOND_LOOP = ("cmloop_vref.txt", ("v(outp)", "v(outn)", "v(vref)"))
 FLOOR = 2e-3
 SETTLED = 1e-3
 TAIL = 0.1
-MIN_POINTS = 100
 
 # The level before a step is read up to the last point where the stimulus has moved by less than QUIET
 # times its change, because the circuit answers within the stimulus's own edge.
 QUIET = 1e-6
-
-
-class RecordError(Exception):
-    pass
-
-
-# READING
-def read_record(path, names):
-    """Time and the named columns of one wrdata record, refused whole if anything is off."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = [word.lower() for word in lines[0]]
-    if header[:1] != ["time"]:
-        raise RecordError(f"{path}: the first line names no time column, as when wrdata runs without wr_vecnames")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise RecordError(f"{path}: no column {', '.join(missing)} among {' '.join(header)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise RecordError(f"{path}, line {number}: {len(words)} fields for {len(header)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise RecordError(f"{path}, line {number}: not a number in {' '.join(words)}") from None
-    if len(rows) < MIN_POINTS:
-        raise RecordError(f"{path}: {len(rows)} points, fewer than {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise at every point")
-    return time, {name: data[:, header.index(name)] for name in names}
 
 
 # STEP
@@ -196,20 +158,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Common-mode loop margins from the records of the cmloop bench.")
-    parser.add_argument("--folder", help="run folder; default $SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmloop: no run folder, so give --folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines = measure(folder)
-    except RecordError as error:
-        print(f"cmloop: {error}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    return 0
+    return post_main("cmloop", "Common-mode loop margins from the records of the cmloop bench.", measure, argv)
 
 
 if __name__ == "__main__":

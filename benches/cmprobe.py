@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ REPOSITORY = BENCHES.parent
 sys.path.insert(0, str(REPOSITORY))
 
 from sagprim.kits import KitError, canonical  # noqa: E402
+from sagprim.simulation import SimulationError, run_deck  # noqa: E402
 
 # PROBES
 # figure prefix, switch instance in the top cell, the net its HELD terminal drives
@@ -345,14 +345,10 @@ def simulate(folder, kit, netlist, header, probes=PROBES):
     for name, _, _ in probes:
         for kind in ("voltage", "current"):
             (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / LOG).write_text(log)
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit {done.returncode}"
-        raise ProbeError(f"ngspice failed ({reason}), its output is in {folder / LOG}")
+    try:
+        run_deck(folder, DECK, LOG)
+    except SimulationError as error:
+        raise ProbeError(str(error)) from None
 
 
 def measure(folder, probes=PROBES):

@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - A 1 V step from a reset output of 0 V needs VREF + 0.5 V per side. OUTP reaches 1.15 V on SG13G2 against a 1.08 V supply at ss_hot and tt_low, and OUTN at 0.5 V sits at or below CS2 on SKY130.
      - serious
      - The step bench moves the differential output from -0.5 V to +0.5 V without a reset. The hold bench holds both extremes of the swing row (+-0.8 V on SKY130, +-0.5 V on SG13G2).
-     - step and hold benches at every corner. Not written yet, not run.
+     - step and hold benches, in CI on the schematic at every locked corner. The step moves the output from -0.5 V to +0.5 V inside one hold phase, and the hold bench holds +-0.8 V (SKY130) and +-0.5 V (SG13G2) and zero. SG13G2 settles in 21.3 ns at the most. SKY130 settles in 34.4 ns at tt and not at all at ff_cold, where a booster loop oscillates (R21 of the review of the built schematic), which is listed.
    * - R2
      - With the summing nodes at VREF (1.0 V) and X at 0.35 V, N1 has 68 mV across it on SKY130. Its gm ro falls from about 50 to 4 and the DC gain loses 16 to 20 dB.
      - serious
@@ -48,12 +48,12 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the smallest SKY130 pair, C5 = C6 = 25 fF and a 100 kOhm A3 output, the uncompensated error is 13.5 mV but the widened dummy gives only 7.4 mV, so the fault passes cm_error.
      - serious
      - A3's output impedance near 1 kOhm. N10 and C3 to C6 are fixed once from loading, settling and the yield budget. The sizing code and a schematic bench simulate the fault at every corner and report its margin. A fault without margin stays a listed miss.
-     - sizing fault table, run in CI: the widened dummy is predicted at 34.8 mV on SKY130 and 45.0 mV on SG13G2 at the least of the locked corners, with N10 sized from the switch budget and C5 = C6 = 50 fF. The schematic bench and the dummy_width fault entry are not written yet.
+     - sizing fault table, run in CI: the widened dummy is predicted at 34.8 mV on SKY130 and 45.0 mV on SG13G2 at the least of the locked corners, with N10 sized from the switch budget and C5 = C6 = 50 fF. The hold bench with the fault (``dummy_width``, a fault entry of both configurations) reads 32.7 mV on SKY130 and 14.7 mV on SG13G2 at the least, 22.7 and 4.7 mV over 10 mV. The row already fails without the fault on both kits, so signoff cannot count it as caught, and it is listed.
    * - R8
      - An output railed by the A3-swap fault misses every staircase level, so an interpolation finds no crossing and crashes, which does not count as a catch.
      - minor
      - vpp_diff = 0 where the first level misses, and an error where no level misses, each with a test.
-     - swing bench post script tests. Not written yet, not run.
+     - ``tests/test_sc_benches.py``, run in CI: a first level just past 0.1 % gives 0, no level past it fails, and a railed output gives 0. The swing bench reads 0 on SKY130 at ff_cold, where the stage oscillates.
    * - R9
      - nfet_01v8 has no model under 0.42 um. SG13G2 fingers under 0.3 um off the 10 nm grid are drawn without contacts and KLayout goes on.
      - minor
@@ -89,7 +89,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - Held at +-0.8 V on SKY130 at 1.62 V, the load current pulls the output common mode down by some 7 mV at either sign while S3's residual charge pushes it up by some 12 mV, so both extremes read 5 mV and pass while zero output would read 12 mV.
      - serious
      - The hold bench also holds zero, and cm_error and cm_within take the worst of the three levels.
-     - hold bench. Not written yet, not run.
+     - hold bench, in CI on the schematic at every locked corner: three levels at each of three input common modes, the worst of the nine. On SKY130 at ss_hot both extremes read 12.5 mV and zero 4.4 mV, the case itself, and the row is listed as missed.
    * - R16
      - A3 and C5/C6 sense the outputs inside the cell, so a probe at the output pins opens neither the second common-mode loop nor, in the PGA, the loop through Co.
      - serious
@@ -109,7 +109,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - A bench that starts inside the on phase leaves the boost capacitor uncharged, so the bootstrapped gate reaches 1.67 V instead of 2.74 V and 71 mV of a 0.8 V difference remains after the first reset.
      - minor
      - The switched-capacitor benches start in the switches' off phase.
-     - hold bench and PGA transient bench. Not written yet, not run.
+     - step, swing, hold and fft benches start in the hold phase, with S2 and S3 open, from ``.ic`` levels of an operating point in the sampling phase. No bootstrapped switch exists yet, and the PGA transient bench is not written.
    * - R20
      - The PGA's transient rows ran only at tt and one extreme, so no code was ever clocked at ff_cold.
      - minor

@@ -478,6 +478,100 @@ The common-mode margins come from a Tian probe that the cmprobe bench inserts at
 
 The ac bench also reads the output common mode in phase 1, with both loops running. On SG13G2 it spreads over 15 mV across the corners, around a trimmed centre (Schematic of scamp), before any charge from S3 adds to it in hold. The hold bench decides the cm_error row.
 
+Switched-capacitor benches on the schematic
+-------------------------------------------
+
+The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or step the gain-of-2 stage with ideal bench switches around the schematic netlist. The figures below come from the same two ``signoff run`` commands on 2026-12-24, which run the hold bench with 40 mismatch samples at tt as well, and from ``signoff sim signoff/scamp_KIT.toml BENCH --schematic`` before them, which gave the same figures. The hold readings are named by input common mode (low, mid and high for VREF - 10 mV, VREF and VREF + 10 mV) and by the sign of the held output.
+
+.. list-table:: tt / ss_hot / ff_cold / tt_low
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - settle_ns (step), at most 40
+     - 34.4 / 19.9 / not settled / 18.5
+     - 17.4 / 21.3 / 16.5 / 17.3
+   * - vpp_diff (swing), at least 1.6 and 1.0
+     - 2.434 / 1.918 / 0 / 1.917 V
+     - 2.002 / 1.450 / 2.045 / 1.490 V
+   * - cm_error_mv (hold), at most 10
+     - 4.8 (high, zero) / 12.5 (high, neg) / 5.8 (low, pos) / 8.6 (high, neg)
+     - 15.5 (high, zero) / 13.5 (low, zero) / 23.3 (high, zero) / 8.7 (high, neg)
+   * - cm_shift_mv per 10 mV of input common mode (hold)
+     - -2.0 / -1.4 / -2.4 / -1.7
+     - -7.7 / -6.0 / -9.9 / -7.2
+   * - cm_yield, 40 samples at tt, at least 0.95
+     - 0.95
+     - 0.10
+   * - sfdr_db (fft), stretch, at least 70
+     - 83.9 / 89.9 / 38.4 / 90.9
+     - 92.4 / 89.7 / 93.8 / 90.6
+
+SG13G2 meets settling, swing and SFDR at every locked corner. Its hold-phase common mode misses at three corners, because the held loops pass 0.6 to 1.0 of the input common mode's offset from VREF to the output, and the yield misses with it. These are the cases R23, R24, R28 and R30 of the design review of the built schematic. SKY130 misses three rows at ff_cold, where the A1 booster loop oscillates (R21). The step's ring grows from 15 to 34 mV peak-to-peak over the 150 ns after the edge, the first staircase level already misses, and the FFT reads 38 dB. At tt the step settles in 34.4 ns, because a ring of about 3 mV peak-to-peak decays slowly after the slewing (R22). SKY130's hold misses at ss_hot, where both swing extremes read 8 mV below zero output (R15). The yield of 0.95 is met with no sample to spare.
+
+The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. ff_cold on SKY130 and ss_hot on SG13G2 read worse at VREF - 10 mV. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
+
+Compared with the hand design, the settling at the corners where nothing rings (SKY130 ss_hot and tt_low 19.9 and 18.5 against 15.4 and 13.7 ns, SG13G2 16.5 to 21.3 ns against 10.6 to 16.4 ns) is 1.3 to 1.6 times the hand figure, which leaves out the boosters' doublets and the CM loops' load on the outputs. The swing reads 1.1 to 1.7 times the hand figure, which counts the output from VREF to the first device leaving saturation by its Vdsat, while the bench reads where the gain error reaches 0.1 %.
+
+Widened dummy
+~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/dummy_width.patch`` makes N11 of S2 and S3 as wide as N10 in the sizes generator, and its build regenerates the sizes tables, the schematics and the netlists. Run through the hold bench at every locked corner (``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` in a patched copy, 2026-12-24), it gives these figures, against those of the design above.
+
+.. list-table:: cm_error_mv, tt / ss_hot / ff_cold / tt_low
+   :header-rows: 1
+
+   * - Kit
+     - With the fault
+     - Margin over 10 mV, least
+     - Without the fault
+   * - SKY130
+     - 38.9 / 33.7 / 41.4 / 32.7
+     - 22.7 mV at tt_low
+     - 4.8 / 12.5 / 5.8 / 8.6
+   * - SG13G2
+     - 36.7 / 14.7 / 49.1 / 26.4
+     - 4.7 mV at ss_hot
+     - 15.5 / 13.5 / 23.3 / 8.7
+
+The hand design predicted 34.8 mV (SKY130, tt_low) and 45.0 mV (SG13G2, ss_hot) for the least. SKY130 agrees within 7 %. At SG13G2 ss_hot the fault moves every reading down by about 14.6 mV, a third of the hand figure, and the design without it already reads up to +13.5 mV there, so the worst magnitude goes only from 13.5 to 14.7 mV. The fault fails cm_error at every corner, but the row already fails without it on both kits, so signoff cannot count it as caught. The ``dummy_width`` entry of both configurations runs it on every ``signoff run`` and is listed in ``signoff/pending`` until the row passes without it. Nothing in the design was changed for the fault.
+
+Run times
+~~~~~~~~~
+
+Each run was timed alone on one pinned core, at tt and ss_hot, by ``signoff sim signoff/scamp_KIT.toml BENCH --schematic --corner CORNER --samples 0`` on 2026-12-24. The times include signoff's own start of about 1 s. The mismatch sample of the hold bench is the difference between a run with two samples and one without, halved. The ceilings are the plan's, set for the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - SKY130 (s)
+     - SG13G2 (s)
+     - Ceiling (s)
+   * - step
+     - 3.5 to 4.9
+     - 5.8 to 7.0
+     - 15
+   * - swing
+     - 9.8
+     - 31.7
+     - 40
+   * - hold, one corner (nine readings)
+     - 10.6 to 11.0
+     - 16.9 to 17.5
+     - 15
+   * - hold, one mismatch sample (three readings)
+     - 4.4
+     - 7.3
+     - 5
+   * - fft
+     - 14.3 to 15.7
+     - 27.9 to 28.4
+     - 40
+
+The SG13G2 hold bench is already over its ceilings on the schematic, and the SG13G2 swing is near its own, so both must be shortened before they run on the extracted netlist. This is listed in ``signoff/pending``. The swing and fft benches take a 0.2 ns time step. Against 0.1 ns it moved the swing by at most 0.8 % (SKY130 tt) and the SFDR by 0.2 to 2.4 dB, and neither changed a verdict. The hold bench gave the same nine readings to the printed digit with either step at SG13G2 tt and was no faster, so it keeps 0.1 ns. The first reading of each hold transient, which follows the start, differs by 0.3 mV from the same level read a cycle later (SG13G2 tt, a scratch run with one more cycle), and later readings by 0.02 mV.
+
 Commands
 --------
 

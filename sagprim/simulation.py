@@ -1,3 +1,9 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -49,3 +55,21 @@ def spiceinit_lines(kit, root):
         require([osdi])
         lines = [f"osdi '{osdi}'"]
     return lines + ["set num_threads=1"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# RUNS
+def run_deck(folder, deck, log):
+    """Run ngspice on one deck in its folder, one thread. A non-zero exit or an error line fails the run."""
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit {done.returncode}"
+        raise SimulationError(f"ngspice failed ({reason}), its output is in {folder / log}")

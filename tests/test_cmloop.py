@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.printed import figures
 from cases.cmloop import records
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,15 +25,6 @@ def load():
 
 
 cmloop = load()
-
-
-def figures(lines):
-    found = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def both_loops(folder, first_margin, second_margin):

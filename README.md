@@ -2,7 +2,7 @@
 
 sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
 
-So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, the hand sizing of the amplifier at every corner and crossing, and the amplifier's schematic on both kits with its small-signal and supply benches. What is still to be built is listed in `signoff/pending`.
+So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, the hand sizing of the amplifier at every corner and crossing, and the amplifier's schematic on both kits with its small-signal, supply and switched-capacitor benches (step, swing, hold with its mismatch samples, and FFT). What is still to be built is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -38,7 +38,7 @@ Layout checks that `signoff run` makes on each kit, as its help and its command 
 
 The specification names the kit's KLayout LVS on SG13G2. signoff does not run it and we do not run it ourselves, so it stays open in `signoff/pending` as `unbuilt:lvs:sg13g2_klayout`.
 
-The sizing code and the post script of the cmloop bench import numpy, which CI installs. scipy, pandas and spicelib are listed as the `benches` extra in `pyproject.toml`. Nothing imports them yet, so CI does not install them.
+The sizing code and the benches' post scripts import numpy, which CI installs. scipy, pandas and spicelib are listed as the `benches` extra in `pyproject.toml`. Nothing imports them yet, so CI does not install them.
 
 ## Sign-off
 
@@ -57,7 +57,8 @@ The sizing code and the post script of the cmloop bench import numpy, which CI i
 | `sagprim/sizing` | gm/Id tables and their generator (`gmid`), the hand design of the amplifier (`scamp`), the sizes tables |
 | `sagprim/schematic` | the amplifier's topology and the generator of its xschem schematics and symbols |
 | `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
-| `benches/KIT` | ngspice decks of the amplifier's benches, and `benches/cmloop.py`, `benches/cmprobe.py` |
+| `benches/KIT` | ngspice decks of the amplifier's benches |
+| `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
 | `signoff` | configurations, locked limits, `pending` |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
