@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import sys
@@ -11,7 +10,7 @@ REPOSITORY = BENCHES.parent
 sys.path.insert(0, str(REPOSITORY))
 
 from sagprim.kits import KitError, canonical  # noqa: E402
-from sagprim.simulation import SimulationError, run_deck  # noqa: E402
+from sagprim.simulation import COMMAND_ENVIRONMENT, SimulationError, command_files, run_deck  # noqa: E402
 
 # PROBES
 # figure prefix, switch instance in the top cell, the net its HELD terminal drives
@@ -35,7 +34,7 @@ LOG = "cmprobe.log"
 VOLTAGE_COLUMNS = ("load", "driver")
 CURRENT_COLUMNS = ("branch",)
 
-ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+ENVIRONMENT = COMMAND_ENVIRONMENT
 
 # BENCH NETWORK
 # the cmloop bench without its step sources: the gain-of-2 hold configuration, PHI1 high, RST low
@@ -323,18 +322,12 @@ def margin(frequency, gain, what):
 def environment(arguments):
     if len(arguments) != 1:
         raise ProbeError("usage: cmprobe.py KIT, in a signoff command bench")
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise ProbeError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
     try:
         kit = canonical(arguments[0])
-    except KitError as error:
+        netlist, header, folder = command_files()
+    except (KitError, SimulationError) as error:
         raise ProbeError(str(error)) from None
-    netlist, header = pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    for path in (netlist, header):
-        if not path.is_file():
-            raise ProbeError(f"no file {path}")
-    return kit, netlist, header, pathlib.Path(os.environ["SIGNOFF_DIR"])
+    return kit, netlist, header, folder
 
 
 def simulate(folder, kit, netlist, header, probes=PROBES):

@@ -32,11 +32,12 @@ def sfdr(values):
     if math.gcd(number, SAMPLES) != 1:
         raise RecordError(f"the largest bin is {number}, which shares a factor with {SAMPLES}, so the record "
                           f"is not coherent with a prime number of input cycles")
-    spurs = np.delete(bins, tone)
-    spur = float(np.max(spurs))
-    if spur == 0:
+    spurs = bins.copy()
+    spurs[tone] = 0
+    spur = int(np.argmax(spurs))
+    if spurs[spur] == 0:
         raise RecordError("every bin but the tone is exactly zero, which no simulation gives")
-    return 20 * math.log10(bins[tone] / spur), number, int(np.argmax(spurs) + (1 if np.argmax(spurs) < tone else 2))
+    return 20 * math.log10(bins[tone] / spurs[spur]), number, spur + 1
 
 
 def measure(folder):

@@ -12,13 +12,12 @@ sys.path.insert(0, str(REPOSITORY))
 from held import RecordError, read_held  # noqa: E402
 from sagprim import spec  # noqa: E402
 from sagprim.kits import KitError, canonical  # noqa: E402
-from sagprim.simulation import SimulationError, run_deck  # noqa: E402
+from sagprim.simulation import SimulationError, command_files, run_deck  # noqa: E402
 
 # RUN FILES
 DECK = "hold.sp"
 LOG = "hold.log"
 RECORD = "hold_{shift}.txt"
-ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
 
 # the deck's loop over input common modes, in mV from vref
 LOOP = re.compile(r"^\s*foreach\s+shift\s+(.+)$", re.M)
@@ -140,16 +139,10 @@ def deck_vin(text):
 
 
 # MAIN
-def environment(kit):
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise HoldError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
-    netlist, header = pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    for path in (netlist, header):
-        if not path.is_file():
-            raise HoldError(f"no file {path}")
+def environment():
+    netlist, header, folder = command_files()
     # signoff sets SIGNOFF_SEED, empty at a corner, for every mismatch sample
-    return netlist, header, pathlib.Path(os.environ["SIGNOFF_DIR"]), bool(os.environ.get("SIGNOFF_SEED"))
+    return netlist, header, folder, bool(os.environ.get("SIGNOFF_SEED"))
 
 
 def main(argv=None):
@@ -165,7 +158,7 @@ def main(argv=None):
         if arguments.measure:
             folder, sample = pathlib.Path(arguments.measure), arguments.sample
         else:
-            netlist, header, folder, sample = environment(kit)
+            netlist, header, folder, sample = environment()
             (folder / DECK).write_text(run_deck_text(text, header, netlist, sample))
             for shift in shifts(text) + [yield_shift(text)]:
                 (folder / RECORD.format(shift=shift)).unlink(missing_ok=True)

@@ -20,10 +20,10 @@ def last_edge(time, drive, what):
     moving = np.flatnonzero(np.abs(np.diff(drive)) > 1e-9)
     if not len(moving):
         raise RecordError(f"{what}: the drive does not step")
+    # the last run of consecutive moving points
+    gaps = np.flatnonzero(np.diff(moving) > 1)
+    start = moving[gaps[-1] + 1] if len(gaps) else moving[0]
     end = moving[-1] + 1
-    start = end - 1
-    while start > 0 and start - 1 in moving:
-        start -= 1
     before, after = drive[start], drive[end]
     middle = (before + after) / 2
     index = start + int(np.argmax((drive[start:end + 1] - middle) * np.sign(after - before) >= 0))

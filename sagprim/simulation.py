@@ -61,6 +61,22 @@ class SimulationError(RuntimeError):
     pass
 
 
+# COMMAND BENCHES
+COMMAND_ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+
+
+def command_files():
+    """Netlist, header and run folder that signoff gives a command bench, each checked."""
+    missing = [name for name in COMMAND_ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
+    netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
+    for path in (netlist, header):
+        if not path.is_file():
+            raise SimulationError(f"no file {path}")
+    return netlist, header, Path(os.environ["SIGNOFF_DIR"])
+
+
 # RUNS
 def run_deck(folder, deck, log):
     """Run ngspice on one deck in its folder, one thread. A non-zero exit or an error line fails the run."""

@@ -426,3 +426,10 @@ def test_a_changed_swing_row_is_seen(tmp_path, monkeypatch):
         spec.bound("sg13g2", "swing", "min")
     with pytest.raises(spec.SpecError, match="no max for row swing"):
         spec.bound("sky130", "swing", "max")
+
+
+def test_hold_outside_signoff_fails(capsys, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert hold.main(["sky130"]) == 2
+    assert "not set, as signoff sets them" in capsys.readouterr().err
