@@ -57,18 +57,18 @@ check-layout: layouts
 # SIZING
 # the hand design at every corner and crossing, from the committed gm/Id tables
 sizing:
-	$(PYTHON) -m sagprim.sizing.scamp
+	$(PYTHON) -m sagprim.blocks.scamp.sizing
 
 # regenerate the gm/Id tables by ngspice sweeps, then the sizes tables
 sizing-tables:
-	$(PYTHON) -m sagprim.sizing.gmid
-	$(PYTHON) -m sagprim.sizing.scamp --write > /dev/null
-	$(PYTHON) -m sagprim.schematic.scamp > /dev/null
+	$(PYTHON) -m sagprim.sizing.gmid --out sagprim/sizing/tables
+	$(PYTHON) -m sagprim.blocks.scamp.sizing --write sagprim/blocks/scamp/sizes > /dev/null
+	$(PYTHON) -m sagprim.blocks.scamp.schematic --out xschem > /dev/null
 
 # SCHEMATICS
 # the amplifier's xschem cells from the sizes tables; committed, so run it after a resize
 schematics:
-	$(PYTHON) -m sagprim.schematic.scamp
+	$(PYTHON) -m sagprim.blocks.scamp.schematic --out xschem
 
 # TESTS
 test: pytest check-layout sizing signoff

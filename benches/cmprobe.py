@@ -10,6 +10,7 @@ REPOSITORY = BENCHES.parent
 sys.path.insert(0, str(REPOSITORY))
 
 from sagprim.kits import KitError, canonical  # noqa: E402
+from sagprim.netlist import NetlistError, read_cards, subckt_cards, subckt_ports  # noqa: E402
 from sagprim.simulation import COMMAND_ENVIRONMENT, SimulationError, command_files, run_deck  # noqa: E402
 
 # PROBES
@@ -75,58 +76,6 @@ class ProbeError(Exception):
 
 
 # NETLIST COPY
-def cards(lines, start, end):
-    """First and last line of each card between two line indices, continuation lines included."""
-    found = []
-    for index in range(start, end):
-        if lines[index].lstrip().startswith("+") and found:
-            found[-1][1] = index
-        else:
-            found.append([index, index])
-    return found
-
-
-def card_words(lines, first, last):
-    """Words of one card as (line, start, end, text), without the continuation marks."""
-    words = []
-    for index in range(first, last + 1):
-        line = lines[index]
-        body = len(line) - len(line.lstrip()) + (1 if index > first else 0)
-        words += [(index, body + match.start(), body + match.end(), match.group())
-                  for match in re.finditer(r"\S+", line[body:])]
-    return words
-
-
-def is_card(word, card):
-    # xschem writes the top cell's .subckt and .ends as comments
-    return re.fullmatch(rf"\**\.{card}", word, re.I) is not None
-
-
-def subckt_ports(lines, name):
-    for first, last in cards(lines, 0, len(lines)):
-        words = [word[3] for word in card_words(lines, first, last)]
-        if len(words) > 1 and is_card(words[0], "subckt") and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    return None
-
-
-def top_cell(lines):
-    """Line indices of the top cell's .subckt and .ends."""
-    begins = [index for index, line in enumerate(lines)
-              if len(line.split()) > 1 and is_card(line.split()[0], "subckt") and line.split()[1].lower() == TOP]
-    if not begins:
-        raise ProbeError(f"no .subckt {TOP} in the netlist")
-    if len(begins) > 1:
-        raise ProbeError(f"{len(begins)} .subckt {TOP} in the netlist")
-    for index in range(begins[0] + 1, len(lines)):
-        words = lines[index].split()
-        if words and is_card(words[0], "ends"):
-            return begins[0], index
-        if words and is_card(words[0], "subckt"):
-            break
-    raise ProbeError(f".subckt {TOP} has no .ends")
-
-
 def probe_net(held):
     return f"PROBE_{held}"
 
@@ -134,37 +83,44 @@ def probe_net(held):
 def probed_netlist(text, probes=PROBES):
     """The netlist with each switch's HELD terminal on a net of its own and a probe from there to the held net."""
     lines = text.splitlines()
-    begin, end = top_cell(lines)
-    for index in (begin, end):
-        lines[index] = re.sub(r"^\*+(?=\.)", "", lines[index])
-    inside = cards(lines, begin + 1, end)
-    nets = {word[3].lower() for first, last in inside for word in card_words(lines, first, last)[1:]}
+    try:
+        cards = read_cards(text)
+        header, *body, ends = subckt_cards(cards, TOP)
+    except NetlistError as error:
+        raise ProbeError(str(error)) from None
+    for card in (header, ends):
+        if card.commented:
+            lines[card.first] = lines[card.first][card.words[0].start:]
+    nets = {word.text.lower() for word in header.positional[1:]}
+    nets |= {word.text.lower() for card in body for word in card.words[1:]}
     added = []
     for name, switch, held in probes:
-        matches = [(first, last) for first, last in inside
-                   if lines[first].split() and lines[first].split()[0].lower() == switch.lower()]
+        matches = [card for card in body if card.head == switch.lower()]
         if not matches:
             raise ProbeError(f"no instance {switch} in .subckt {TOP}")
         if len(matches) > 1:
             raise ProbeError(f"{len(matches)} instances named {switch} in .subckt {TOP}")
-        positional = [word for word in card_words(lines, *matches[0])[1:] if "=" not in word[3]]
+        positional = matches[0].positional
         if len(positional) < 2:
             raise ProbeError(f"{switch} names no nets and subcircuit")
-        model = positional[-1][3]
-        ports = [port.upper() for port in subckt_ports(lines, model) or []]
+        model = positional[-1].text
+        try:
+            ports = [port.upper() for port in subckt_ports(cards, model)]
+        except NetlistError as error:
+            raise ProbeError(f"{error}, so the held terminal of {switch} is not known") from None
         if HELD not in ports:
             raise ProbeError(f"no .subckt {model} with a port {HELD}, so the held terminal of {switch} is not known")
         if len(positional) - 1 != len(ports):
             raise ProbeError(f"{switch} has {len(positional) - 1} nets for the {len(ports)} ports of {model}")
-        index, start, stop, net = positional[ports.index(HELD)]
-        if net.lower() != held.lower():
-            raise ProbeError(f"{switch} holds net {net}, not {held}")
+        word = positional[ports.index(HELD)]
+        if word.text.lower() != held.lower():
+            raise ProbeError(f"{switch} holds net {word.text}, not {held}")
         new = probe_net(held)
         if new.lower() in nets:
             raise ProbeError(f"net {new} is already in .subckt {TOP}")
-        lines[index] = lines[index][:start] + new + lines[index][stop:]
-        added += [f"V{new} {new} {net} dc 0 ac 0", f"I{new} 0 {net} dc 0 ac 0"]
-    lines[end:end] = added
+        lines[word.line] = lines[word.line][:word.start] + new + lines[word.line][word.end:]
+        added += [f"V{new} {new} {word.text} dc 0 ac 0", f"I{new} 0 {word.text} dc 0 ac 0"]
+    lines[ends.first:ends.first] = added
     return "\n".join(lines) + "\n"
 
 

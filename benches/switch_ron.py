@@ -1,10 +1,8 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import shutil
-import subprocess
 import sys
 import time
 
@@ -13,7 +11,8 @@ REPOSITORY = BENCHES.parent
 # run as a script from benches/, so the library is found by path
 sys.path.insert(0, str(REPOSITORY))
 
-from sagprim import simulation  # noqa: E402
+from sagprim import kits, simulation, spec  # noqa: E402
+
 RUNS = REPOSITORY / "build" / "switch_ron"
 PARALLEL_RUNS = 2
 
@@ -23,23 +22,8 @@ LOAD = 1e-12
 BUDGET = PHASE / 4 / 7 / LOAD
 
 # POINTS
-# name, model corner, temperature, supply
-POINTS = {
-    "sky130": [
-        ("tt", "tt", 27, 1.8),
-        ("tt_low", "tt", 27, 1.62),
-        ("ss_hot", "ss", 85, 1.62),
-        ("ff_cold", "ff", -40, 1.8),
-        ("ss_cold", "ss", -40, 1.62),
-    ],
-    "sg13g2": [
-        ("tt", "tt", 27, 1.2),
-        ("tt_low", "tt", 27, 1.08),
-        ("ss_hot", "ss", 85, 1.08),
-        ("ff_cold", "ff", -40, 1.2),
-        ("ss_cold", "ss", -40, 1.08),
-    ],
-}
+# locked corners and crossings by name, in the table's order; supplies and temperatures are the limits files'
+POINTS = ("tt", "tt_low", "ss_hot", "ff_cold", "ss_cold")
 
 # node voltages each deck steps through
 NODES = {"sky130": ["1.04", "0.90"], "sg13g2": ["0.60"]}
@@ -54,80 +38,68 @@ def meets_budget(resistance):
 
 
 # SETUP
-def pdk_root():
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise SetupError("PDK_ROOT is not set; it must name the folder that holds sky130A and ihp-sg13g2")
-    return pathlib.Path(value)
+def points(kit):
+    """The table's corners of one kit, each with its process, supply and temperature."""
+    try:
+        known = {corner.name: corner for corner in spec.corners(kit) + spec.crossings(kit)}
+    except spec.SpecError as error:
+        raise SetupError(str(error)) from None
+    missing = [name for name in POINTS if name not in known]
+    if missing:
+        raise SetupError(f"{kit}: the limits file has no corner {', '.join(missing)}")
+    return [known[name] for name in POINTS]
 
 
-def check_setup(root):
+def setup():
+    """Each kit with its points, every model file checked."""
     if shutil.which("ngspice") is None:
         raise SetupError("ngspice is not on PATH")
-    for kit, points in POINTS.items():
-        for _, corner, _, _ in points:
-            model_lines(kit, root, corner)
-        spiceinit_lines(kit, root)
-
-
-# MODELS
-def model_lines(kit, root, corner):
-    try:
-        return simulation.model_lines(kit, root, corner)
-    except simulation.ModelError as error:
-        raise SetupError(str(error)) from None
-
-
-def spiceinit_lines(kit, root):
-    try:
-        return simulation.spiceinit_lines(kit, root)
-    except simulation.ModelError as error:
-        raise SetupError(str(error)) from None
+    found = []
+    for name in kits.KITS:
+        kit_points = points(name)
+        try:
+            kit = kits.load(name)
+            for point in kit_points:
+                kit.model_lines(point.process)
+            kit.spiceinit_lines()
+        except kits.KitError as error:
+            raise SetupError(str(error)) from None
+        found.append((kit, kit_points))
+    return found
 
 
 # ONE RUN
-def run(kit, name, corner, temperature, supply, root, runs):
-    folder = runs / f"{kit}_{name}"
+def run(kit, point, runs):
+    folder = runs / f"{kit.name}_{point.name}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(BENCHES / kit / "switch_ron.sp", folder / "switch_ron.sp")
-    point = [f".param supply={supply} temperature={temperature}"]
-    (folder / "corner.spice").write_text("\n".join(model_lines(kit, root, corner) + point) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines(kit, root)) + "\n")
+    shutil.copy(BENCHES / kit.name / "switch_ron.sp", folder / "switch_ron.sp")
+    parameters = [f".param supply={point.vdd} temperature={point.temp}"]
+    (folder / "corner.spice").write_text("\n".join(kit.model_lines(point.process) + parameters) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", "switch_ron.sp"],
-            cwd=folder,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            env=environment,
-        )
+    try:
+        text, _ = simulation.run_deck(folder, "switch_ron.sp")
+        result = parse(kit.name, point.temp, text)
+    except simulation.SimulationError as error:
+        result = dict(status=f"failed, {error}", rows=[])
     elapsed = time.monotonic() - start
-    text = (folder / "ngspice.log").read_text(errors="replace")
     return dict(
-        kit=kit,
-        name=name,
-        corner=corner,
-        temperature=temperature,
-        supply=supply,
+        kit=kit.name,
+        name=point.name,
+        corner=point.process,
+        temperature=point.temp,
+        supply=point.vdd,
         folder=folder,
         elapsed=elapsed,
-        **parse(kit, temperature, result.returncode, text),
+        **result,
     )
 
 
 # PARSE
-def parse(kit, temperature, returncode, text):
-    if returncode != 0:
-        return dict(status=f"failed, exit {returncode}", rows=[])
-    errors = [line for line in text.splitlines() if "error" in line.lower()]
-    if errors:
-        return dict(status=f"failed, {errors[0].strip()}", rows=[])
-
+def parse(kit, temperature, text):
     # the temperature ngspice reports must be the one asked for
     try:
         temperatures = [
@@ -197,17 +169,16 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        root = pdk_root()
-        check_setup(root)
+        found = setup()
     except SetupError as error:
         print(f"switch_ron: {error}", file=sys.stderr)
         return 2
 
     options.runs.mkdir(parents=True, exist_ok=True)
-    jobs = [(kit, *point) for kit, points in POINTS.items() for point in points]
+    jobs = [(kit, point) for kit, points in found for point in points]
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        runs = list(pool.map(lambda job: run(*job, root, options.runs), jobs))
+        runs = list(pool.map(lambda job: run(*job, options.runs), jobs))
     elapsed = time.monotonic() - start
     table(runs)
     print()

@@ -1,12 +1,12 @@
 Hand sizing of scamp
 ====================
 
-The hand design of the amplifier is code (``sagprim.sizing``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every figure below comes from ``make sizing`` on 2026-12-24, which prints the same tables. The sizes tables that the schematics carry are ``sagprim/sizing/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.sizing.scamp --write``.
+The hand design of the amplifier is code (``sagprim.blocks.scamp``, with the loop and switch-charge mathematics in ``sagprim.analysis``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). The corners, their supplies and the limits of every row are read from the locked limits files, and the crossings are formed from them: each skewed process at the other temperature extreme and the lowest locked supply. Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every figure below comes from ``make sizing`` on 2026-12-24, which prints the same tables. The sizes tables that the schematics carry are ``sagprim/blocks/scamp/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.blocks.scamp.sizing --write FOLDER``.
 
 gm/Id tables
 ------------
 
-``python -m sagprim.sizing.gmid`` sweeps nfet_01v8 and pfet_01v8 on SKY130 and sg13_lv_nmos and sg13_lv_pmos on SG13G2 in ngspice, one thread per run, and writes one CSV file per device and table point into ``sagprim/sizing/tables/``. The five points are tt at 27 C, ss at 85 C, ff at -40 C, ss at -40 C and ff at 85 C. tt_low shares the tt table, because the supply does not enter a device table. The SKY130 runs include the kit's combined continuous models, the same files that signoff's runs include.
+``python -m sagprim.sizing.gmid`` sweeps nfet_01v8 and pfet_01v8 on SKY130 and sg13_lv_nmos and sg13_lv_pmos on SG13G2 in ngspice, one thread per run, and writes one CSV file per device and table point into the folder given by ``--out`` (``make sizing-tables`` gives ``sagprim/sizing/tables/``). The five points are tt at 27 C, ss at 85 C, ff at -40 C, ss at -40 C and ff at 85 C. tt_low shares the tt table, because the supply does not enter a device table. The SKY130 runs include the kit's combined continuous models, the same files that signoff's runs include.
 
 Each table holds one 2 um finger at four lengths (0.15 or 0.13, 0.5, 1 and 2 um), three drain voltages and two source-bulk voltages, swept in gate voltage (25 mV steps on SKY130, 20 mV on SG13G2), and a deep-triode sweep at the shortest length (10 mV across the channel) for switches and nulling devices. Current, gm, gds and the capacitances are per um of width. A lookup outside a table raises an error. The hand design never extrapolates.
 
@@ -586,5 +586,5 @@ Commands
      - regenerates the gm/Id tables by ngspice, then the sizes tables and the schematics
    * - ``make schematics``
      - regenerates the schematics from the sizes tables
-   * - ``python -m sagprim.sizing.scamp --kit sky130``
+   * - ``python -m sagprim.blocks.scamp.sizing --kit sky130``
      - one kit

@@ -1,17 +1,11 @@
-import json
-import os
-import subprocess
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from . import draw, kits
 from .kits import KitError
-
-
-class GeneratorError(RuntimeError):
-    pass
+from .kits.tools import GeneratorError, tail
 
 
 @dataclass(frozen=True)
@@ -27,84 +21,6 @@ class Device:
             raise ValueError(f"{self.name}: kind must be nmos or pmos, not {self.kind!r}")
         if self.nf < 1 or self.w <= 0 or self.l <= 0:
             raise ValueError(f"{self.name}: w, l and nf must be positive ({self.w}, {self.l}, {self.nf})")
-
-
-# SKY130: Magic's device generators
-MAGIC_PROC = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
-
-
-def magic_script(devices):
-    lines = []
-    for device in devices:
-        proc = MAGIC_PROC[device.kind]
-        lines += [
-            f"load {device.name} -silent",
-            "box 0 0 0 0",
-            f"set p [sky130::{proc}_defaults]",
-            f"dict set p w {device.w:g}",
-            f"dict set p l {device.l:g}",
-            f"dict set p nf {device.nf}",
-            "dict set p m 1",
-            "dict set p guard 0",
-            "dict set p topc 1",
-            "dict set p botc 0",
-            f"sky130::{proc}_draw $p",
-            f"save {device.name}",
-            f"gds write {device.name}.gds",
-        ]
-    lines.append("quit -noprompt")
-    return "\n".join(lines) + "\n"
-
-
-def generate_sky130(kit, devices, outdir):
-    script = outdir / "devices.tcl"
-    script.write_text(magic_script(devices))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.files["magicrc"]), str(script)]
-    return run_tool(command, outdir, "magic")
-
-
-# SG13G2: SG13_dev PCells under klayout -zz
-PCELL_SCRIPT = Path(__file__).with_name("kits") / "sg13g2_pcells.py"
-
-
-def generate_sg13g2(kit, devices, outdir):
-    spec = outdir / "devices.json"
-    spec.write_text(json.dumps({"outdir": str(outdir), "devices": [asdict(d) for d in devices]}, indent=1))
-    command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"spec={spec}"]
-
-    # The PCell library writes and deletes fixed names (bondpad_code_pre.py and others) in the
-    # temporary folder as it loads, so two runs at once sharing /tmp can break each other.
-    scratch = outdir / "tmp"
-    scratch.mkdir(exist_ok=True)
-    env = {"KLAYOUT_PATH": str(kit.files["klayout_path"]), "TMPDIR": str(scratch)}
-    return run_tool(command, outdir, "klayout", env)
-
-
-def run_tool(command, outdir, tool, env=None):
-    environment = dict(os.environ, **(env or {}))
-    log = outdir / f"{tool}.log"
-    try:
-        result = subprocess.run(command, cwd=outdir, env=environment, capture_output=True, text=True,
-                                timeout=300, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise GeneratorError(f"{tool} is not on PATH ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise GeneratorError(f"{tool} did not finish in 300 s: {' '.join(command)}") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise GeneratorError(f"{tool} exited {result.returncode}\n{tail(log)}")
-    return log
-
-
-def tail(log, lines=40):
-    text = Path(log).read_text().splitlines()
-    return "\n".join(text[-lines:])
-
-
-GENERATORS = {"sky130": generate_sky130, "sg13g2": generate_sg13g2}
-
-# contacts from diffusion up to metal 1, per kit
-CONTACT_LAYERS = {"sky130": ("licon", "mcon"), "sg13g2": ("cont",)}
 
 
 def check_size(kit, device):
@@ -134,7 +50,7 @@ def generate(kit, devices, outdir):
     outdir.mkdir(parents=True, exist_ok=True)
     for device in devices:
         (outdir / f"{device.name}.gds").unlink(missing_ok=True)
-    log = GENERATORS[kit.name](kit, devices, outdir)
+    log = kit.generate(devices, outdir)
     paths = {}
     for device in devices:
         path = outdir / f"{device.name}.gds"
@@ -170,7 +86,7 @@ def inspect(kit, device, path, log):
     if abs(finger_w - device.w) > 0.001 or abs(finger_l - device.l) > 0.001:
         raise GeneratorError(f"{device.name}: finger drawn {finger_w:g} x {finger_l:g} um, "
                              f"asked {device.w:g} x {device.l:g} um")
-    for name in CONTACT_LAYERS[kit.name]:
+    for name in kit.contacts:
         if (region(name) & diffusion).is_empty():
             raise GeneratorError(f"{device.name}: no {name} on the diffusion\n{tail(log)}")
     if (region("met1") & diffusion).is_empty():

@@ -1,60 +1,9 @@
+import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
-
-
-class ModelError(RuntimeError):
-    pass
-
-
-# SKY130: the kit's own .lib section, without parsing the whole library file
-SKY130_FILES = [
-    "continuous/parameters_fet_{process}.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{process}.spice",
-    "corners/{process}/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-SKY130_SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
-
-
-def require(paths):
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise ModelError(f"{len(missing)} model file(s) missing, first {missing[0]}; is PDK_ROOT right?")
-
-
-def model_lines(kit, root, process):
-    """Deck lines that load the MOS models of one process corner."""
-    if kit == "sky130":
-        paths = [root / "sky130A/libs.tech/combined" / name.format(process=process) for name in SKY130_FILES]
-        require(paths)
-        return [f".param {switch}" for switch in SKY130_SWITCHES] + [f".include {path}" for path in paths]
-    if kit == "sg13g2":
-        library = root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-        require([library])
-        return [f".lib {library} mos_{process}"]
-    raise ModelError(f"no models for kit {kit!r}")
-
-
-def spiceinit_lines(kit, root):
-    # the kit's own .spiceinit spells the path with $PDK, which may name the other kit
-    if kit == "sky130":
-        lines = ["set ngbehavior=hsa"]
-    else:
-        osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-        require([osdi])
-        lines = [f"osdi '{osdi}'"]
-    return lines + ["set num_threads=1"]
 
 
 class SimulationError(RuntimeError):
@@ -78,14 +27,59 @@ def command_files():
 
 
 # RUNS
-def run_deck(folder, deck, log):
-    """Run ngspice on one deck in its folder, one thread. A non-zero exit or an error line fails the run."""
+ERROR_LINE = re.compile(r"\s*(error|fatal)\b", re.I)
+MEASURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)")
+
+
+def run_deck(folder, deck, log="ngspice.log", outputs=(), measures=()):
+    """Run ngspice on one deck in its folder, one thread; returns its output and the measures asked for.
+
+    The run fails on a missing ngspice, a non-zero exit, an error or fatal line, an output file it did
+    not write, or a measure it did not print as a finite number.
+    """
     folder = Path(folder)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+
+    # stale outputs
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              errors="replace", env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except OSError as error:
+        raise SimulationError(f"ngspice did not start in {folder}: {error}") from None
     text = done.stdout + done.stderr
     (folder / log).write_text(text)
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    where = f"its output is in {folder / log}"
+
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit {done.returncode}"
-        raise SimulationError(f"ngspice failed ({reason}), its output is in {folder / log}")
+        raise SimulationError(f"ngspice failed ({reason}), {where}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise SimulationError(f"ngspice wrote no {', '.join(missing)}, {where}")
+    return text, measured(text, measures, where)
+
+
+def measured(text, names, where="in its output"):
+    """The last value printed for each measure, as name = number."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"measure {match.group(1)} is not a number ({line.strip()}), {where}")
+        found[match.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no measure {', '.join(missing)}, {where}")
+    return {name: found[name.lower()] for name in names}

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from sagprim.sizing import scamp
+from sagprim.blocks.scamp.sizes import read_sizes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = sorted(path for path in (ROOT / "benches").glob("*/*.sp") if "switch_ron" not in path.name)
@@ -25,7 +25,7 @@ def test_every_deck_was_found():
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: f"{path.parent.name}/{path.name}")
 def test_deck_levels_are_the_sizes_table(deck):
-    sizes = scamp.read_sizes(deck.parent.name)
+    sizes = read_sizes(deck.parent.name)
     found = levels(deck.read_text())
     for name in ("vcmi", "vref"):
         assert name in found, f"{deck}: no .param {name}"
@@ -33,6 +33,6 @@ def test_deck_levels_are_the_sizes_table(deck):
 
 
 def test_a_stale_level_is_found():
-    sizes = scamp.read_sizes("sky130")
+    sizes = read_sizes("sky130")
     found = levels(f".param vcmi={sizes['VCMI']['value'] + 0.001:g} vref=1.085")
     assert found["vcmi"] != pytest.approx(sizes["VCMI"]["value"], abs=1e-6)

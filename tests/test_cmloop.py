@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,8 @@ import pytest
 
 from cases.printed import figures
 from cases.cmloop import records
+from sagprim import kits, spec
+from sagprim.simulation import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "cmloop.py"
@@ -288,23 +289,22 @@ def test_reads_signoff_dir(monkeypatch, tmp_path):
 # BENCH ON THE STAND-IN
 # The kit's cmloop deck on the behavioural stand-in, run by ngspice as signoff would run it but without
 # models, which the stand-in does not use.
-def ngspice(folder, deck):
+def ngspice(folder, deck, outputs=(), measures=()):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout
+    return run_deck(folder, deck, Path(deck).with_suffix(".log").name, outputs, measures)
 
 
-def run_deck(folder, kit, supply):
+def run_bench(folder, kit):
+    """The kit's cmloop deck at the supply of its first locked corner."""
+    supply = spec.corners(kit)[0].vdd
     body = (ROOT / "benches" / kit / "cmloop.sp").read_text().split("\n", 1)[1]
     (folder / "bench.sp").write_text(f"cmloop bench on the stand-in\n.param vdd={supply}\n.include {STANDIN}\n{body}")
-    return ngspice(folder, "bench.sp")
+    ngspice(folder, "bench.sp", outputs=[cmloop.FIRST_LOOP[0], cmloop.SECOND_LOOP[0]])
 
 
-@pytest.mark.parametrize("kit, supply", [("sky130", 1.8), ("sg13g2", 1.2)])
-def test_deck_records_give_both_figures(tmp_path, kit, supply):
-    run_deck(tmp_path, kit, supply)
+@pytest.mark.parametrize("kit", kits.KITS)
+def test_deck_records_give_both_figures(tmp_path, kit):
+    run_bench(tmp_path, kit)
     assert set(figures(cmloop.measure(tmp_path))) == {"cm1_pm_deg", "cm2_pm_deg"}
 
 
@@ -327,9 +327,7 @@ def probe_margin(folder, node):
     bench = (ROOT / "benches" / "sky130" / "cmloop.sp").read_text().splitlines()
     (folder / "levels.sp").write_text("".join(line + "\n" for line in bench if line.startswith(".param vcmi")))
     (folder / "probe.sp").write_text(PROBE.read_text().replace("HELD", node))
-    output = ngspice(folder, "probe.sp").splitlines()
-    found = figures(" ".join(line.split()) for line in output if line.startswith("margin_deg"))
-    assert "margin_deg" in found
+    _, found = ngspice(folder, "probe.sp", measures=["margin_deg"])
     return found["margin_deg"]
 
 
@@ -343,6 +341,6 @@ MISS = "the overshoot through the second-order map reads about 58 deg against 53
     pytest.param("g9", "cm2_pm_deg", marks=pytest.mark.xfail(strict=True, reason=MISS)),
 ])
 def test_bench_against_probe(tmp_path, node, figure):
-    run_deck(tmp_path, "sky130", 1.8)
+    run_bench(tmp_path, "sky130")
     read = figures(cmloop.measure(tmp_path))[figure]
     assert read == pytest.approx(probe_margin(tmp_path, node), abs=2)

@@ -3,6 +3,7 @@ import pytest
 
 from sagprim import devices, draw, kits
 from sagprim.devices import Device, GeneratorError
+from sagprim.kits import sg13g2, tools
 
 UNIT = Device("t_unit", "nmos", 1.5, 0.35, 3)
 LONG = Device("t_long", "nmos", 0.5, 1.2, 1)     # length above width
@@ -71,13 +72,13 @@ def test_size_just_inside(kit, w):
 
 def test_tool_failure_shows_log(tmp_path):
     with pytest.raises(GeneratorError) as error:
-        devices.run_tool(["sh", "-c", "echo drawing; echo broken >&2; exit 3"], tmp_path, "sh")
+        tools.run_tool(["sh", "-c", "echo drawing; echo broken >&2; exit 3"], tmp_path, "sh")
     assert "exited 3" in str(error.value) and "broken" in str(error.value)
 
 
 def test_missing_tool(tmp_path):
     with pytest.raises(GeneratorError, match="not on PATH"):
-        devices.run_tool(["no-such-generator-tool"], tmp_path, "none")
+        tools.run_tool(["no-such-generator-tool"], tmp_path, "none")
 
 
 def copy_without(kit, source, target, name, layer):
@@ -101,7 +102,7 @@ def test_damaged_device_refused(generated, tmp_path, layer):
 
 def test_contactless_device_refused(generated, tmp_path):
     kit, paths = generated
-    layer = devices.CONTACT_LAYERS[kit.name][0]
+    layer = kit.contacts[0]
     path = copy_without(kit, paths["t_unit"], tmp_path / "t_unit.gds", "t_unit", layer)
     log = tmp_path / "tool.log"
     log.write_text("generator output\n")
@@ -135,7 +136,7 @@ def test_pcell_runs_keep_their_own_temporary_folder(tmp_path, monkeypatch):
         seen.update(env or {})
         raise GeneratorError("stopped after the command was built")
 
-    monkeypatch.setattr(devices, "run_tool", record)
+    monkeypatch.setattr(sg13g2, "run_tool", record)
     with pytest.raises(GeneratorError, match="stopped"):
         devices.generate("sg13g2", [Device("unit", "nmos", 1.0, 0.5)], tmp_path)
     assert seen["TMPDIR"] == str((tmp_path / "tmp").resolve())

@@ -68,3 +68,44 @@ def test_via_stack_order():
     kit = kits.load("sky130")
     assert [v.below for v in kit.via_between("met1", "met3")] == ["met1", "met2"]
     assert kit.via_between("met2", "met2") == []
+
+
+# FACTS
+@pytest.mark.parametrize("name", kits.KITS)
+def test_facts_load_without_pdk_root(monkeypatch, name):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    kit = kits.facts(name)
+    assert kit.name == name
+    assert set(kit.devices) == {"n", "p"} and set(kit.symbols) == {"n", "p", "cap"}
+    assert kit.polarity(kit.devices["p"]) == "p"
+    assert kit.min_width >= kit.rule("min_w")
+    with pytest.raises(KitError, match="without PDK_ROOT"):
+        kit.model_lines("tt")
+
+
+def test_facts_refuse_nokit():
+    with pytest.raises(KitError, match="nokit"):
+        kits.facts("nokit")
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(KitError, match="no device 'sg13_lv_nmos' in kit sky130"):
+        kits.facts("sky130").polarity("sg13_lv_nmos")
+
+
+@pytest.mark.parametrize("name", kits.KITS)
+def test_every_kit_answers_every_kit_question(name):
+    kit = kits.load(name)
+    assert kit.model_lines("tt") and kit.spiceinit_lines()
+    line = kit.subckt_line("N1", "D", "G", "S", "B", "n", 4, 0.5, 2)
+    assert line.split()[:5] == ["XN1", "D", "G", "S", "B"] and kit.nmos_model in line
+    assert kit.probes(kit.devices["n"], "l0").keys() >= {"id", "gm", "gds", "vth", "cgg"}
+    size = {"kind": kit.devices["p"], "w": 4.0, "l": 0.5, "fingers": 2}
+    assert f"model={kit.devices['p']}" in kit.properties("M1", size)
+
+
+def test_missing_model_file_is_named(monkeypatch, tmp_path, pdk_root):
+    kit = kits.load("sg13g2")
+    kit.root = tmp_path
+    with pytest.raises(kits.ModelError, match="cornerMOSlv.lib"):
+        kit.model_lines("tt")

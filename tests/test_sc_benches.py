@@ -419,8 +419,8 @@ def test_held_extremes_are_the_swing_row(kit):
 def test_a_changed_swing_row_is_seen(tmp_path, monkeypatch):
     from sagprim import spec
     copy = tmp_path / "scamp_sky130.limits.toml"
-    copy.write_text((spec.SIGNOFF / "scamp_sky130.limits.toml").read_text().replace("min = 1.6", "min = 1.7"))
-    monkeypatch.setattr(spec, "SIGNOFF", tmp_path)
+    copy.write_text((spec.LIMITS / "scamp_sky130.limits.toml").read_text().replace("min = 1.6", "min = 1.7"))
+    monkeypatch.setattr(spec, "LIMITS", tmp_path)
     assert spec.bound("sky130", "swing", "min") == 1.7
     with pytest.raises(spec.SpecError, match="no limits file"):
         spec.bound("sg13g2", "swing", "min")

@@ -3,8 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from sagprim import kits, spec
 from sagprim.kits import KitError
-from sagprim.sizing import gmid, scamp
+from sagprim.analysis.charge import dummy_charge, switch_charge
+from sagprim.blocks.scamp import corners, sizes, sizing
+from sagprim.blocks.scamp.design import Design, SizingError
+from sagprim.sizing import gmid
 from sagprim.sizing.gmid import TableError
 
 COMMITTED = Path(gmid.__file__).resolve().parent / "tables"
@@ -22,9 +26,9 @@ def tables(tmp_path, monkeypatch):
 
 # TABLES
 def test_every_table_loads():
-    for kit, devices in gmid.DEVICES.items():
-        for device in devices:
-            for point in gmid.POINTS:
+    for kit in kits.KITS:
+        for device in kits.facts(kit).devices.values():
+            for point in gmid.points(kit):
                 table = gmid.table(kit, device, point)
                 assert table.rows
 
@@ -35,10 +39,9 @@ def test_tables_say_their_generator():
 
 
 @pytest.mark.parametrize("kit,device", [("sky130", "nfet_01v8"), ("sg13g2", "sg13_lv_pmos")])
-def test_tables_regenerate_unchanged(tmp_path, monkeypatch, pdk_root, kit, device):
+def test_tables_regenerate_unchanged(tmp_path, pdk_root, kit, device):
     folder = tmp_path / "tables"
-    monkeypatch.setattr(gmid, "TABLES", folder)
-    gmid.run(kit, device, "tt", gmid.pdk_root(), tmp_path / "runs")
+    gmid.run(kits.load(kit), device, "tt", tmp_path / "runs", folder)
     fresh = (folder / kit / f"{device}_tt.csv").read_text()
     assert fresh == (COMMITTED / kit / f"{device}_tt.csv").read_text()
 
@@ -125,7 +128,7 @@ def test_gm_id_lookup_inverts():
 # HEADROOM
 def synthetic():
     """Operating points whose headroom margins are all known: 0.1 V each."""
-    design = scamp.Design(
+    design = Design(
         kit="sky130", devices={}, c1=0, c3=0, c5=0, vx=0.5, vsd3=0.2, n6_body_on_source=True,
         switch_widths={}, switch_length=0.15, reset_widths={}, nulling_widths=(0, 1), a3_output_ohm=1e3,
         vref=1.0, vcmi=1.0)
@@ -148,7 +151,7 @@ def synthetic():
 
 def test_headroom_margins_by_hand():
     design, vdd, ops, nodes = synthetic()
-    rows = {row["name"]: row["margin"] for row in scamp.headroom_rows(design, vdd, 1.6, ops, nodes)}
+    rows = {row["name"]: row["margin"] for row in corners.headroom_rows(design, vdd, 1.6, ops, nodes)}
     expected = dict(
         tail=0.10,  # 1.0 - 0.75 - 0.15
         tail_n8=0.10,  # 0.25 - 0.15
@@ -196,13 +199,13 @@ def test_headroom_just_past_each_limit(name):
     for step, passes in ((0.099, True), (0.101, False)):
         design, vdd, ops, nodes = synthetic()
         PUSHES[name](design, ops, nodes, step)
-        rows = {row["name"]: row["margin"] for row in scamp.headroom_rows(design, vdd, 1.6, ops, nodes)}
+        rows = {row["name"]: row["margin"] for row in corners.headroom_rows(design, vdd, 1.6, ops, nodes)}
         assert (rows[name] >= 0) is passes, (name, step, rows[name])
 
 
 def test_output_limits_scale_with_the_swing():
     design, vdd, ops, nodes = synthetic()
-    narrow = {row["name"]: row["margin"] for row in scamp.headroom_rows(design, vdd, 1.0, ops, nodes)}
+    narrow = {row["name"]: row["margin"] for row in corners.headroom_rows(design, vdd, 1.0, ops, nodes)}
     assert narrow["output_low"] == pytest.approx(0.25)
     assert narrow["output_high"] == pytest.approx(0.25)
 
@@ -210,37 +213,37 @@ def test_output_limits_scale_with_the_swing():
 # WORST CORNER AND MARGINS
 @pytest.mark.parametrize("rows", [[("tt", 72.0), ("ss_hot", 71.0)], [("ss_hot", 71.0), ("tt", 72.0)]])
 def test_worst_of_a_minimum_row_in_both_orders(rows):
-    assert scamp.worst(rows, "min") == ("ss_hot", 71.0)
+    assert sizing.worst(rows, "min") == ("ss_hot", 71.0)
 
 
 @pytest.mark.parametrize("rows", [[("tt", 20.0), ("ss_hot", 31.0)], [("ss_hot", 31.0), ("tt", 20.0)]])
 def test_worst_of_a_maximum_row_in_both_orders(rows):
-    assert scamp.worst(rows, "max") == ("ss_hot", 31.0)
+    assert sizing.worst(rows, "max") == ("ss_hot", 31.0)
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(scamp.SizingError):
-        scamp.worst([], "min")
+    with pytest.raises(SizingError):
+        sizing.worst([], "min")
 
 
 def test_margin_sense():
-    assert scamp.margin("min", 70.01, 70) > 0
-    assert scamp.margin("min", 69.99, 70) < 0
-    assert scamp.margin("max", 39.99, 40) > 0
-    assert scamp.margin("max", 40.01, 40) < 0
+    assert sizing.margin("min", 70.01, 70) > 0
+    assert sizing.margin("min", 69.99, 70) < 0
+    assert sizing.margin("max", 39.99, 40) > 0
+    assert sizing.margin("max", 40.01, 40) < 0
 
 
 def test_summary_picks_the_worst_locked_corner():
-    results = {name: {"gain_db": 90.0} for name in gmid.LOCKED}
-    base = scamp.figures
+    results = {name: {"gain_db": 90.0} for name in gmid.locked("sky130")}
+    base = sizing.figures
     try:
-        scamp.figures = lambda result: dict.fromkeys(
+        sizing.figures = lambda result: dict.fromkeys(
             ("pm_deg", "pm_6db_deg", "vpp_diff", "cm_error_mv", "supply_ma", "settle_ns"), 1.0
         ) | {"gain_db": result["gain_db"]}
         results["tt_low"]["gain_db"] = 69.5
-        line = scamp.summary("sky130", results)[0]
+        line = sizing.summary("sky130", results)[0]
     finally:
-        scamp.figures = base
+        sizing.figures = base
     assert (line["row"], line["corner"], line["value"]) == ("dc_gain", "tt_low", 69.5)
     assert line["margin"] == pytest.approx(-0.5)
 
@@ -248,7 +251,7 @@ def test_summary_picks_the_worst_locked_corner():
 # SWITCH CHARGE, BY HAND
 def test_fast_edge_leaves_half_the_channel_and_the_overlap():
     # a very fast edge: the channel splits in half, the overlap passes whole
-    charge = scamp.switch_charge(cox=8e-15, overlap=0.2e-15, length_offset=0.0, width=2.0, length=0.5,
+    charge = switch_charge(cox=8e-15, overlap=0.2e-15, length_offset=0.0, width=2.0, length=0.5,
                                  node=0.5, vdd=1.8, vth=0.6, beta=1e-3, held=1e-12, edge=1e-15)
     channel = 8e-15 * 2.0 * 0.5 * (1.8 - 0.5 - 0.6)
     expected = -(channel / 2 + 0.4e-15 * 0.7) - 0.4e-15 * (0.5 + 0.6)
@@ -258,22 +261,22 @@ def test_fast_edge_leaves_half_the_channel_and_the_overlap():
 def test_slow_edge_leaves_less():
     common = dict(cox=8e-15, overlap=0.2e-15, length_offset=0.0, width=2.0, length=0.5, node=0.5, vdd=1.8,
                   vth=0.6, beta=1e-3, held=1e-12)
-    fast = scamp.switch_charge(edge=1e-12, **common)
-    slow = scamp.switch_charge(edge=100e-9, **common)
+    fast = switch_charge(edge=1e-12, **common)
+    slow = switch_charge(edge=100e-9, **common)
     assert fast < slow < 0
 
 
 def test_half_dummy_cancels_a_fast_edge():
     common = dict(cox=8e-15, overlap=0.2e-15, length_offset=0.0, length=0.5, node=0.5, vdd=1.8, vth=0.6)
-    main = scamp.switch_charge(width=2.0, beta=1e-3, held=1e-12, edge=1e-15, **common)
-    half = scamp.dummy_charge(width=1.0, **common)
-    full = scamp.dummy_charge(width=2.0, **common)
+    main = switch_charge(width=2.0, beta=1e-3, held=1e-12, edge=1e-15, **common)
+    half = dummy_charge(width=1.0, **common)
+    full = dummy_charge(width=2.0, **common)
     assert abs(main + half) < 0.01 * abs(main)
     assert main + full > 0
 
 
 def test_switch_that_never_conducts_leaves_no_channel_charge():
-    assert scamp.switch_charge(cox=8e-15, overlap=0.0, length_offset=0.0, width=2.0, length=0.5, node=1.5,
+    assert switch_charge(cox=8e-15, overlap=0.0, length_offset=0.0, width=2.0, length=0.5, node=1.5,
                                vdd=1.8, vth=0.6, beta=1e-3, held=1e-12, edge=1e-10) == 0.0
 
 
@@ -285,24 +288,24 @@ SG13G2_HEADROOM = ("listed miss: with VX and VSD3 from the bias block's diodes, 
 @pytest.mark.parametrize("kit", ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True,
                                                                                           reason=SG13G2_HEADROOM))])
 def test_locked_corners_keep_every_headroom_margin(kit):
-    design = scamp.build(kit)
-    for name in gmid.LOCKED:
-        result = scamp.evaluate(design, name)
+    design = corners.build(kit)
+    for name in gmid.locked(kit):
+        result = corners.evaluate(design, name)
         misses = [row["name"] for row in result["headroom"] if row["margin"] < 0]
         assert not misses, (name, misses)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_boosters_inside_their_window_at_every_corner(kit):
-    design = scamp.build(kit)
-    for name in list(gmid.LOCKED) + list(gmid.CROSSINGS):
-        boosters = scamp.evaluate(design, name)["boosters"]
+    design = corners.build(kit)
+    for name in gmid.corners(kit):
+        boosters = corners.evaluate(design, name)["boosters"]
         assert all(entry["inside"] for entry in boosters.values()), (name, boosters)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_levels_sit_inside_their_windows(kit):
-    design = scamp.build(kit)
+    design = corners.build(kit)
     low, high = design.windows["vref"]
     assert low <= design.vref <= high
     low, high = design.windows["vcmi"]
@@ -311,35 +314,69 @@ def test_levels_sit_inside_their_windows(kit):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_sizes_tables_are_current(tmp_path, kit):
-    design = scamp.build(kit)
+    design = corners.build(kit)
     path = tmp_path / f"scamp_{kit}.csv"
-    scamp.write_sizes(design, path)
-    assert path.read_text() == (scamp.SIZES / f"scamp_{kit}.csv").read_text()
+    sizes.write_sizes(design, path)
+    assert path.read_text() == (sizes.SIZES / f"scamp_{kit}.csv").read_text()
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(scamp.SizingError, match="no corner"):
-        scamp.Corner("sky130", "ss_warm")
+    with pytest.raises(SizingError, match="no corner"):
+        corners.Corner("sky130", "ss_warm")
 
 
 def test_nokit_fails(capsys):
     with pytest.raises(KitError, match="nokit"):
-        scamp.build("nokit")
-    assert scamp.main(["--kit", "nokit"]) == 2
+        corners.build("nokit")
+    assert sizing.main(["--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
 
 
 def test_garbled_table_stops_the_report(tables, capsys):
     path = tables / "sg13g2" / "sg13_lv_pmos_ss_hot.csv"
     path.write_text(path.read_text().replace("0.5,0.3,0,", "0.5,0.3,x,", 1))
-    assert scamp.main(["--kit", "sg13g2"]) == 2
+    assert sizing.main(["--kit", "sg13g2"]) == 2
     assert "garbled row" in capsys.readouterr().err
 
 
 def test_report_prints_every_row(capsys):
-    assert scamp.main(["--kit", "sky130"]) == 0
+    assert sizing.main(["--kit", "sky130"]) == 0
     text = capsys.readouterr().out
-    for name, *_ in scamp.ROWS:
+    for name, *_ in sizing.ROWS:
         assert f"\n{name} " in text
     assert "widened-dummy fault: cm_error" in text
     assert "crossings that miss:" in text
+
+
+# THE SPECIFICATION'S OWN FILES
+@pytest.fixture
+def limits(tmp_path, monkeypatch):
+    """A private copy of the locked limits files."""
+    folder = tmp_path / "limits"
+    folder.mkdir()
+    for path in spec.LIMITS.glob("*.limits.toml"):
+        shutil.copy(path, folder / path.name)
+    monkeypatch.setattr(spec, "LIMITS", folder)
+    return folder
+
+
+def test_a_changed_limit_reaches_the_report(limits, capsys):
+    path = limits / "scamp_sky130.limits.toml"
+    path.write_text(path.read_text().replace("min = 70\n", "min = 200\n", 1))
+    assert sizing.main(["--kit", "sky130"]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("dc_gain "))
+    assert "min 200" in line and line.endswith("MISSES")
+
+
+def test_a_changed_corner_supply_reaches_the_operating_point(limits):
+    path = limits / "scamp_sg13g2.limits.toml"
+    path.write_text(path.read_text().replace("vdd = 1.08", "vdd = 1.05"))
+    assert corners.Corner("sg13g2", "ss_hot").vdd == 1.05
+    assert corners.Corner("sg13g2", "ss_cold").vdd == 1.05
+
+
+def test_a_limits_file_without_corners_fails(limits, capsys):
+    path = limits / "scamp_sky130.limits.toml"
+    path.write_text(path.read_text().replace("[[corner]]", "[[other]]"))
+    assert sizing.main(["--kit", "sky130"]) == 2
+    assert "no corner" in capsys.readouterr().err

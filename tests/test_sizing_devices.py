@@ -1,39 +1,29 @@
 import functools
 import math
-import os
 import pathlib
-import shutil
-import subprocess
 
 import pytest
 
-from sagprim.kits import pdk_root
-from sagprim import simulation
-from sagprim.sizing import gmid, scamp
+from sagprim import kits
+from sagprim.analysis.charge import dummy_charge, switch_charge
+from sagprim.blocks.scamp import corners
+from sagprim.blocks.scamp.design import CLOCK_EDGE, fingers
+from sagprim.simulation import SimulationError, run_deck
+from sagprim.sizing import gmid
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "sizing"
 KITS = ("sky130", "sg13g2")
 POINT = "tt"
-PROCESS, TEMPERATURE = gmid.POINTS[POINT]
-TIMEOUT = 300  # s, far above a normal run; reaching it fails the test
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # RUNNER
-def model_name(kit, polarity):
-    fact = scamp.FACTS[kit]
-    name = fact.nmos if polarity == "n" else fact.pmos
-    return f"sky130_fd_pr__{name}" if kit == "sky130" else name
+@functools.cache
+def loaded(kit):
+    return kits.load(kit)
 
 
-def instance(kit, polarity, name, drain, gate, source, bulk, width, length, fingers=1, model=None):
-    model = model or model_name(kit, polarity)
-    if kit == "sky130":
-        return f"x{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} nf={fingers}"
-    return f"x{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng={fingers}"
+def instance(kit, polarity, name, drain, gate, source, bulk, width, length, fingers=1):
+    return loaded(kit).subckt_line(name, drain, gate, source, bulk, polarity, width, length, fingers)
 
 
 def number(value):
@@ -42,32 +32,20 @@ def number(value):
 
 def simulate(folder, kit, template, names, **fields):
     """Fill a deck from tests/cases/sizing, run it in folder and return its result figures."""
-    root = pdk_root()
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    (folder / "models.spice").write_text("\n".join(simulation.model_lines(kit, root, PROCESS)) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(simulation.spiceinit_lines(kit, root)) + "\n")
-    deck = (CASES / template).read_text().format(temperature=TEMPERATURE, **fields)
+    process, temperature = gmid.points(kit)[POINT]
+    (folder / "models.spice").write_text("\n".join(loaded(kit).model_lines(process)) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(loaded(kit).spiceinit_lines()) + "\n")
+    deck = (CASES / template).read_text().format(temperature=temperature, **fields)
     (folder / template).write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", template], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    return parse(result.returncode, log, names, folder)
+    log, _ = run_deck(folder, template)
+    return parse(log, names, temperature, folder)
 
 
-def parse(returncode, log, names, folder="."):
-    errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
-    if returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed (exit {returncode}) in {folder}: "
-                              f"{errors[0] if errors else 'no error line'}")
+def parse(log, names, temperature, folder="."):
     temperatures = [line for line in log.splitlines() if line.startswith("Doing analysis at TEMP")]
-    expected = f"Doing analysis at TEMP = {TEMPERATURE:.6f}"
+    expected = f"Doing analysis at TEMP = {temperature:.6f}"
     if not temperatures or not all(line.startswith(expected) for line in temperatures):
-        raise SimulationError(f"no analysis at {TEMPERATURE} C in {folder}")
+        raise SimulationError(f"no analysis at {temperature} C in {folder}")
     figures = {}
     for line in log.splitlines():
         words = line.split()
@@ -91,12 +69,11 @@ def parse(returncode, log, names, folder="."):
 
 @functools.cache
 def design(kit):
-    return scamp.build(kit)
+    return corners.build(kit)
 
 
 def table(kit, polarity):
-    fact = scamp.FACTS[kit]
-    return gmid.table(kit, fact.nmos if polarity == "n" else fact.pmos, POINT)
+    return gmid.table(kit, kits.facts(kit).devices[polarity], POINT)
 
 
 def ratio_line(label, measured, hand):
@@ -121,7 +98,7 @@ def test_table_point_matches_direct_operating_point(tmp_path, kit, part_name):
     vds, vsb = TABLE_VDS[kit], 0.0
     # the tabulated vgs nearest the design's gm/Id, so no interpolation in vgs
     target = device_table.at_gm_id(part.length, vds, vsb, part.gm_id)["vgs"]
-    vgs = min(gmid.grid(*gmid.SWEEPS[kit].vgs), key=lambda value: abs(value - target))
+    vgs = min(gmid.grid(*kits.facts(kit).sweep.vgs), key=lambda value: abs(value - target))
     hand = device_table.at_vgs(part.length, vds, vsb, vgs)
 
     sign = 1 if part.polarity == "n" else -1
@@ -156,11 +133,11 @@ def test_table_point_matches_direct_operating_point(tmp_path, kit, part_name):
 def test_common_source_gain_matches_hand_g2(tmp_path, kit):
     parts = design(kit).devices
     amplifier, load = parts["N6"], parts["P5"]
-    vdd = scamp.FACTS[kit].vdd
+    vdd = corners.Corner(kit, POINT).vdd
     # mid-supply is the top of both tables' vds range
     middle = vdd / 2
-    assert middle == pytest.approx(max(gmid.SWEEPS[kit].vds))
-    corner = scamp.Corner(kit, POINT)
+    assert middle == pytest.approx(max(kits.facts(kit).sweep.vds))
+    corner = corners.Corner(kit, POINT)
     load_vsg = corner.op(load, middle)["vgs"]
     figures = simulate(
         tmp_path, kit, "common_source.sp", ["output", "gate", "gain_real", "gain_imaginary"],
@@ -201,28 +178,28 @@ SWITCH_CASES = marked(
 @pytest.mark.parametrize("kit, check", SWITCH_CASES)
 def test_switch_charge_matches_hand(tmp_path, kit, check):
     sized = design(kit)
-    fact = scamp.FACTS[kit]
-    vdd = fact.vdd
+    physics = kits.facts(kit).physics
+    vdd = corners.Corner(kit, POINT).vdd
     width, length = sized.switch_widths["S3"], sized.switch_length
-    node = round(scamp.evaluate(sized, POINT)["charge"]["S3"]["node_v"], 3)
-    edge = scamp.CLOCK_EDGE
+    node = round(corners.evaluate(sized, POINT)["charge"]["S3"]["node_v"], 3)
+    edge = CLOCK_EDGE
 
-    # vth and beta as scamp.charge() takes them
+    # vth and beta as the design's charge() takes them
     vth = table(kit, "n").triode("vth", vdd - node, node)
     drive = vdd - node - vth
-    beta = scamp.Corner(kit, POINT).conductance("n", width, vdd - node, node) / max(drive, 1e-3)
-    main = scamp.switch_charge(fact.cox, fact.overlap, fact.length_offset, width, length, node, vdd, vth,
+    beta = corners.Corner(kit, POINT).conductance("n", width, vdd - node, node) / max(drive, 1e-3)
+    main = switch_charge(physics.cox, physics.overlap, physics.length_offset, width, length, node, vdd, vth,
                                beta, HOLD, edge)
-    full = scamp.dummy_charge(fact.cox, fact.overlap, fact.length_offset, width, length, node, vdd, vth)
+    full = dummy_charge(physics.cox, physics.overlap, physics.length_offset, width, length, node, vdd, vth)
 
     # fingers as the sizes table lists them
     def main_switch(case):
         return instance(kit, "n", f"main_{case}", f"source_{case}", "clock", f"held_{case}", "0", width, length,
-                        scamp.fingers(width))
+                        fingers(width))
 
     def dummy_switch(case, dummy_width):
         return instance(kit, "n", f"dummy_{case}", f"held_{case}", "inverse", f"held_{case}", "0",
-                        dummy_width, length, scamp.fingers(dummy_width))
+                        dummy_width, length, fingers(dummy_width))
 
     figures = simulate(
         tmp_path, kit, "switch_charge.sp", ["before_alone", "step_alone", "step_half", "step_full"],
@@ -242,7 +219,7 @@ def test_switch_charge_matches_hand(tmp_path, kit, check):
         print(ratio_line(f"{kit} S3 alone step V", alone, main / HOLD))
         assert alone == pytest.approx(main / HOLD, rel=0.30)
     elif check == "half_dummy_hand":
-        dummy = scamp.dummy_charge(fact.cox, fact.overlap, fact.length_offset, width / 2, length, node, vdd, vth)
+        dummy = dummy_charge(physics.cox, physics.overlap, physics.length_offset, width / 2, length, node, vdd, vth)
         hand_residual = (main + dummy) / HOLD
         print(ratio_line(f"{kit} S3 half-width dummy residual V", half, hand_residual))
         assert half * hand_residual > 0
@@ -273,9 +250,9 @@ TRIODE_CASES = marked(
 @pytest.mark.parametrize("kit, layout, polarity", TRIODE_CASES)
 def test_triode_resistance_matches_table(tmp_path, kit, layout, polarity):
     sized = design(kit)
-    vdd = scamp.FACTS[kit].vdd
+    vdd = corners.Corner(kit, POINT).vdd
     node = TRIODE_NODE[kit]
-    shortest = gmid.SWEEPS[kit].lengths[0]
+    shortest = kits.facts(kit).sweep.lengths[0]
     widths = dict(zip("np", sized.reset_widths["OUT"]))
     if layout == "single_finger":
         fingers = dict(n=1, p=1)
@@ -301,10 +278,12 @@ def test_triode_resistance_matches_table(tmp_path, kit, layout, polarity):
 # A FAILED RUN RAISES
 @pytest.mark.parametrize("kit", KITS)
 def test_garbled_model_name_raises(tmp_path, kit):
-    garbled = model_name(kit, "n") + "_garbled"
-    with pytest.raises(SimulationError, match=f"unknown subckt.* {garbled} "):
-        simulate(tmp_path, kit, "garbled_model.sp", ["drain"], gate="0.6", drain="0.3",
-                 device=instance(kit, "n", "garbled", "drain", "gate", "0", "0", 2.0, 0.5, model=garbled))
+    model = loaded(kit).nmos_model
+    line = instance(kit, "n", "garbled", "drain", "gate", "0", "0", 2.0, 0.5)
+    device = line.replace(f" {model} ", f" {model}_garbled ")
+    assert device != line
+    with pytest.raises(SimulationError, match=f"unknown subckt.* {model}_garbled "):
+        simulate(tmp_path, kit, "garbled_model.sp", ["drain"], gate="0.6", drain="0.3", device=device)
 
 
 GOOD_LOG = """
@@ -315,24 +294,21 @@ result one 1.5 two -2E-06
 
 
 def test_parse_good_log():
-    assert parse(0, GOOD_LOG, ["one", "two"]) == {"one": 1.5, "two": -2e-6}
+    assert parse(GOOD_LOG, ["one", "two"], 27) == {"one": 1.5, "two": -2e-6}
 
 
 BAD_LOGS = {
-    "exit": (1, GOOD_LOG),
-    "error line": (0, GOOD_LOG + "Error: no such vector two\n"),
-    "missing figure": (0, GOOD_LOG.replace(" two -2E-06", "")),
-    "garbled figure": (0, GOOD_LOG.replace("-2E-06", "abc")),
-    "odd result line": (0, GOOD_LOG.replace(" -2E-06", "")),
-    "repeated figure": (0, GOOD_LOG + "result one 1.5\n"),
-    "nan figure": (0, GOOD_LOG.replace("1.5", "nan")),
-    "wrong temperature": (0, GOOD_LOG.replace("TEMP = 27.0", "TEMP = 85.0")),
-    "no temperature": (0, GOOD_LOG.replace("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "")),
+    "missing figure": GOOD_LOG.replace(" two -2E-06", ""),
+    "garbled figure": GOOD_LOG.replace("-2E-06", "abc"),
+    "odd result line": GOOD_LOG.replace(" -2E-06", ""),
+    "repeated figure": GOOD_LOG + "result one 1.5\n",
+    "nan figure": GOOD_LOG.replace("1.5", "nan"),
+    "wrong temperature": GOOD_LOG.replace("TEMP = 27.0", "TEMP = 85.0"),
+    "no temperature": GOOD_LOG.replace("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""),
 }
 
 
 @pytest.mark.parametrize("case", BAD_LOGS)
 def test_parse_bad_log_raises(case):
-    returncode, log = BAD_LOGS[case]
     with pytest.raises(SimulationError):
-        parse(returncode, log, ["one", "two"])
+        parse(BAD_LOGS[case], ["one", "two"], 27)

@@ -2,20 +2,20 @@ import cmath
 import functools
 import inspect
 import math
-import os
-import shutil
 import string
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from sagprim.sizing import scamp
+from sagprim.analysis import loop as loops
+from sagprim.blocks.scamp import corners
+from sagprim.blocks.scamp.design import ACCURACY
+from sagprim.blocks.scamp.design import FEEDBACK as DESIGN_FEEDBACK
+from sagprim.simulation import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tests" / "cases" / "sizing_loop"
 KITS = ["sky130", "sg13g2"]
-TIMEOUT = 120  # s, one ngspice run takes well under 1 s
 
 # per side
 FEEDBACK = {"gain of 2": (1e-12, 1e-12), "-6 dB code": (0.5e-12, 1e-12)}
@@ -28,26 +28,22 @@ SETTLING_TOLERANCE = 0.10  # relative
 LEAST_MARGIN_DROP = 15.0  # degrees, with C1 at a quarter
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # DESIGN NUMBERS
 @functools.cache
 def design_numbers(kit):
     """The arguments evaluate() hands to loop() at tt, and evaluate()'s result."""
     calls = []
-    original = scamp.loop
+    original = loops.loop
 
     def recorder(*arguments, **keywords):
         calls.append(dict(inspect.signature(original).bind(*arguments, **keywords).arguments))
         return original(*arguments, **keywords)
 
-    design = scamp.build(kit)
+    design = corners.build(kit)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(scamp, "loop", recorder)
-        result = scamp.evaluate(design, "tt")
-    main = [call for call in calls if (call["ci"], call["co"]) == scamp.FEEDBACK["gain of 2"]]
+        patch.setattr(corners, "loop", recorder)
+        result = corners.evaluate(design, "tt")
+    main = [call for call in calls if (call["ci"], call["co"]) == DESIGN_FEEDBACK["gain of 2"]]
     if not main:
         pytest.fail(f"evaluate() never called loop() with the gain-of-2 feedback; calls: {calls}")
     # only the feedback network may change between evaluate()'s loops
@@ -58,7 +54,7 @@ def design_numbers(kit):
 
 
 def hand_loop(arguments, ci, co, c1_factor=1.0):
-    return scamp.loop(**dict(arguments, ci=ci, co=co, c1=arguments["c1"] * c1_factor))
+    return loops.loop(**dict(arguments, ci=ci, co=co, c1=arguments["c1"] * c1_factor))
 
 
 def model_numbers(arguments, ci, co, c1_factor=1.0):
@@ -80,32 +76,17 @@ def fill(template, numbers):
 
 
 def simulate(folder, deck, model, analysis, names):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "half_circuit.sp").write_text(fill((DECKS / "half_circuit.sp").read_text(), model))
     (folder / deck).write_text(fill((DECKS / deck).read_text(), analysis))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        run = subprocess.run(
-            ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT,
-            env=dict(os.environ, OMP_NUM_THREADS="1"),
-        )
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT} s on {folder / deck}")
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    return parse(run.returncode, log, names)
+    log, _ = run_deck(folder, deck)
+    return parse(log, names)
 
 
 # PARSE
-def parse(returncode, log, names):
+def parse(log, names):
     """The `result NAME VALUE` lines, each name once; anything odd raises."""
-    if returncode != 0:
-        raise SimulationError(f"ngspice exit {returncode}")
-    for line in log.splitlines():
-        if any(word in line.lower() for word in ("error", "warning", "failed")):
-            raise SimulationError(f"ngspice: {line.strip()}")
     figures = {}
     for line in log.splitlines():
         words = line.split()
@@ -133,7 +114,7 @@ def loop_gain(folder, model):
 
 def settling(folder, model, tau):
     stop = 40 * tau
-    analysis = dict(step=STEP, time_step=tau / 200, stop=stop, accuracy=scamp.ACCURACY)
+    analysis = dict(step=STEP, time_step=tau / 200, stop=stop, accuracy=ACCURACY)
     figures = simulate(folder, "settling.sp", model, analysis, ["final_v", "settle_s"])
     # the run must have settled: its last value is the closed-loop gain at DC
     loop = nodal_loop_gain(model, 0.0).real
@@ -216,11 +197,11 @@ def test_quarter_miller_margin_does_not_wrap(kit, label):
 @pytest.mark.parametrize("kit", KITS)
 def test_linear_settling(kit, tmp_path):
     arguments, result = design_numbers(kit)
-    ci, co = scamp.FEEDBACK["gain of 2"]
+    ci, co = FEEDBACK["gain of 2"]
     tau = result["tau_ns"] * 1e-9
     settle = settling(tmp_path, model_numbers(arguments, ci, co), tau)
-    hand = scamp.linear_settling(hand_loop(arguments, ci, co), scamp.ACCURACY)
-    figures = (f"{scamp.ACCURACY:.1%} settling {hand * 1e9:.2f} ns by linear_settling(), "
+    hand = loops.linear_settling(hand_loop(arguments, ci, co), ACCURACY)
+    figures = (f"{ACCURACY:.1%} settling {hand * 1e9:.2f} ns by linear_settling(), "
                f"{settle * 1e9:.2f} ns by ngspice")
     assert hand == pytest.approx(settle, rel=SETTLING_TOLERANCE), figures
 
@@ -239,29 +220,24 @@ Note: Simulation executed from .control section
 NAMES = ["crossover_hz", "margin_deg"]
 
 BAD_LOGS = {
-    "exit": (1, GOOD_LOG),
-    "empty": (0, ""),
-    "error line": (0, GOOD_LOG + "Error: &margin: no such variable.\n"),
-    "meas failed": (0, GOOD_LOG.replace("crossover           =  2.111e+08",
-                                        " meas ac crossover when vdb(loop)=0 failed!")),
-    "missing result": (0, GOOD_LOG.replace("result margin_deg 69.2\n", "")),
-    "empty value": (0, GOOD_LOG.replace("result margin_deg 69.2", "result margin_deg ")),
-    "garbled value": (0, GOOD_LOG.replace("69.2", "6x9.2")),
-    "nan value": (0, GOOD_LOG.replace("69.2", "nan")),
-    "repeated result": (0, GOOD_LOG + "result margin_deg 69.2\n"),
-    "unknown result": (0, GOOD_LOG + "result gain_db 12\n"),
+    "empty": "",
+    "missing result": GOOD_LOG.replace("result margin_deg 69.2\n", ""),
+    "empty value": GOOD_LOG.replace("result margin_deg 69.2", "result margin_deg "),
+    "garbled value": GOOD_LOG.replace("69.2", "6x9.2"),
+    "nan value": GOOD_LOG.replace("69.2", "nan"),
+    "repeated result": GOOD_LOG + "result margin_deg 69.2\n",
+    "unknown result": GOOD_LOG + "result gain_db 12\n",
 }
 
 
 def test_parse_good_log():
-    assert parse(0, GOOD_LOG, NAMES) == dict(crossover_hz=2.111e8, margin_deg=69.2)
+    assert parse(GOOD_LOG, NAMES) == dict(crossover_hz=2.111e8, margin_deg=69.2)
 
 
 @pytest.mark.parametrize("case", BAD_LOGS)
 def test_parse_bad_log_raises(case):
-    returncode, log = BAD_LOGS[case]
     with pytest.raises(SimulationError):
-        parse(returncode, log, NAMES)
+        parse(BAD_LOGS[case], NAMES)
 
 
 def test_fill_needs_every_field():

@@ -57,10 +57,11 @@ class Result:
         return f"ihp_rules {self.cell} {self.rule}: {self.message} (limit {self.limit:g} um) {verdict}"
 
 
-def sg13g2_kit(name="sg13g2"):
-    if kits.canonical(name) != "sg13g2":
+def ruled_kit(name):
+    kit = kits.load(name)
+    if "ihp_rules" not in kit.own_checks:
         raise CheckError(f"ihp_rules measures SG13G2 rules only, not {name}")
-    return kits.load("sg13g2")
+    return kit
 
 
 # LU.B
@@ -167,7 +168,7 @@ def wide_metal(top, kit, rule):
 
 
 def measure(gds, cell=None, kit="sg13g2"):
-    kit = sg13g2_kit(kit)
+    kit = ruled_kit(kit)
     # Keep the layout referenced until the end: its cells go invalid with it.
     layout, top = read_top(gds, cell)
     return [lu_b(top, kit)] + [wide_metal(top, kit, rule) for rule in WIDE_RULES]

@@ -4,14 +4,6 @@ import klayout.db as db
 
 from .gds import CheckError, read_top
 
-# CONDUCTORS
-# bottom up from poly; the first cut also lands on source, drain and tap
-STACKS = {
-    "sky130": ["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"],
-    "sg13g2": ["poly", "cont", "met1", "via1", "met2", "via2", "met3"],
-}
-DIFFUSION_CUT = {"sky130": "licon", "sg13g2": "cont"}
-
 # how far beside a gate edge its source or drain is probed, um
 SIDE_PROBE = 0.01
 
@@ -97,7 +89,8 @@ def extract(kit, gds, cell=None):
         return layers[name]
 
     diffusion = polygons("diff")
-    stack = [polygons(name) for name in STACKS[kit.name]]
+    # the first cut also lands on source, drain and tap
+    stack = [polygons(name) for name in kit.conductors]
     poly = stack[0]
     layers["sd"] = diffusion - poly
     l2n.register(layers["sd"], "sd")
@@ -107,7 +100,7 @@ def extract(kit, gds, cell=None):
         l2n.connect(layer)
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower, upper)
-    cut = layers[DIFFUSION_CUT[kit.name]]
+    cut = layers[kit.conductors[1]]
     l2n.connect(cut, layers["sd"])
     if kit.layer("tap") != kit.layer("diff"):
         tap = polygons("tap")

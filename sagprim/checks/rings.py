@@ -6,13 +6,6 @@ from . import report
 from .gds import CheckError
 from .layout import assign, extract, primitive, rows
 
-# RING STACK
-# tap, its implant, and each cut with the metal above it
-STACKS = {
-    "sky130": {"tap": "tap", "implant": "psdm", "cuts": [("licon", "li"), ("mcon", "met1")]},
-    "sg13g2": {"tap": "tap", "implant": "psd", "cuts": [("cont", "met1")]},
-}
-
 CONTACT_REACH = 1.0     # um, farthest any part of the ring may lie from a contact (square measure)
 SPACING_SLACK = 0.005   # um, one grid step between a dummy's gap and the devices'
 
@@ -42,7 +35,7 @@ def find_ring(extraction, fingers):
     islands = db.Region()
     for finger in fingers:
         islands.insert(db.DBox(*finger.diffusion).to_itype(extraction.layout.dbu))
-    for polygon in extraction.region(STACKS[extraction.kit.name]["tap"]).each():
+    for polygon in extraction.region(extraction.kit.ring["diffusion"]).each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
             if islands.not_inside(inside).is_empty():
@@ -52,7 +45,7 @@ def find_ring(extraction, fingers):
 
 def check_ring(extraction, fingers, body):
     kit, cell = extraction.kit, extraction.cell
-    stack = STACKS[kit.name]
+    stack = kit.ring
     ring = find_ring(extraction, fingers)
     if ring is None:
         text = f"{kit.name}, no closed guard ring of tap around the {len(fingers)} fingers"
@@ -72,7 +65,7 @@ def check_ring(extraction, fingers, body):
                                  f"{len(fingers)} fingers", True))
 
     # CONTACTS AND METAL
-    for cut, metal in stack["cuts"]:
+    for (cut, *_), metal in zip(stack["cuts"], stack["metals"]):
         cuts = extraction.region(cut) & ring
         found = reach(ring, cuts)
         if found is None:
@@ -92,7 +85,7 @@ def check_ring(extraction, fingers, body):
             box = extraction.box(uncovered.bbox())
             results.append(report.Result("rings", cell, metal, f"{metal} misses the ring at "
                                          f"({um(box[0])}, {um(box[1])}) to ({um(box[2])}, {um(box[3])})", False))
-    ring_metal = stack["cuts"][-1][1]
+    ring_metal = stack["metals"][-1]
     x, y = extraction.um(bbox.left) + 0.01, extraction.um(bbox.center().y)
     net = extraction.net_at(ring_metal, x, y)
     if net is None:

@@ -2,7 +2,7 @@ import importlib
 import os
 from pathlib import Path
 
-from .base import Kit, KitError
+from .base import Kit, KitError, ModelError
 
 # every spelling in use: ours, signoff's and the PDK folders'
 KIT_NAMES = {
@@ -34,6 +34,12 @@ def pdk_root():
     return path
 
 
+def facts(name):
+    """A kit's facts without its files, so without PDK_ROOT."""
+    module = importlib.import_module(f".{canonical(name)}", __name__)
+    return module.make(None)
+
+
 def load(name):
     module = importlib.import_module(f".{canonical(name)}", __name__)
     kit = module.make(pdk_root())
@@ -41,4 +47,4 @@ def load(name):
     return kit
 
 
-__all__ = ["Kit", "KitError", "KIT_NAMES", "KITS", "canonical", "load", "pdk_root"]
+__all__ = ["Kit", "KitError", "ModelError", "KIT_NAMES", "KITS", "canonical", "facts", "load", "pdk_root"]

@@ -6,6 +6,10 @@ class KitError(RuntimeError):
     pass
 
 
+class ModelError(KitError):
+    pass
+
+
 @dataclass
 class Via:
     cut: tuple          # layer, datatype
@@ -17,19 +21,66 @@ class Via:
     enclosure_above: float
 
 
+@dataclass(frozen=True)
+class Sweep:
+    """Grid of the gm/Id sweeps, V and um."""
+    lengths: tuple
+    vds: tuple
+    vsb: tuple
+    vgs: tuple          # start, stop, step
+    triode_vsb: tuple
+    triode_vgs: tuple
+
+
+@dataclass(frozen=True)
+class Physics:
+    """Hand-design constants that the models give only indirectly."""
+    cox: float              # F/um2, from the gate capacitance at full drive
+    overlap: float          # F per um of W, each side
+    length_offset: float    # um, drawn minus effective length
+    mim: float              # F/um2
+    mim_grow: float = 0.0   # um the MIM model adds to each side
+    mim_edge: float = 0.0   # F/um of perimeter
+
+
 @dataclass
 class Kit:
     name: str
     signoff_name: str
-    pdk_dir: Path
-    layers: dict        # name -> (layer, datatype)
-    labels: dict        # metal name -> (text layer, pin layer)
-    rules: dict         # um
-    vias: dict          # name -> Via, bottom up
-    metals: list        # metal names, bottom up
+    folder: str                 # below PDK_ROOT
+    root: Path | None           # None: facts only, no kit files
+    layers: dict                # name -> (layer, datatype)
+    labels: dict                # metal name -> (text layer, pin layer)
+    rules: dict                 # um
+    vias: dict                  # name -> Via, bottom up
+    metals: list                # metal names, bottom up
     nmos_model: str
     pmos_model: str
-    files: dict = field(default_factory=dict)
+    devices: dict               # n, p -> device name in the tables and schematics
+    mim: str
+    supply: float               # rated, V
+    min_width: float            # um, narrowest device the sizing draws (models and contacts)
+    physics: Physics
+    sweep: Sweep
+    symbols: dict               # n, p, cap -> xschem symbol
+    netlist_scale: float        # netlist w and l unit in um
+    finger_key: str             # fingers parameter of a MOS instance
+    isolated_pwell: bool        # a p-well of its own under an NMOS
+    ring: dict                  # guard ring stack
+    conductors: list            # bottom up from poly; the first cut also lands on diffusion
+    contacts: tuple             # cuts from diffusion up to metal 1
+    own_checks: tuple = ()
+    file_names: dict = field(default_factory=dict)   # key -> path below the kit folder
+
+    @property
+    def pdk_dir(self):
+        if self.root is None:
+            raise KitError(f"kit {self.name}: loaded for its facts only, without PDK_ROOT")
+        return self.root / self.folder
+
+    @property
+    def files(self):
+        return {key: self.pdk_dir / name for key, name in self.file_names.items()}
 
     def require_files(self):
         missing = [str(path) for path in self.files.values() if not Path(path).exists()]
@@ -51,3 +102,46 @@ class Kit:
             stack.append(next(v for v in self.vias.values() if v.below == below))
             index += 1
         return stack
+
+    def polarity(self, device):
+        for polarity, name in self.devices.items():
+            if name == device:
+                return polarity
+        raise KitError(f"no device {device!r} in kit {self.name}; known: {', '.join(self.devices.values())}")
+
+    def require(self, paths):
+        missing = [str(path) for path in paths if not Path(path).is_file()]
+        if missing:
+            raise ModelError(f"{len(missing)} model file(s) missing, first {missing[0]}; is PDK_ROOT right?")
+
+    # PER KIT
+    def model_lines(self, process):
+        """Deck lines that load the MOS models of one process corner."""
+        raise NotImplementedError
+
+    def spiceinit_lines(self):
+        raise NotImplementedError
+
+    def sweep_line(self, name, device, width, length):
+        """One MOS of the gm/Id sweep, terminals d g 0 b."""
+        raise NotImplementedError
+
+    def probes(self, device, name):
+        """Operating-point vectors of the sweep's MOS, by column."""
+        raise NotImplementedError
+
+    def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
+        """A MOS line of our own subcircuits, as the kit's xschem symbols netlist it."""
+        raise NotImplementedError
+
+    def properties(self, name, size):
+        """xschem instance properties of a sizes-table row."""
+        raise NotImplementedError
+
+    def generate(self, devices, outdir):
+        """Draw every device of the list in one run of the kit's generator; returns the log."""
+        raise NotImplementedError
+
+    def join_gates(self, geometry):
+        """Shapes that join a unit's gates, in the unit's own um, metal 1 bar first."""
+        raise NotImplementedError

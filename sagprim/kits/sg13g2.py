@@ -1,12 +1,82 @@
-from .base import Kit, Via
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from .base import Kit, Physics, Sweep, Via
+from .tools import run_tool
+
+PCELL_SCRIPT = Path(__file__).with_name("sg13g2_pcells.py")
+
+
+class Sg13g2(Kit):
+    # MODELS
+    def model_lines(self, process):
+        library = self.pdk_dir / "libs.tech/ngspice/models/cornerMOSlv.lib"
+        self.require([library])
+        return [f".lib {library} mos_{process}"]
+
+    def spiceinit_lines(self):
+        # the kit's own .spiceinit spells the path with $PDK, which may name the other kit
+        osdi = self.pdk_dir / "libs.tech/ngspice/osdi/psp103.osdi"
+        self.require([osdi])
+        return [f"osdi '{osdi}'", "set num_threads=1"]
+
+    def sweep_line(self, name, device, width, length):
+        return f"x{name} d g 0 b {device} w={width}u l={length}u ng=1"
+
+    def probes(self, device, name):
+        inner = f"@n.x{name}.n{device}"
+        names = {"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss", "cgg": "cgg",
+                 "cgso": "cgsol", "cgdo": "cgdol", "cgd": "cgd", "cdb": "cjd"}
+        return {column: f"{inner}[{vector}]" for column, vector in names.items()}
+
+    # NETLISTS AND SCHEMATICS
+    def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
+        model = self.nmos_model if polarity == "n" else self.pmos_model
+        return f"X{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng={fingers} m=1"
+
+    def properties(self, name, size):
+        kind = size["kind"]
+        if kind == self.mim:
+            return f"name={name}\nmodel={kind}\nw={size['w']:g}u\nl={size['l']:g}u\nm=1\nspiceprefix=X"
+        return (f"name={name}\nl={size['l']:g}u\nw={size['w']:g}u\nng={size['fingers']}\nm=1\nmodel={kind}\n"
+                f"spiceprefix=X")
+
+    # LAYOUT
+    def generate(self, devices, outdir):
+        """SG13_dev PCells under klayout -zz, one run."""
+        spec = outdir / "devices.json"
+        spec.write_text(json.dumps({"outdir": str(outdir), "devices": [asdict(d) for d in devices]}, indent=1))
+        command = ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"spec={spec}"]
+
+        # The PCell library writes and deletes fixed names (bondpad_code_pre.py and others) in the
+        # temporary folder as it loads, so two runs at once sharing /tmp can break each other.
+        scratch = outdir / "tmp"
+        scratch.mkdir(exist_ok=True)
+        env = {"KLAYOUT_PATH": str(self.files["klayout_path"]), "TMPDIR": str(scratch)}
+        return run_tool(command, outdir, "klayout", env)
+
+    def join_gates(self, geometry):
+        """The PCell has no gate contacts: a poly bar above the diffusion with contacts and metal 1."""
+        poly_top = geometry.diff[3] + self.rule("poly_extension")
+        left = geometry.fingers[0][0]
+        right = geometry.fingers[-1][2]
+        cut = self.rule("cont")
+        enclosure = self.rule("poly_cont_enclosure")
+        metal_enclosure = self.rule("met1_cont_enclosure")
+        poly = (left, poly_top - 0.02, right, poly_top + cut + 2 * enclosure)
+        metal = (left, poly_top + enclosure - metal_enclosure, right, poly_top + enclosure + cut + metal_enclosure)
+        cuts = ("cont", (left, poly_top, right, poly_top + cut + 2 * enclosure), cut, self.rule("cont_space"),
+                enclosure)
+        return [("met1", metal), ("poly", poly)], [cuts]
 
 
 def make(root):
-    pdk = root / "ihp-sg13g2"
-    return Kit(
+    return Sg13g2(
         name="sg13g2",
         signoff_name="ihp-sg13g2",
-        pdk_dir=pdk,
+        folder="ihp-sg13g2",
+        root=root,
         layers={
             "nwell": (31, 0),
             "diff": (1, 0),
@@ -59,10 +129,39 @@ def make(root):
         metals=["met1", "met2", "met3"],
         nmos_model="sg13_lv_nmos",
         pmos_model="sg13_lv_pmos",
-        files={
-            "klayout_path": pdk / "libs.tech" / "klayout",
-            "pycells": pdk / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib",
-            "xschemrc": pdk / "libs.tech" / "xschem" / "xschemrc",
-            "models": pdk / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
+        devices={"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"},
+        mim="cap_cmim",
+        supply=1.2,
+        min_width=0.3,
+        physics=Physics(cox=9.9e-15, overlap=0.64e-15, length_offset=0.059, mim=1.5e-15, mim_edge=40e-18),
+        sweep=Sweep(
+            lengths=(0.13, 0.5, 1.0, 2.0),
+            vds=(0.1, 0.3, 0.6),
+            vsb=(0.0, 0.4),
+            vgs=(0.05, 0.85, 0.02),
+            triode_vsb=(0.0, 1.0, 0.1),
+            triode_vgs=(0.0, 1.2, 0.05),
+        ),
+        symbols={"n": "sg13g2_pr/sg13_lv_nmos.sym", "p": "sg13g2_pr/sg13_lv_pmos.sym",
+                 "cap": "sg13g2_pr/cap_cmim.sym"},
+        netlist_scale=1e6,      # the symbols write metres
+        finger_key="ng",
+        isolated_pwell=False,
+        ring={
+            "width": 0.36,
+            "diffusion": "tap",
+            "implant": "psd",
+            "implant_enclosure": 0.1,
+            "cuts": [("cont", 0.16, 0.18, 0.10)],
+            "metals": ["met1"],
+        },
+        conductors=["poly", "cont", "met1", "via1", "met2", "via2", "met3"],
+        contacts=("cont",),
+        own_checks=("ihp_rules",),
+        file_names={
+            "klayout_path": "libs.tech/klayout",
+            "pycells": "libs.tech/klayout/python/sg13g2_pycell_lib",
+            "xschemrc": "libs.tech/xschem/xschemrc",
+            "models": "libs.tech/ngspice/models/cornerMOSlv.lib",
         },
     )

@@ -1,12 +1,110 @@
-from .base import Kit, Via
+import klayout.db as db
+
+from .. import draw
+from .base import Kit, Physics, Sweep, Via
+from .tools import run_tool
+
+# the kit's own .lib section, without parsing the whole library file
+MODEL_FILES = [
+    "continuous/parameters_fet_{process}.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/{process}.spice",
+    "corners/{process}/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+MODEL_SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+
+MAGIC_PROC = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+         "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0")
+
+
+class Sky130(Kit):
+    # MODELS
+    def model_lines(self, process):
+        paths = [self.pdk_dir / "libs.tech/combined" / name.format(process=process) for name in MODEL_FILES]
+        self.require(paths)
+        return [f".param {switch}" for switch in MODEL_SWITCHES] + [f".include {path}" for path in paths]
+
+    def spiceinit_lines(self):
+        return ["set ngbehavior=hsa", "set num_threads=1"]
+
+    def sweep_line(self, name, device, width, length):
+        return f"x{name} d g 0 b sky130_fd_pr__{device} w={width} l={length} nf=1"
+
+    def probes(self, device, name):
+        inner = f"@m.x{name}.msky130_fd_pr__{device}"
+        names = {"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat", "cgg": "cgg",
+                 "cgso": "cgso", "cgdo": "cgdo", "cgd": "cgd", "cdb": "capbd"}
+        return {column: f"{inner}[{vector}]" for column, vector in names.items()}
+
+    # NETLISTS AND SCHEMATICS
+    def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
+        model = self.nmos_model if polarity == "n" else self.pmos_model
+        return f"X{name} {drain} {gate} {source} {body} {model} L={length:g} W={width:g} nf={fingers} m=1"
+
+    def properties(self, name, size):
+        kind = size["kind"]
+        if kind == self.mim:
+            return f"name={name} model={kind} W={size['w']:g} L={size['l']:g} MF=1 spiceprefix=X"
+        return (f"name={name}\nL={size['l']:g}\nW={size['w']:g}\nnf={size['fingers']}\nmult=1\n{AREAS}\n"
+                f"model={kind}\nspiceprefix=X")
+
+    # LAYOUT
+    def generate(self, devices, outdir):
+        """Magic's device generators, one batch run."""
+        lines = []
+        for device in devices:
+            proc = MAGIC_PROC[device.kind]
+            lines += [
+                f"load {device.name} -silent",
+                "box 0 0 0 0",
+                f"set p [sky130::{proc}_defaults]",
+                f"dict set p w {device.w:g}",
+                f"dict set p l {device.l:g}",
+                f"dict set p nf {device.nf}",
+                "dict set p m 1",
+                "dict set p guard 0",
+                "dict set p topc 1",
+                "dict set p botc 0",
+                f"sky130::{proc}_draw $p",
+                f"save {device.name}",
+                f"gds write {device.name}.gds",
+            ]
+        lines.append("quit -noprompt")
+        script = outdir / "devices.tcl"
+        script.write_text("\n".join(lines) + "\n")
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(self.files["magicrc"]), str(script)]
+        return run_tool(command, outdir, "magic")
+
+    def join_gates(self, geometry):
+        """A metal 1 bar over the generator's gate pads."""
+        layout = geometry.cell.layout()
+        metal = draw.region(geometry.cell, self, "met1")
+        diffusion = draw.region(geometry.cell, self, "diff")
+        pads = [draw.box_of(db.Region(p), layout.dbu) for p in metal.not_interacting(diffusion).merged().each()]
+        pads = [p for p in pads if p[1] >= geometry.diff[3]]
+        if not pads:
+            raise ValueError(f"{geometry.cell.name}: no gate contacts above the diffusion")
+        bar = (min(p[0] for p in pads), min(p[1] for p in pads), max(p[2] for p in pads), max(p[3] for p in pads))
+        return [("met1", bar)], []
 
 
 def make(root):
-    pdk = root / "sky130A"
-    return Kit(
+    return Sky130(
         name="sky130",
         signoff_name="sky130",
-        pdk_dir=pdk,
+        folder="sky130A",
+        root=root,
         layers={
             "nwell": (64, 20),
             "diff": (65, 20),
@@ -60,9 +158,37 @@ def make(root):
         metals=["met1", "met2", "met3"],
         nmos_model="sky130_fd_pr__nfet_01v8",
         pmos_model="sky130_fd_pr__pfet_01v8",
-        files={
-            "magicrc": pdk / "libs.tech" / "magic" / "sky130A.magicrc",
-            "xschemrc": pdk / "libs.tech" / "xschem" / "xschemrc",
-            "models": pdk / "libs.tech" / "combined" / "sky130.lib.spice",
+        devices={"n": "nfet_01v8", "p": "pfet_01v8"},
+        mim="cap_mim_m3_1",
+        supply=1.8,
+        min_width=0.42,
+        physics=Physics(cox=8.3e-15, overlap=0.25e-15, length_offset=0.024, mim=2e-15, mim_grow=0.15),
+        sweep=Sweep(
+            lengths=(0.15, 0.5, 1.0, 2.0),
+            vds=(0.15, 0.4, 0.9),
+            vsb=(0.0, 0.6),
+            vgs=(0.3, 1.3, 0.025),
+            triode_vsb=(0.0, 1.6, 0.2),
+            triode_vgs=(0.0, 1.8, 0.1),
+        ),
+        symbols={"n": "sky130_fd_pr/nfet_01v8.sym", "p": "sky130_fd_pr/pfet_01v8.sym",
+                 "cap": "sky130_fd_pr/cap_mim_m3_1.sym"},
+        netlist_scale=1.0,
+        finger_key="nf",
+        isolated_pwell=True,    # deep n-well
+        ring={
+            "width": 0.41,
+            "diffusion": "tap",
+            "implant": "psdm",
+            "implant_enclosure": 0.125,
+            "cuts": [("licon", 0.17, 0.17, 0.12), ("mcon", 0.17, 0.19, 0.12)],
+            "metals": ["li", "met1"],
+        },
+        conductors=["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"],
+        contacts=("licon", "mcon"),
+        file_names={
+            "magicrc": "libs.tech/magic/sky130A.magicrc",
+            "xschemrc": "libs.tech/xschem/xschemrc",
+            "models": "libs.tech/combined/sky130.lib.spice",
         },
     )

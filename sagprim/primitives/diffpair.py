@@ -84,7 +84,7 @@ class DiffPair:
         dummy = Unit.read(devices.load_cell(layout, device_gds[unit_list[1].name], unit_list[1].name), kit)
         top = layout.create_cell(self.name)
 
-        gate_shapes = {unit.cell.name: GATES[kit.name](kit, unit), dummy.cell.name: GATES[kit.name](kit, dummy)}
+        gate_shapes = {unit.cell.name: kit.join_gates(unit), dummy.cell.name: kit.join_gates(dummy)}
         gate_top = max(box[3] for _, box in gate_shapes[unit.cell.name][0]) - unit.diff[1]
         track_width = max(draw.via_pad(kit, kit.vias["via1"]), kit.rule("met2_width"))
         join_width = max(draw.via_pad(kit, kit.vias["via2"]), kit.rule("met3_width"))
@@ -222,45 +222,9 @@ class DiffPair:
     # NETLIST
     def netlist(self):
         total = self.w * self.fingers
-        if self.kit.name == "sky130":
-            line = "X{name} {d} {g} S B sky130_fd_pr__nfet_01v8 L={l:g} W={w:g} nf={nf} m=1"
-        else:
-            line = "X{name} {d} {g} S B sg13_lv_nmos w={w:g}u l={l:g}u ng={nf} m=1"
-        body = [line.format(name=n, d=d, g=g, l=self.l, w=total, nf=self.fingers)
-                for n, d, g in (("N1", "DA", "GA"), ("N2", "DB", "GB"))]
+        body = [self.kit.subckt_line(name, drain, gate, "S", "B", "n", total, self.l, self.fingers)
+                for name, drain, gate in (("N1", "DA", "GA"), ("N2", "DB", "GB"))]
         return "\n".join([f".subckt {self.name} {' '.join(PORTS)}", *body, f".ends {self.name}"]) + "\n"
-
-
-# GATE CONNECTIONS
-# each returns the shapes that join a unit's gates, in the unit's own um, metal 1 bar first
-def gate_sky130(kit, geometry):
-    """Join the generator's gate pads with a metal 1 bar."""
-    layout = geometry.cell.layout()
-    metal = draw.region(geometry.cell, kit, "met1")
-    diffusion = draw.region(geometry.cell, kit, "diff")
-    pads = [draw.box_of(db.Region(p), layout.dbu) for p in metal.not_interacting(diffusion).merged().each()]
-    pads = [p for p in pads if p[1] >= geometry.diff[3]]
-    if not pads:
-        raise ValueError(f"{geometry.cell.name}: no gate contacts above the diffusion")
-    bar = (min(p[0] for p in pads), min(p[1] for p in pads), max(p[2] for p in pads), max(p[3] for p in pads))
-    return [("met1", bar)], []
-
-
-def gate_sg13g2(kit, geometry):
-    """The PCell has no gate contacts: a poly bar above the diffusion with contacts and metal 1."""
-    poly_top = geometry.diff[3] + kit.rule("poly_extension")
-    left = geometry.fingers[0][0]
-    right = geometry.fingers[-1][2]
-    cut = kit.rule("cont")
-    enclosure = kit.rule("poly_cont_enclosure")
-    metal_enclosure = kit.rule("met1_cont_enclosure")
-    poly = (left, poly_top - 0.02, right, poly_top + cut + 2 * enclosure)
-    metal = (left, poly_top + enclosure - metal_enclosure, right, poly_top + enclosure + cut + metal_enclosure)
-    cuts = ("cont", (left, poly_top, right, poly_top + cut + 2 * enclosure), cut, kit.rule("cont_space"), enclosure)
-    return [("met1", metal), ("poly", poly)], [cuts]
-
-
-GATES = {"sky130": gate_sky130, "sg13g2": gate_sg13g2}
 
 
 def draw_gate(top, kit, shapes, trans):

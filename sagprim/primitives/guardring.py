@@ -2,26 +2,6 @@ from dataclasses import dataclass
 
 from .. import draw
 
-# ring stack per kit: diffusion, implant, contacts up to metal 1
-RINGS = {
-    "sky130": {
-        "width": 0.41,
-        "diffusion": "tap",
-        "implant": "psdm",
-        "implant_enclosure": 0.125,
-        "cuts": [("licon", 0.17, 0.17, 0.12), ("mcon", 0.17, 0.19, 0.12)],
-        "metals": ["li", "met1"],
-    },
-    "sg13g2": {
-        "width": 0.36,
-        "diffusion": "tap",
-        "implant": "psd",
-        "implant_enclosure": 0.1,
-        "cuts": [("cont", 0.16, 0.18, 0.10)],
-        "metals": ["met1"],
-    },
-}
-
 
 @dataclass
 class GuardRing:
@@ -32,7 +12,7 @@ class GuardRing:
     name: str = "guardring"
 
     def stack(self):
-        return RINGS[self.kit.name]
+        return self.kit.ring
 
     def sides(self):
         width = self.stack()["width"]

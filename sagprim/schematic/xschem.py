@@ -1,5 +1,6 @@
 import dataclasses
-import math
+
+from sagprim.kits import KitError
 
 
 class SchematicError(ValueError):
@@ -34,17 +35,14 @@ MOS_PINS = {
     "p": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
-SYMBOLS = {
-    "sky130": {"n": "sky130_fd_pr/nfet_01v8.sym", "p": "sky130_fd_pr/pfet_01v8.sym",
-               "cap": "sky130_fd_pr/cap_mim_m3_1.sym"},
-    "sg13g2": {"n": "sg13g2_pr/sg13_lv_nmos.sym", "p": "sg13g2_pr/sg13_lv_pmos.sym",
-               "cap": "sg13g2_pr/cap_cmim.sym"},
-}
-POLARITY = {"nfet_01v8": "n", "pfet_01v8": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p",
-            "cap_mim_m3_1": "cap", "cap_cmim": "cap"}
-SKY130_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-                "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-                "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0")
+
+
+def kind_of(kit, size):
+    """n, p or cap for a sizes-table row of the kit."""
+    if size["kind"] == kit.mim:
+        return "cap"
+    return kit.polarity(size["kind"])
+
 
 GRID = 240  # between parts
 USE_GRID = 480  # between symbols of our own cells
@@ -52,18 +50,6 @@ USE_ROW = 600
 USE_COLUMNS = 4
 WIRE = 20  # pin stub before its label
 COLUMNS = 8
-
-
-def properties(kit, name, size):
-    kind = size["kind"]
-    if POLARITY[kind] == "cap":
-        if kit == "sky130":
-            return f"name={name} model={kind} W={size['w']:g} L={size['l']:g} MF=1 spiceprefix=X"
-        return f"name={name}\nmodel={kind}\nw={size['w']:g}u\nl={size['l']:g}u\nm=1\nspiceprefix=X"
-    if kit == "sky130":
-        return (f"name={name}\nL={size['l']:g}\nW={size['w']:g}\nnf={size['fingers']}\nmult=1\n{SKY130_AREAS}\n"
-                f"model={kind}\nspiceprefix=X")
-    return f"name={name}\nl={size['l']:g}u\nw={size['w']:g}u\nng={size['fingers']}\nm=1\nmodel={kind}\nspiceprefix=X"
 
 
 def label(x, y, side, net, index):
@@ -103,13 +89,14 @@ def schematic(kit, cell, sizes, generator, known):
         if part.row not in sizes:
             raise SchematicError(f"{cell.name}.{part.name}: no row {part.row!r} in the sizes table")
         size = sizes[part.row]
-        polarity = POLARITY.get(size["kind"])
-        if polarity is None:
-            raise SchematicError(f"{cell.name}.{part.name}: row {part.row} is a {size['kind']}, not a device")
+        try:
+            polarity = kind_of(kit, size)
+        except KitError:
+            raise SchematicError(f"{cell.name}.{part.name}: row {part.row} is a {size['kind']}, not a device") from None
         pins = CAP_PINS if polarity == "cap" else MOS_PINS[polarity]
         if set(part.pins) != set(pins):
             raise SchematicError(f"{cell.name}.{part.name}: terminals {sorted(part.pins)}, expected {sorted(pins)}")
-        lines.append(f"C {{{SYMBOLS[kit][polarity]}}} {x} {y} 0 0 {{{properties(kit, part.name, size)}\n}}")
+        lines.append(f"C {{{kit.symbols[polarity]}}} {x} {y} 0 0 {{{kit.properties(part.name, size)}\n}}")
         for terminal, (px, py) in pins.items():
             index += 1
             lines += label(x + px, y + py, pin_side(terminal), part.pins[terminal], index)
@@ -173,6 +160,7 @@ def order(cells):
 def write(kit, cells, sizes, folder, generator):
     """Symbol and schematic of every cell; returns the paths written."""
     written = []
+    folder.mkdir(parents=True, exist_ok=True)
     known = {cell.name: cell for cell in cells}
     for cell in order(cells):
         symbol_text = symbol(cell, generator)

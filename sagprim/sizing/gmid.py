@@ -1,17 +1,16 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import shutil
-import subprocess
 import sys
 import time
 
 import numpy
 
-from sagprim.kits import KitError, canonical, pdk_root
-from sagprim.simulation import ModelError, model_lines, spiceinit_lines
+from sagprim import kits, spec
+from sagprim.kits import KitError, ModelError, canonical
+from sagprim.simulation import SimulationError, run_deck
 
 TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 RUNS = pathlib.Path("build") / "gmid"
@@ -27,72 +26,30 @@ class TableError(RuntimeError):
 
 
 # POINTS
-# process and temperature; the supply does not enter a device table
-POINTS = {
-    "tt": ("tt", 27),
-    "ss_hot": ("ss", 85),
-    "ff_cold": ("ff", -40),
-    "ss_cold": ("ss", -40),
-    "ff_hot": ("ff", 85),
-}
-
-# corner or crossing -> table point, supply
-CORNERS = {
-    "sky130": {
-        "tt": ("tt", 1.8),
-        "ss_hot": ("ss_hot", 1.62),
-        "ff_cold": ("ff_cold", 1.8),
-        "tt_low": ("tt", 1.62),
-        "ss_cold": ("ss_cold", 1.62),
-        "ff_hot": ("ff_hot", 1.62),
-    },
-    "sg13g2": {
-        "tt": ("tt", 1.2),
-        "ss_hot": ("ss_hot", 1.08),
-        "ff_cold": ("ff_cold", 1.2),
-        "tt_low": ("tt", 1.08),
-        "ss_cold": ("ss_cold", 1.08),
-        "ff_hot": ("ff_hot", 1.08),
-    },
-}
-LOCKED = ("tt", "ss_hot", "ff_cold", "tt_low")
-CROSSINGS = ("ss_cold", "ff_hot")
+# every locked corner and crossing shares a table with the first corner of its process and temperature
+def corners(kit):
+    """Corner or crossing name -> table point, supply."""
+    found, named = {}, {}
+    for corner in spec.corners(kit) + spec.crossings(kit):
+        key = (corner.process, corner.temp)
+        named.setdefault(key, corner.name)
+        found[corner.name] = (named[key], corner.vdd)
+    return found
 
 
-# SWEEPS
-class Sweep:
-    def __init__(self, lengths, vds, vsb, vgs, triode_vsb, triode_vgs):
-        self.lengths = lengths
-        self.vds = vds
-        self.vsb = vsb
-        self.vgs = vgs  # start, stop, step
-        self.triode_vsb = triode_vsb
-        self.triode_vgs = triode_vgs
+def points(kit):
+    """Table point -> process, temperature."""
+    return {corner.name: (corner.process, corner.temp)
+            for corner in spec.corners(kit) + spec.crossings(kit)
+            if corners(kit)[corner.name][0] == corner.name}
 
 
-SWEEPS = {
-    "sky130": Sweep(
-        lengths=(0.15, 0.5, 1.0, 2.0),
-        vds=(0.15, 0.4, 0.9),
-        vsb=(0.0, 0.6),
-        vgs=(0.3, 1.3, 0.025),
-        triode_vsb=(0.0, 1.6, 0.2),
-        triode_vgs=(0.0, 1.8, 0.1),
-    ),
-    "sg13g2": Sweep(
-        lengths=(0.13, 0.5, 1.0, 2.0),
-        vds=(0.1, 0.3, 0.6),
-        vsb=(0.0, 0.4),
-        vgs=(0.05, 0.85, 0.02),
-        triode_vsb=(0.0, 1.0, 0.1),
-        triode_vgs=(0.0, 1.2, 0.05),
-    ),
-}
+def locked(kit):
+    return tuple(corner.name for corner in spec.corners(kit))
 
-DEVICES = {
-    "sky130": {"nfet_01v8": "n", "pfet_01v8": "p"},
-    "sg13g2": {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"},
-}
+
+def crossings(kit):
+    return tuple(corner.name for corner in spec.crossings(kit))
 
 
 def grid(start, stop, step):
@@ -101,56 +58,19 @@ def grid(start, stop, step):
 
 
 # DECK
-def instance(kit, device, name, length):
-    if kit == "sky130":
-        return f"x{name} d g 0 b sky130_fd_pr__{device} w={WIDTH} l={length} nf=1"
-    return f"x{name} d g 0 b {device} w={WIDTH}u l={length}u ng=1"
-
-
-def probes(kit, device, name):
-    # operating-point names of the inner model device
-    if kit == "sky130":
-        inner = f"@m.x{name}.msky130_fd_pr__{device}"
-        return {
-            "id": f"{inner}[id]",
-            "gm": f"{inner}[gm]",
-            "gds": f"{inner}[gds]",
-            "vth": f"{inner}[vth]",
-            "vdsat": f"{inner}[vdsat]",
-            "cgg": f"{inner}[cgg]",
-            "cgso": f"{inner}[cgso]",
-            "cgdo": f"{inner}[cgdo]",
-            "cgd": f"{inner}[cgd]",
-            "cdb": f"{inner}[capbd]",
-        }
-    inner = f"@n.x{name}.n{device}"
-    return {
-        "id": f"{inner}[ids]",
-        "gm": f"{inner}[gm]",
-        "gds": f"{inner}[gds]",
-        "vth": f"{inner}[vth]",
-        "vdsat": f"{inner}[vdss]",
-        "cgg": f"{inner}[cgg]",
-        "cgso": f"{inner}[cgsol]",
-        "cgdo": f"{inner}[cgdol]",
-        "cgd": f"{inner}[cgd]",
-        "cdb": f"{inner}[cjd]",
-    }
-
-
-def deck(kit, device, process, temperature, root):
-    sweep = SWEEPS[kit]
-    sign = 1 if DEVICES[kit][device] == "n" else -1
-    lines = [f"gm/Id sweep, {kit} {device}, {process} at {temperature} C"]
-    lines += model_lines(kit, root, process)
+def deck(kit, device, process, temperature):
+    sweep = kit.sweep
+    sign = 1 if kit.polarity(device) == "n" else -1
+    lines = [f"gm/Id sweep, {kit.name} {device}, {process} at {temperature} C"]
+    lines += kit.model_lines(process)
     lines += [f".temp {temperature}", "vd d 0 0", "vg g 0 0", "vb b 0 0"]
     names = [f"l{index}" for index in range(len(sweep.lengths))]
     for name, length in zip(names, sweep.lengths):
-        lines.append(instance(kit, device, name, length))
+        lines.append(kit.sweep_line(name, device, WIDTH, length))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6"]
     saves = []
     for name in names:
-        saves += probes(kit, device, name).values()
+        saves += kit.probes(device, name).values()
     lines.append("save " + " ".join(saves))
 
     start, stop, step = sweep.vgs
@@ -160,7 +80,7 @@ def deck(kit, device, process, temperature, root):
             lines.append(f"alter vd dc={sign * vds}")
             lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
             for name in names:
-                vectors = " ".join(probes(kit, device, name).values())
+                vectors = " ".join(kit.probes(device, name).values())
                 lines.append(f"wrdata sat_{name}_{vds}_{vsb}.txt {vectors}")
             lines.append("destroy all")
 
@@ -169,7 +89,7 @@ def deck(kit, device, process, temperature, root):
     for vsb in grid(*sweep.triode_vsb):
         lines.append(f"alter vb dc={-sign * vsb}")
         lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
-        vectors = " ".join(probes(kit, device, names[0]).values())
+        vectors = " ".join(kit.probes(device, names[0]).values())
         lines.append(f"wrdata triode_{names[0]}_{vsb}.txt {vectors}")
         lines.append("destroy all")
     lines += ["echo sweeps done", ".endc", ".end"]
@@ -177,26 +97,30 @@ def deck(kit, device, process, temperature, root):
 
 
 # RUN
-def run(kit, device, point, root, runs):
-    process, temperature = POINTS[point]
-    folder = runs / kit / f"{device}_{point}"
+def run(kit, device, point, runs, out):
+    """Sweep one device at one table point and write its table under out/KIT."""
+    process, temperature = points(kit.name)[point]
+    folder = runs / kit.name / f"{device}_{point}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     try:
-        (folder / "sweep.sp").write_text(deck(kit, device, process, temperature, root))
-        (folder / ".spiceinit").write_text("\n".join(spiceinit_lines(kit, root)) + "\n")
+        deck_text = deck(kit, device, process, temperature)
+        (folder / "sweep.sp").write_text(deck_text)
+        (folder / ".spiceinit").write_text("\n".join(kit.spiceinit_lines()) + "\n")
     except ModelError as error:
         raise TableError(str(error)) from None
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "sweeps done" not in text:
-        raise TableError(f"ngspice failed in {folder} (exit {result.returncode})")
+
+    # every file the deck writes
+    records = [line.split()[1] for line in deck_text.splitlines() if line.startswith("wrdata ")]
+    try:
+        output, _ = run_deck(folder, "sweep.sp", outputs=records)
+    except SimulationError as error:
+        raise TableError(str(error)) from None
+    if "sweeps done" not in output:
+        raise TableError(f"ngspice stopped before the end of its sweeps in {folder}")
     rows = collect(kit, device, folder)
-    write(TABLES / kit / f"{device}_{point}.csv", kit, device, point, rows)
+    write(out / kit.name / f"{device}_{point}.csv", kit.name, device, process, temperature, rows)
     return len(rows)
 
 
@@ -209,8 +133,8 @@ def read_wrdata(path, names):
 
 
 def collect(kit, device, folder):
-    sweep = SWEEPS[kit]
-    keys = list(probes(kit, device, "l0"))
+    sweep = kit.sweep
+    keys = list(kit.probes(device, "l0"))
     rows = []
 
     def convert(length, vds, vsb, line):
@@ -238,11 +162,10 @@ def collect(kit, device, folder):
     return rows
 
 
-def write(path, kit, device, point, rows):
+def write(path, kit, device, process, temperature, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
-    process, temperature = POINTS[point]
     lines = [
-        f"# generated by python -m sagprim.sizing.gmid from ngspice sweeps; do not edit",
+        "# generated by python -m sagprim.sizing.gmid from ngspice sweeps; do not edit",
         f"# {kit} {device}, {process} at {temperature} C, one finger W = {WIDTH} um; id, gm, gds, cgg, cgd, cdb per um of W",
         HEADER,
     ]
@@ -292,17 +215,20 @@ class Curve:
 
 class Table:
     def __init__(self, kit, device, point, folder=None):
-        self.kit = canonical(kit)
-        if device not in DEVICES[self.kit]:
-            raise TableError(f"no device {device!r} in kit {self.kit}; known: {', '.join(DEVICES[self.kit])}")
-        if point not in POINTS:
-            raise TableError(f"no table point {point!r}; known: {', '.join(POINTS)}")
+        facts = kits.facts(kit)
+        self.kit = facts.name
+        try:
+            self.polarity = facts.polarity(device)
+        except KitError as error:
+            raise TableError(str(error)) from None
+        known = points(self.kit)
+        if point not in known:
+            raise TableError(f"no table point {point!r}; known: {', '.join(known)}")
         self.device = device
         self.point = point
-        self.polarity = DEVICES[self.kit][device]
         self.path = pathlib.Path(folder or TABLES) / self.kit / f"{device}_{point}.csv"
         self.rows = load(self.path)
-        sweep = SWEEPS[self.kit]
+        self.sweep = sweep = facts.sweep
         self.lengths = sweep.lengths
         self.vds_grid = sweep.vds
         self.vsb_grid = sweep.vsb
@@ -355,7 +281,7 @@ class Table:
 
     def vgs_at_current(self, length, vds, vsb, current_density):
         # the blended curve is monotonic in vgs, so bisect on it
-        low, high = SWEEPS[self.kit].vgs[0], SWEEPS[self.kit].vgs[1]
+        low, high = self.sweep.vgs[0], self.sweep.vgs[1]
         density = lambda vgs: self._blend(length, vds, vsb, lambda curve: curve.at_vgs("id", vgs))
         if not density(low) <= current_density <= density(high):
             raise TableError(f"{self.device}: {current_density:.3g} A/um at l {length} is outside the table")
@@ -372,7 +298,7 @@ class Table:
 
     def at_gm_id(self, length, vds, vsb, gm_id):
         """Operating point where gm/Id takes a value."""
-        start, stop, step = SWEEPS[self.kit].vgs
+        start, stop, step = self.sweep.vgs
         ratio = lambda vgs: (lambda p: p["gm"] / p["id"])(self.at_vgs(length, vds, vsb, vgs))
         # gm/Id falls monotonically only above its peak, which the table's low end may pass
         low = max(grid(start, stop, step), key=ratio)
@@ -390,7 +316,7 @@ class Table:
 
     def triode(self, key, vgs, vsb):
         """A column of the deep-triode sweep at the shortest length."""
-        sweep = SWEEPS[self.kit]
+        sweep = self.sweep
         total = 0.0
         for vsb_node, weight in self._weights(grid(*sweep.triode_vsb), vsb, "vsb"):
             if weight:
@@ -444,31 +370,28 @@ def table(kit, device, point):
 # MAIN
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="gm/Id tables of both kits by ngspice sweeps")
+    parser.add_argument("--out", type=pathlib.Path, required=True, help="table folder, one subfolder per kit")
     parser.add_argument("--kit", action="append", help="one kit (default both)")
     parser.add_argument("--runs", type=pathlib.Path, default=RUNS)
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(arguments)
     try:
-        kits = [canonical(kit) for kit in (options.kit or ["sky130", "sg13g2"])]
-        root = pdk_root()
-    except KitError as error:
+        loaded = [kits.load(kit) for kit in (options.kit or kits.KITS)]
+        jobs = [(kit, device, point) for kit in loaded for device in kit.devices.values() for point in points(kit.name)]
+    except (KitError, spec.SpecError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 2
-    if shutil.which("ngspice") is None:
-        print("gmid: ngspice is not on PATH", file=sys.stderr)
-        return 2
-    jobs = [(kit, device, point) for kit in kits for device in DEVICES[kit] for point in POINTS]
     start = time.monotonic()
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        futures = {pool.submit(run, *job, root, options.runs.resolve()): job for job in jobs}
+        futures = {pool.submit(run, *job, options.runs.resolve(), options.out): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             kit, device, point = futures[future]
             try:
-                print(f"{kit} {device} {point}: {future.result()} rows")
+                print(f"{kit.name} {device} {point}: {future.result()} rows")
             except TableError as error:
                 failed += 1
-                print(f"{kit} {device} {point}: {error}", file=sys.stderr)
+                print(f"{kit.name} {device} {point}: {error}", file=sys.stderr)
     print(f"{len(jobs)} sweeps, {options.jobs} at a time, {time.monotonic() - start:.1f} s")
     return 1 if failed else 0
 

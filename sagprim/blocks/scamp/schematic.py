@@ -2,13 +2,15 @@ import argparse
 import pathlib
 import sys
 
-from sagprim.kits import KitError, canonical
-from sagprim.netlist import NetlistError, parse_value, read_subckt
-from sagprim.schematic.xschem import POLARITY, Cell, Part, SchematicError, Use, write
-from sagprim.sizing.scamp import SizingError, read_sizes
+from sagprim import kits
+from sagprim.kits import KitError
+from sagprim.netlist import read_subckt
+from sagprim.schematic.xschem import Cell, Part, SchematicError, Use, kind_of, write
 
-GENERATOR = "python -m sagprim.schematic.scamp from the sizes table"
-FOLDER = pathlib.Path(__file__).resolve().parents[2] / "xschem"
+from .design import SizingError, design_of
+from .sizes import read_sizes
+
+GENERATOR = "python -m sagprim.blocks.scamp.schematic from the sizes table"
 SUPPLY = [("VDD", "inout"), ("VSS", "inout")]
 
 
@@ -64,9 +66,9 @@ def booster_a1():
 
 
 # SECOND-STAGE CMFB AMPLIFIER
-def cmfb_a3(kit):
+def cmfb_a3(design):
     """Two NMOS pairs on one PMOS mirror; OUT rises with the output common mode against VREF."""
-    body = "LEVEL" if kit == "sky130" else "VSS"  # as N6/N7
+    body = "LEVEL" if design.n6_body_on_source else "VSS"  # as N6/N7
     parts = [
         mos("MTAILP", "A3_tail", "SP", "VBT", "VSS", "VSS"),
         mos("MTAILN", "A3_tail", "SN", "VBT", "VSS", "VSS"),
@@ -125,8 +127,8 @@ def bias():
 
 
 # AMPLIFIER
-def scamp(kit, sizes):
-    body6 = "CS2" if kit == "sky130" else "VSS"  # isolated p-well under N6/N7 on SKY130
+def scamp(design, sizes):
+    body6 = "CS2" if design.n6_body_on_source else "VSS"
     parts = [
         mos("N1", "N1", "XN", "INP", "TAIL", "VSS"),
         mos("N2", "N1", "XP", "INN", "TAIL", "VSS"),
@@ -185,8 +187,9 @@ def scamp(kit, sizes):
 
 
 def cells(kit, sizes):
-    kit = canonical(kit)
-    return [booster_a2(), booster_a1(), cmfb_a3(kit), switchpair("S2"), switchpair("S3"), bias(), scamp(kit, sizes)]
+    design = design_of(kit)
+    return [booster_a2(), booster_a1(), cmfb_a3(design), switchpair("S2"), switchpair("S3"), bias(),
+            scamp(design, sizes)]
 
 
 # NETLIST AGAINST THE SIZES TABLE
@@ -198,17 +201,22 @@ def netlist_value(params, key, kit):
     if value is None:
         raise SchematicError(f"no {key}= on the device")
     if isinstance(value, str):
-        value = parse_value(value)
-    if isinstance(value, str):
         raise SchematicError(f"{key}={value} is not a number")
-    # sg13g2 symbols write metres, sky130 ones micrometres
-    return value * 1e6 if kit == "sg13g2" and key in ("w", "l") else value
+    return value * kit.netlist_scale if key in ("w", "l") else value
+
+
+def is_device(kit, row):
+    try:
+        kind_of(kit, row)
+    except KitError:
+        return False
+    return True
 
 
 def compare_netlist(kit, netlist, sizes):
     """Every device of the netlist's scamp against its sizes-table row; returns the differences."""
-    kit = canonical(kit)
-    by_name = {cell.name: cell for cell in cells(kit, sizes)}
+    kit = kits.facts(kit)
+    by_name = {cell.name: cell for cell in cells(kit.name, sizes)}
     differences, counts = [], {}
 
     def visit(cell_name, path):
@@ -234,8 +242,8 @@ def compare_netlist(kit, netlist, sizes):
             if not instance.model.endswith(row["kind"]):
                 differences.append(f"{where}: model {instance.model}, row {part.row} says {row['kind']}")
                 continue
-            keys = (("w", "w"), ("l", "l")) if POLARITY[row["kind"]] == "cap" else \
-                (("w", "w"), ("l", "l"), ("nf" if kit == "sky130" else "ng", "fingers"))
+            keys = (("w", "w"), ("l", "l")) if kind_of(kit, row) == "cap" else \
+                (("w", "w"), ("l", "l"), (kit.finger_key, "fingers"))
             for key, column in keys:
                 try:
                     value = netlist_value(instance.params, key, kit)
@@ -249,7 +257,7 @@ def compare_netlist(kit, netlist, sizes):
 
     visit("scamp", "scamp")
     for name, row in sizes.items():
-        if POLARITY.get(row["kind"]) and counts.get(name, 0) != row["count"]:
+        if is_device(kit, row) and counts.get(name, 0) != row["count"]:
             differences.append(f"row {name}: {counts.get(name, 0)} devices in the netlist, the table counts "
                                f"{row['count']}")
     return differences
@@ -257,13 +265,15 @@ def compare_netlist(kit, netlist, sizes):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="xschem schematics and symbols of scamp from the sizes table")
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("xschem"),
+                        help="schematic folder, one subfolder per kit (default xschem)")
     parser.add_argument("--kit", action="append", help="one kit (default both)")
     options = parser.parse_args(arguments)
     try:
-        for kit in [canonical(kit) for kit in (options.kit or ["sky130", "sg13g2"])]:
-            sizes = read_sizes(kit)
-            for path in write(kit, cells(kit, sizes), sizes, FOLDER / kit, GENERATOR):
-                print(path.relative_to(FOLDER.parent))
+        for kit in [kits.facts(kit) for kit in (options.kit or kits.KITS)]:
+            sizes = read_sizes(kit.name)
+            for path in write(kit, cells(kit.name, sizes), sizes, options.out / kit.name, GENERATOR):
+                print(path)
     except (KitError, SizingError, SchematicError) as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 2

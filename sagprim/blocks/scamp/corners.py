@@ -1,0 +1,334 @@
+import math
+
+from sagprim import kits, spec
+from sagprim.analysis.charge import dummy_charge, switch_charge
+from sagprim.analysis.loop import linear_settling, loop, parallel
+from sagprim.sizing import gmid
+from sagprim.sizing.gmid import TableError
+
+from .design import (ACCURACY, CLOCK_EDGE, FEEDBACK, LOAD, MARGIN, PHASE, STEP, SizingError, a3_diode_current,
+                     design_of, device_table, references, size)
+
+
+# OPERATING POINTS
+class Corner:
+    def __init__(self, kit, name):
+        self.kit = kits.canonical(kit)
+        known = gmid.corners(self.kit)
+        if name not in known:
+            raise SizingError(f"no corner {name!r}; known: {', '.join(known)}")
+        self.name = name
+        self.point, self.vdd = known[name]
+        self.clamped = []
+
+    def op(self, part, vds, vsb=0.0):
+        table = device_table(self.kit, part.polarity, self.point)
+        low, high = table.vds_grid[0], table.vds_grid[-1]
+        if not low <= vds <= high:
+            # a device out of saturation shows in the headroom rows; its small-signal figures use the table's end
+            self.clamped.append(f"{part.name} vds {vds:.3f} V")
+            vds = min(max(vds, low), high)
+        vsb = min(max(vsb, table.vsb_grid[0]), table.vsb_grid[-1])
+        try:
+            point = table.at_current(part.length, vds, vsb, part.current / part.width)
+        except TableError as error:
+            raise TableError(f"{part.name} at {self.name}: {error}") from None
+        scale = part.width
+        return dict(
+            vgs=point["vgs"], vth=point["vth"], vdsat=point["vdsat"],
+            gm=point["gm"] * scale, gds=point["gds"] * scale,
+            cgg=point["cgg"] * scale, cgd=point["cgd"] * scale, cdb=point["cdb"] * scale,
+        )
+
+    def conductance(self, polarity, width, vgs, vsb):
+        table = device_table(self.kit, polarity, self.point)
+        return table.conductance(vgs, vsb) * width
+
+
+# ONE CORNER
+def evaluate(design, corner_name):
+    corner = Corner(design.kit, corner_name)
+    swing = spec.bound(design.kit, "swing", "min")
+    parts = design.devices
+    vdd = corner.vdd
+    result = {"corner": corner_name, "vdd": vdd}
+    vx, vsd3 = references(design, corner)
+    result["vx"], result["vsd3"] = vx, vsd3
+
+    # tail node and input pair, with N1's body effect
+    tail = vdd / 6
+    for _ in range(12):
+        n8 = corner.op(parts["N8"], tail)
+        n1 = corner.op(parts["N1"], vx - tail, tail)
+        tail = 0.5 * tail + 0.5 * (design.vcmi - n1["vgs"])
+    n3 = corner.op(parts["N3"], tail)
+    cs2 = n8["vgs"]
+
+    # second stage at VREF
+    n6 = corner.op(parts["N6"], design.vref - cs2, 0.0 if design.n6_body_on_source else cs2)
+    p5 = corner.op(parts["P5"], vdd - design.vref)
+    n9 = corner.op(parts["N9"], cs2)
+    x1 = n6["vgs"] + cs2
+
+    # cascodes
+    vy = vdd - vsd3
+    n4 = corner.op(parts["N4"], x1 - vx, vx)
+    p1 = corner.op(parts["P1"], vy - x1, vsd3)
+    p3 = corner.op(parts["P3"], vsd3)
+
+    # BOOSTERS
+    a2 = booster(corner, parts, "A2", n4["cgg"])
+    a1 = booster(corner, parts, "A1", p1["cgg"])
+
+    # HEADROOM
+    ops = dict(n1=n1, n3=n3, n8=n8, n4=n4, p1=p1, p3=p3, n6=n6, p5=p5, a1=a1, a2=a2)
+    rows = headroom_rows(design, vdd, swing, ops, dict(tail=tail, cs2=cs2, x1=x1, vx=vx, vsd3=vsd3))
+    limits = {row["name"]: row["limit"] for row in rows}
+    output_low, output_high = limits["output_low"], limits["output_high"]
+    result["headroom"] = rows
+    result["nodes"] = dict(tail=tail, cs2=cs2, x1=x1, x=vx, y=vy, output_low=output_low,
+                           output_high=output_high, n4_gate=vx + n4["vgs"], p1_gate=vy - p1["vgs"])
+
+    # GAIN
+    down = (1 / n1["gds"]) * (1 + a2["gain"]) * n4["gm"] / n4["gds"]
+    up = (1 / p3["gds"]) * (1 + a1["gain"]) * p1["gm"] / p1["gds"]
+    g1 = n1["gm"] * parallel(down, up)
+    g2 = n6["gm"] / (n6["gds"] + p5["gds"])
+    result["g1_db"] = 20 * math.log10(g1)
+    result["g2_db"] = 20 * math.log10(g2)
+    result["gain_db"] = result["g1_db"] + result["g2_db"]
+    result["a1_db"] = 20 * math.log10(a1["gain"])
+    result["a2_db"] = 20 * math.log10(a2["gain"])
+
+    # COMPENSATION
+    x1_cap = n6["cgg"] + n4["cdb"] + p1["cdb"] + n4["cgd"] + p1["cgd"] + design.c3
+    output_cap = n6["cdb"] + p5["cdb"] + p5["cgd"] + design.c5
+    input_cap = n1["cgg"]
+    rz = nulling(design, corner, x1)
+    result["rz_ohm"] = rz
+    result["gm1_ms"] = n1["gm"] * 1e3
+    result["gm6_ms"] = n6["gm"] * 1e3
+    result["ugf_mhz"] = n1["gm"] / design.c1 / (2 * math.pi) / 1e6
+    result["loops"] = {}
+    for label, (ci, co) in FEEDBACK.items():
+        result["loops"][label] = loop(n1["gm"], n6["gm"], design.c1, x1_cap, ci, co, input_cap,
+                                      LOAD + output_cap, rz, g1, g2)
+
+    # SETTLING
+    loop_main = result["loops"]["gain of 2"]
+    slew_first = 2 * parts["N1"].current / design.c1
+    slew_second = parts["N6"].current / (loop_main["load"] + design.c1)
+    slew = min(slew_first, slew_second)
+    linear_range = 2 * parts["N1"].current / n1["gm"] / loop_main["beta"]  # differential output
+    slewed = max(0.0, STEP - linear_range)
+    t_slew = slewed / (2 * slew)
+    tau = 1 / loop_main["closed_bandwidth"]
+    t_linear = linear_settling(loop_main, ACCURACY * STEP / min(STEP, linear_range))
+    result.update(slew_v_per_us=slew / 1e6, t_slew_ns=t_slew * 1e9, tau_ns=tau * 1e9,
+                  t_linear_ns=t_linear * 1e9, settle_ns=(t_slew + t_linear) * 1e9)
+
+    # BOOSTER WINDOW
+    low_edge = loop_main["beta_ugf"]
+    high_edge = loop_main["p2"]
+    result["boosters"] = {}
+    for name, part in (("A1", a1), ("A2", a2)):
+        result["boosters"][name] = dict(
+            ugf_mhz=part["ugf"] / (2 * math.pi) / 1e6,
+            low_mhz=low_edge / (2 * math.pi) / 1e6,
+            high_mhz=high_edge / (2 * math.pi) / 1e6,
+            inside=low_edge < part["ugf"] < high_edge,
+            doublet_ns=1e9 / part["ugf"],
+        )
+
+    # SWING
+    result["vpp_diff"] = 4 * min(design.vref - output_low, output_high - design.vref)
+
+    # SWITCHES
+    result["switches"] = switches(design, corner, x1, cs2, n9, n8, x1_cap, loop_main["load"], 1 / (2 * n6["gm"]))
+
+    # CHARGE
+    result["charge"] = charge(design, corner, cs2, n9["vgs"], n8["cgg"], n9["cgg"])
+
+    # SUPPLY
+    result["supply_a"] = supply(design)
+    result["clamped"] = corner.clamped
+    return result
+
+
+def headroom_rows(design, vdd, swing, ops, nodes):
+    """Every headroom inequality as a margin in V; negative misses."""
+    rows = []
+
+    def row(name, value, limit, sense, text):
+        margin = (limit - value) if sense == "<=" else (value - limit)
+        rows.append(dict(name=name, value=value, limit=limit, sense=sense, margin=margin, text=text))
+
+    n1, n3, n8, n4, p1, p3, n6, p5, a1, a2 = (ops[key] for key in ("n1", "n3", "n8", "n4", "p1", "p3", "n6",
+                                                                    "p5", "a1", "a2"))
+    tail, cs2, x1 = nodes["tail"], nodes["cs2"], nodes["x1"]
+    vx, vsd3 = nodes.get("vx", design.vx), nodes.get("vsd3", design.vsd3)
+    vy = vdd - vsd3
+    quarter = swing / 4
+    row("tail", design.vcmi - n1["vgs"], n3["vdsat"] + MARGIN, ">=", "VCMI - Vgs1 >= Vdsat3 + 50 mV")
+    row("tail_n8", tail, n8["vdsat"] + MARGIN, ">=", "tail node >= Vdsat8 + 50 mV")
+    row("input_pair", vx, design.vcmi - n1["vth"] + MARGIN, ">=", "V(X) >= VCMI - Vth1 + 50 mV")
+    row("n1_saturation", vx - tail, n1["vdsat"] + MARGIN, ">=", "V(X) - tail >= Vdsat1 + 50 mV")
+    row("cascode_gate", vx + n4["vgs"], a2["high"], "<=", "V(X) + Vgs4 <= highest output of A2")
+    row("n4_saturation", x1 - vx, n4["vdsat"] + MARGIN, ">=", "V(X1) - V(X) >= Vdsat4 + 50 mV")
+    row("first_output", x1, vdd - p3["vdsat"] - p1["vdsat"] - MARGIN, "<=",
+        "Vgs6 + Vgs8 <= VDD - Vdsat3 - Vdsat1 - 50 mV")
+    row("p1_saturation", vy - x1, p1["vdsat"] + MARGIN, ">=", "VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV")
+    row("p3_saturation", vsd3, p3["vdsat"] + MARGIN, ">=", "VSD3 >= Vdsat3 + 50 mV")
+    row("output_low", design.vref - quarter, cs2 + n6["vdsat"], ">=", "VREF - swing/4 >= Vgs8 + Vdsat6")
+    row("output_high", design.vref + quarter, vdd - p5["vdsat"], "<=", "VREF + swing/4 <= VDD - Vdsat5")
+    row("a2_input", vx, a2["input_high"], "<=", "V(X) inside A2's input range")
+    row("a2_output_low", vx + n4["vgs"], a2["low"], ">=", "N4 gate above A2's lowest output")
+    row("a1_input", vy, a1["input_low"], ">=", "VDD - VSD3 inside A1's input range")
+    row("a1_output_low", vy - p1["vgs"], a1["low"], ">=", "P1 gate above A1's lowest output")
+    return rows
+
+
+def booster(corner, parts, name, load):
+    tail = corner.op(parts[f"{name}_tail"], 0.3)
+    entry = corner.op(parts[f"{name}_in"], 0.3)
+    fold = corner.op(parts[f"{name}_fold"], 0.3)
+    foldcasc = corner.op(parts[f"{name}_foldcasc"], 0.3, 0.2)
+    mirrorcasc = corner.op(parts[f"{name}_mirrorcasc"], 0.3, 0.2)
+    mirror = corner.op(parts[f"{name}_mirror"], 0.3)
+    # folded side: cascode over the fold source and the input device
+    folded = foldcasc["gm"] / foldcasc["gds"] / (fold["gds"] + entry["gds"])
+    mirrored = mirrorcasc["gm"] / mirrorcasc["gds"] / mirror["gds"]
+    gain = entry["gm"] * parallel(folded, mirrored)
+    output_cap = load + foldcasc["cdb"] + mirrorcasc["cdb"] + foldcasc["cgd"] + mirrorcasc["cgd"]
+    vdd = corner.vdd
+    if parts[f"{name}_in"].polarity == "p":
+        # PMOS input: mirror on top, folding sinks below
+        high = vdd - mirror["vdsat"] - mirrorcasc["vdsat"]
+        low = fold["vdsat"] + foldcasc["vdsat"]
+        input_high = vdd - tail["vdsat"] - entry["vgs"]
+        input_low = None
+    else:
+        high = vdd - fold["vdsat"] - foldcasc["vdsat"]
+        low = mirror["vdsat"] + mirrorcasc["vdsat"]
+        input_low = tail["vdsat"] + entry["vgs"]
+        input_high = None
+    return dict(gain=gain, ugf=entry["gm"] / output_cap, high=high, low=low,
+                input_high=input_high, input_low=input_low)
+
+
+def nulling(design, corner, x1):
+    nmos, pmos = design.nulling_widths
+    vdd = corner.vdd
+    conductance = corner.conductance("p", pmos, x1, vdd - x1)
+    if nmos:
+        conductance += corner.conductance("n", nmos, vdd - x1, x1)
+    return 1 / conductance
+
+
+def switches(design, corner, x1, cs2, n9, n8, x1_cap, load, source):
+    vdd = corner.vdd
+    budget = PHASE / 4 / 7
+    rows = []
+
+    def cmos(name, node, widths, capacitance, text):
+        nmos = corner.conductance("n", widths[0], vdd - node, node) if vdd - node > 0 else 0.0
+        pmos = corner.conductance("p", widths[1], node, vdd - node) if node > 0 else 0.0
+        total = nmos + pmos
+        resistance = math.inf if total <= 0 else 1 / total
+        rows.append(dict(name=name, node=node, resistance=resistance, capacitance=capacitance,
+                         meets=7 * resistance * capacitance <= PHASE / 4, text=text))
+
+    # the driving node's own resistance is in series: CS2 through the N6/N7 sources, A3's output
+    def nmos_only(name, node, width, capacitance, text, series):
+        conductance = corner.conductance("n", width, vdd - node, node)
+        resistance = math.inf if conductance <= 0 else 1 / conductance + series
+        rows.append(dict(name=name, node=node, resistance=resistance, capacitance=capacitance,
+                         meets=7 * resistance * capacitance <= PHASE / 4, text=text))
+
+    # the reset across a differential pair of nodes sees half of each side's capacitance
+    cmos("reset_x1", x1, design.reset_widths["X1"], x1_cap / 2, "RST across X1P/X1N, CMOS")
+    cmos("reset_out", design.vref, design.reset_widths["OUT"], load / 2, "RST across OUTP/OUTN, CMOS")
+    nmos_only("s2", cs2, design.switch_widths["S2"], 2 * design.c3 + n8["cgg"], "S2, D to CS2, N10", source)
+    nmos_only("s3", n9["vgs"], design.switch_widths["S3"], 2 * design.c5 + n9["cgg"], "S3, A3 to G9, N10",
+              design.a3_output_ohm)
+    rows.append(dict(name="nulling", node=x1, resistance=nulling(design, corner, x1), capacitance=0.0,
+                     meets=True, text="nulling device in triode"))
+    return dict(rows=rows, budget_s=budget)
+
+
+def charge(design, corner, cs2, vgs9, cgg8, cgg9):
+    physics = kits.facts(design.kit).physics
+    vdd = corner.vdd
+    length = design.switch_length
+    table = device_table(design.kit, "n", corner.point)
+    rows = {}
+    for name, node, cap, held_extra in (
+        ("S2", cs2, design.c3, cgg8),
+        ("S3", vgs9, design.c5, cgg9),
+    ):
+        width = design.switch_widths[name]
+        vth = table.triode("vth", vdd - node, node)
+        drive = vdd - node - vth
+        beta = corner.conductance("n", width, vdd - node, node) / max(drive, 1e-3)
+        held = 2 * cap + held_extra
+        main = switch_charge(physics.cox, physics.overlap, physics.length_offset, width, length, node, vdd, vth,
+                             beta, held, CLOCK_EDGE)
+        entry = {"node_v": node, "vth": vth, "held_f": held, "main_c": main}
+        for label, ratio in (("none", 0.0), ("half", 0.5), ("full", 1.0)):
+            dummy = dummy_charge(physics.cox, physics.overlap, physics.length_offset, width * ratio, length, node,
+                                 vdd, vth)
+            net = main + (dummy if ratio else 0.0)
+            # the loop in hold keeps the gate voltage, so the charge sits on the two capacitors
+            entry[label] = dict(charge_c=net, shift_v=-net / (2 * cap))
+        rows[name] = entry
+    rows["a3_output_ohm"] = design.a3_output_ohm
+    # A3's diode is a scaled copy of N9; the model holds while its time constant is under the edge
+    diode_cap = cgg9 * a3_diode_current(design) / design.devices["N9"].current
+    rows["a3_time_constant_s"] = design.a3_output_ohm * diode_cap
+    return rows
+
+
+# SUPPLY
+def supply(design):
+    parts = design.devices
+    first = 2 * parts["P3"].current
+    second = 2 * parts["P5"].current
+    boosters = 2 * (2 * parts["A1_tail"].current) + 2 * (2 * parts["A2_tail"].current)
+    a3 = 2 * parts["A3_tail"].current + a3_diode_current(design)
+    # IBIAS's own branch, then one branch behind each sink and each source
+    bias = sum(design.bias[name].current * design.bias[name].count
+               for name in ("B_REF", "B_SINK", "B_SOURCE") if name in design.bias)
+    return dict(first=first, second=second, boosters=boosters, a3=a3, bias=bias,
+                total=first + second + boosters + a3 + bias)
+
+
+# LEVELS
+def choose_levels(design):
+    """VREF at the middle of the output range every locked corner shares; VCMI likewise."""
+    rated = kits.facts(design.kit).supply
+    swing = spec.bound(design.kit, "swing", "min")
+    design.vref = rated * 0.58
+    design.vcmi = rated * 0.55
+    for _ in range(4):
+        lows, highs, cmi_lows, cmi_highs = [], [], [], []
+        for name in gmid.locked(design.kit):
+            result = evaluate(design, name)
+            lows.append(result["nodes"]["output_low"])
+            highs.append(result["nodes"]["output_high"])
+            rows = {row["name"]: row for row in result["headroom"]}
+            # the tail bounds VCMI from below, N1's saturation from above
+            cmi_lows.append(design.vcmi - rows["tail"]["margin"])
+            cmi_highs.append(design.vcmi + min(rows["input_pair"]["margin"], rows["n1_saturation"]["margin"]))
+        design.vref = round((max(lows) + min(highs)) / 2, 3)
+        design.vcmi = round((max(cmi_lows) + min(cmi_highs)) / 2, 3)
+    design.windows = dict(
+        output=(max(lows), min(highs)),
+        vref=(max(lows) + swing / 4, min(highs) - swing / 4),
+        vcmi=(max(cmi_lows), min(cmi_highs)),
+    )
+    return design
+
+
+def build(kit):
+    design = size(design_of(kit))
+    return choose_levels(design)

@@ -1,0 +1,298 @@
+import dataclasses
+import math
+
+from sagprim import kits
+from sagprim.sizing import gmid
+
+# BENCH CONDITIONS
+CI = 1e-12  # per side
+CO = 1e-12
+LOAD = 1e-12  # per output
+STEP = 1.0  # differential output step, -0.5 V to +0.5 V
+ACCURACY = 1e-3
+PHASE = 50e-9
+CLOCK_EDGE = 0.2e-9  # PHI1 fall at the switch gates
+FEEDBACK = {"gain of 2": (CI, CO), "-6 dB code": (CI / 2, CO)}
+MARGIN = 0.05  # V, every headroom inequality
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# DESIGN
+@dataclasses.dataclass
+class Device:
+    name: str
+    polarity: str  # n or p
+    length: float  # um
+    current: float  # A, drain current of one device
+    gm_id: float = 0.0  # /V at tt, sets the width
+    vds: float = 0.0  # V, where gm_id is read
+    vsb: float = 0.0
+    width: float = 0.0  # um, set by size()
+    fingers: int = 1
+    role: str = ""
+    count: int = 1  # identical devices in the amplifier
+
+
+@dataclasses.dataclass
+class Design:
+    kit: str
+    devices: dict
+    c1: float  # Miller capacitor, F
+    c3: float  # first-stage CMFB capacitors, F each
+    c5: float  # second-stage CMFB capacitors, F each
+    vx: float  # N1 drain, from A2's reference
+    vsd3: float  # P3 source-drain, from A1's reference
+    n6_body_on_source: bool  # isolated p-well under N6/N7
+    switch_widths: dict  # N10 of S2 and S3, um
+    switch_length: float
+    reset_widths: dict  # node: (nmos W, pmos W), um, at the shortest length
+    nulling_widths: tuple  # NMOS (gate at VDD) and PMOS (gate at VSS) in triode, um, shortest length
+    a3_output_ohm: float
+    vref: float = 0.0  # set by choose_levels()
+    vcmi: float = 0.0
+    bias: dict = dataclasses.field(default_factory=dict)  # set by bias_design()
+    logic: dict = dataclasses.field(default_factory=dict)  # inverters: (nmos W, pmos W), shortest length
+    a3_source_trim: float = 1.0  # width of A3's diode source against a P5 replica
+
+
+def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=1):
+    return Device(name, polarity, length, current, gm_id, vds, vsb, role=role, count=count)
+
+
+def design_sky130():
+    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
+    f8 = 0.125
+    parts = [
+        device("N1", "n", 0.5, i1, 15, 0.4, 0.25, "input pair (and N2)", 2),
+        device("N3", "n", 1.0, 2 * i1 * (1 - f8), 12, 0.4, 0, "first-stage tail"),
+        device("N8", "n", 2.0, 2 * i1 * f8, 22, 0.4, 0, "first-stage CMFB tail"),
+        device("N4", "n", 0.5, i1, 15, 0.4, 0.5, "NMOS cascode (and N5)", 2),
+        device("P1", "p", 0.5, i1, 14, 0.4, 0.2, "PMOS cascode (and P2)", 2),
+        device("P3", "p", 1.0, i1, 14, 0.15, 0, "PMOS source (and P4)", 2),
+        device("N6", "n", 0.5, i6, 15, 0.4, 0, "second-stage pair (and N7)", 2),
+        device("P5", "p", 0.5, i6, 14, 0.4, 0, "second-stage load (and P6)", 2),
+        device("N9", "n", 0.5, 2 * i6, 15, 0.4, 0, "second-stage tail"),
+    ]
+    # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
+    # the pfet's weak inversion needs very wide devices, so no PMOS here runs above gm/Id 14; A2's input pair is short
+    # because the short pfet's lower threshold keeps V(X) inside its input range
+    parts += booster_devices("A2", "p", 0.7 * ib, 0.5, input_length=0.15, ceiling={"p": 14})
+    parts += booster_devices("A1", "n", 2.5 * ib, 0.5, ceiling={"p": 14})
+    parts += a3_devices(ia, 0.5)
+    return Design(
+        kit="sky130", devices={part.name: part for part in parts},
+        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
+        switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
+        reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
+        nulling_widths=(0.0, 8.0), a3_output_ohm=2e3,
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.97)
+
+
+def design_sg13g2():
+    i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
+    f8 = 0.125
+    parts = [
+        device("N1", "n", 0.5, i1, 18, 0.2, 0.2, "input pair (and N2)", 2),
+        device("N3", "n", 1.0, 2 * i1 * (1 - f8), 20, 0.3, 0, "first-stage tail"),
+        device("N8", "n", 2.0, 2 * i1 * f8, 26, 0.3, 0, "first-stage CMFB tail"),
+        device("N4", "n", 0.5, i1, 24, 0.3, 0.4, "NMOS cascode (and N5)", 2),
+        device("P1", "p", 0.5, i1, 18, 0.3, 0.2, "PMOS cascode (and P2)", 2),
+        device("P3", "p", 2.0, i1, 20, 0.2, 0, "PMOS source (and P4)", 2),
+        device("N6", "n", 0.13, i6, 22, 0.3, 0.3, "second-stage pair (and N7)", 2),
+        device("P5", "p", 0.5, i6, 16, 0.3, 0, "second-stage load (and P6)", 2),
+        device("N9", "n", 0.5, 2 * i6, 15, 0.3, 0, "second-stage tail"),
+    ]
+    # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
+    parts += booster_devices("A2", "p", 1.5 * ib, 0.5, input_gm_id=20) + booster_devices("A1", "n", 3.5 * ib, 0.5)
+    parts += a3_devices(ia, 0.5)
+    return Design(
+        kit="sg13g2", devices={part.name: part for part in parts},
+        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
+        switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
+        reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
+        nulling_widths=(6.0, 12.0), a3_output_ohm=2e3,
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.82)
+
+
+def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_length=None, ceiling=None):
+    """Folded cascode with a cascoded mirror, single-ended output."""
+    other = "n" if input_polarity == "p" else "p"
+    vds = 0.3
+    parts = [
+        device(f"{name}_tail", input_polarity, length, ib, 18, vds, 0, f"{name} tail", 2),
+        device(f"{name}_in", input_polarity, input_length or length, ib / 2, input_gm_id, vds, 0,
+               f"{name} input pair", 4),
+        device(f"{name}_fold", other, length, ib, 12, vds, 0, f"{name} folding sources", 4),
+        device(f"{name}_foldcasc", other, length, ib / 2, 15, vds, 0.2, f"{name} folded cascodes", 4),
+        device(f"{name}_mirrorcasc", input_polarity, length, ib / 2, 20, vds, 0.2, f"{name} mirror cascodes", 4),
+        device(f"{name}_mirror", input_polarity, length, ib / 2, 18, vds, 0, f"{name} mirror", 4),
+    ]
+    for part in parts:
+        limit = (ceiling or {}).get(part.polarity)
+        if limit:
+            part.gm_id = min(part.gm_id, limit)
+    return parts
+
+
+def a3_devices(ia, length):
+    """Two NMOS pairs on PMOS loads, output into a diode that N9 mirrors."""
+    return [
+        device("A3_in", "n", length, ia / 2, 20, 0.3, 0.2, "A3 input pairs", 4),
+        device("A3_tail", "n", length, ia, 12, 0.3, 0, "A3 tails", 2),
+        device("A3_load", "p", length, ia, 12, 0.3, 0, "A3 loads", 2),
+    ]
+
+
+DESIGNS = {"sky130": design_sky130, "sg13g2": design_sg13g2}
+
+
+# SIZING AT tt
+def device_table(kit, polarity, point):
+    return gmid.table(kit, kits.facts(kit).devices[polarity], point)
+
+
+def round_width(width, smallest):
+    # fingers of 2 um, as the tables are drawn; narrow devices keep one finger
+    if width <= 2.0:
+        return max(round(width, 2), smallest), 1
+    fingers = max(1, round(width / gmid.WIDTH))
+    return fingers * gmid.WIDTH, fingers
+
+
+def fingers(width):
+    """Fingers of at most 2 um, the tables' own width: a wider single finger conducts differently per um."""
+    return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
+
+
+def size(design):
+    smallest = kits.facts(design.kit).min_width
+    for part in design.devices.values():
+        point = device_table(design.kit, part.polarity, "tt").at_gm_id(part.length, part.vds, part.vsb, part.gm_id)
+        part.width, part.fingers = round_width(part.current / point["id"], smallest)
+    return bias_design(design)
+
+
+# BIAS BLOCK
+BRANCH = 10e-6  # A, every bias branch
+CASCODE_STEP = 0.2  # V, drain-source of the device under each booster cascode
+DIODE_LENGTH = 2.0  # um, gate-bias diodes that are no replica
+REFERENCE_GM_ID = 10  # /V, reference and branch mirrors
+
+
+def sized(name, polarity, length, width, current, role, count=1):
+    width = round(width, 2)
+    return Device(name, polarity, length, current, role=role, count=count, width=width, fingers=fingers(width))
+
+
+def replica(design, name, of, current, role, count=1):
+    part = design.devices[of]
+    return sized(name, part.polarity, part.length, part.width * current / part.current, current, role, count)
+
+
+def diode_vgs(table, length, density):
+    """Gate voltage of a diode-connected device, whose drain sits at its gate."""
+    low, high = table.vds_grid[0], table.vds_grid[-1]
+    vgs = 0.5 * (low + high)
+    for _ in range(6):
+        vgs = table.vgs_at_current(length, min(max(vgs, low), high), 0.0, density)
+    return vgs
+
+
+def diode_width(table, length, vgs, current):
+    vds = min(max(vgs, table.vds_grid[0]), table.vds_grid[-1])
+    return current / table.at_vgs(length, vds, 0.0, vgs)["id"]
+
+
+def cascode_gate(design, name, step):
+    """Gate-source voltage of a booster cascode at tt, plus the step under its source."""
+    part = design.devices[name]
+    table = device_table(design.kit, part.polarity, "tt")
+    return step + table.at_current(part.length, 0.3, step, part.current / part.width)["vgs"]
+
+
+def bias_design(design):
+    """IBIAS into a long reference diode; every bias voltage from a diode on a branch of its own."""
+    kit = design.kit
+    ntable, ptable = device_table(kit, "n", "tt"), device_table(kit, "p", "tt")
+    # long reference and mirror devices: their drains sit far from their diodes' gate voltage
+    reference = {}
+    for polarity, table in (("n", ntable), ("p", ptable)):
+        point = table.at_gm_id(DIODE_LENGTH, table.vds_grid[1], 0.0, REFERENCE_GM_ID)
+        reference[polarity] = BRANCH / point["id"]
+    parts = [
+        sized("B_REF", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias reference diode (IBIAS)"),
+        sized("B_SINK", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias branch sinks", count=8),
+        sized("B_PREF", "p", DIODE_LENGTH, reference["p"], BRANCH, "bias source diode"),
+        sized("B_SOURCE", "p", DIODE_LENGTH, reference["p"], BRANCH, "bias branch sources", count=8),
+        replica(design, "B_N3", "N3", BRANCH, "N3 gate diode"),
+        replica(design, "B_P3", "P3", BRANCH, "P3 gate diode"),
+        replica(design, "B_P5", "P5", BRANCH, "P5 gate diode"),
+        replica(design, "B_A2T", "A2_tail", BRANCH, "A2 tail gate diode"),
+        replica(design, "B_A2F", "A2_fold", BRANCH, "A2 folding source gate diode"),
+        replica(design, "B_A1T", "A1_tail", BRANCH, "A1 tail gate diode"),
+        replica(design, "B_A1F", "A1_fold", BRANCH, "A1 folding source gate diode"),
+        replica(design, "B_A3T", "A3_tail", BRANCH, "A3 tail gate diode"),
+    ]
+    for name, cascode in (("B_A2NC", "A2_foldcasc"), ("B_A2PC", "A2_mirrorcasc"),
+                          ("B_A1PC", "A1_foldcasc"), ("B_A1NC", "A1_mirrorcasc")):
+        polarity = design.devices[cascode].polarity
+        table = ntable if polarity == "n" else ptable
+        vgs = cascode_gate(design, cascode, CASCODE_STEP)
+        width = diode_width(table, DIODE_LENGTH, vgs, BRANCH)
+        parts.append(sized(name, polarity, DIODE_LENGTH, width, BRANCH, f"{cascode.replace('_', ' ')} gate diode"))
+
+    # VX: a diode at the A2 reference level
+    parts.append(sized("B_VX", "n", DIODE_LENGTH, diode_width(ntable, DIODE_LENGTH, design.vx, BRANCH), BRANCH,
+                       "A2 reference diode (VX)"))
+
+    # VY = VDD - VSD3: a P1 replica under a diode whose source-gate voltage is VSD3 larger
+    follower = replica(design, "B_VYR", "P1", BRANCH, "A1 reference follower (VY), P1 replica")
+    vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], design.vsd3, BRANCH / follower.width)["vgs"]
+    parts.append(follower)
+    parts.append(sized("B_VYC", "p", DIODE_LENGTH, diode_width(ptable, DIODE_LENGTH, vsg + design.vsd3, BRANCH),
+                       BRANCH, "A1 reference diode (VY)"))
+
+    # A3's output diode and its source
+    diode_current = a3_diode_current(design)
+    parts.append(replica(design, "A3_diode", "N9", diode_current, "A3 output diode, N9 replica"))
+    parts.append(replica(design, "A3_level", "N6", diode_current / 2, "A3 diode's drain at CS2, N6 replicas", count=2))
+    # the replica sits at VDD - V(G9), P5 at VDD - VREF, and A3's mirror sees a similar drain difference; both are
+    # systematic, so the source is trimmed to put the output common mode on VREF at tt (schematic operating point)
+    source = replica(design, "A3_source", "P5", diode_current, "A3 output diode source, trimmed P5 replica")
+    parts.append(sized(source.name, "p", source.length, source.width * design.a3_source_trim,
+                       diode_current * design.a3_source_trim, source.role))
+    design.bias = {part.name: part for part in parts}
+    return design
+
+
+def references(design, corner):
+    """VX and VSD3 as the bias block makes them at a corner."""
+    ntable = device_table(design.kit, "n", corner.point)
+    ptable = device_table(design.kit, "p", corner.point)
+    vx_diode = design.bias["B_VX"]
+    vx = diode_vgs(ntable, vx_diode.length, vx_diode.current / vx_diode.width)
+    diode, follower = design.bias["B_VYC"], design.bias["B_VYR"]
+    vsg_diode = diode_vgs(ptable, diode.length, diode.current / diode.width)
+    vsd3 = design.vsd3
+    for _ in range(4):
+        vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], vsd3,
+                                follower.current / follower.width)["vgs"]
+        vsd3 = vsg_diode - vsg
+    return vx, vsd3
+
+
+def a3_diode_current(design):
+    # the diode that sets A3's output resistance carries gm / (gm/Id) at gm/Id 10
+    return (1 / design.a3_output_ohm) / 10
+
+
+def design_of(kit):
+    """The kit's design before sizing."""
+    facts = kits.facts(kit)
+    design = DESIGNS[facts.name]()
+    if design.n6_body_on_source and not facts.isolated_pwell:
+        raise SizingError(f"{facts.name} has no p-well of its own to put under N6 and N7")
+    return design

@@ -15,7 +15,7 @@ make test   # pytest, make check-layout, make sizing, then signoff run on every 
 
 `make check-layout` alone runs the layout checks of our own on the built layouts. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone.
 
-`.ci/run` installs the Python packages and then calls these two.
+`.ci/run` installs the project with its test dependencies (`pip install ".[test]"`) and then calls these two.
 
 ## Tools
 
@@ -38,7 +38,7 @@ Layout checks that `signoff run` makes on each kit, as its help and its command 
 
 The specification names the kit's KLayout LVS on SG13G2. signoff does not run it and we do not run it ourselves, so it stays open in `signoff/pending` as `unbuilt:lvs:sg13g2_klayout`.
 
-The sizing code and the benches' post scripts import numpy, which CI installs. scipy, pandas and spicelib are listed as the `benches` extra in `pyproject.toml`. Nothing imports them yet, so CI does not install them.
+The library, the sizing code and the benches' post scripts import klayout and numpy, which `pip install .` installs. The tests also need pytest (`pip install ".[test]"`).
 
 ## Sign-off
 
@@ -48,20 +48,50 @@ The sizing code and the benches' post scripts import numpy, which CI installs. s
 
 | Folder | Contents |
 |---|---|
-| `sagprim/kits` | kit table, layers and rules of each kit |
+| `sagprim/kits` | kit table and every fact of each kit: layers, rules, device and symbol names, model lines, device generators |
+| `sagprim/spec.py` | rows, corners and crossings, read from the locked limits files |
 | `sagprim/devices.py` | one generator run per device list |
-| `sagprim/simulation.py` | model and .spiceinit lines of each kit for our own ngspice runs |
+| `sagprim/simulation.py` | the ngspice runner of our own runs, with one failure rule |
+| `sagprim/netlist.py` | the SPICE reader |
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
 | `sagprim/primitives` | `diffpair`, `guardring` |
 | `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
-| `sagprim/sizing` | gm/Id tables and their generator (`gmid`), the hand design of the amplifier (`scamp`), the sizes tables |
-| `sagprim/schematic` | the amplifier's topology and the generator of its xschem schematics and symbols |
+| `sagprim/analysis` | loop gain, settling and switch charge from node equations |
+| `sagprim/sizing` | gm/Id tables and their generator (`gmid`) |
+| `sagprim/blocks/scamp` | the amplifier: its hand design (`design`, `corners`), the sizing report (`sizing`), its sizes tables (`sizes`) and the generator of its xschem schematics (`schematic`) |
+| `sagprim/schematic` | the xschem writer the blocks share |
 | `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
 | `benches/KIT` | ngspice decks of the amplifier's benches |
 | `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
 | `signoff` | configurations, locked limits, `pending` |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
+
+## Python API
+
+`pip install .` installs the library with its gm/Id tables, sizes tables and locked limits files, so the sizing report runs from any folder. Drawing a cell also needs `PDK_ROOT` and the kit's device generator, which is Magic on SKY130 and KLayout on SG13G2. The example below draws the input pair on SKY130 into the current folder and then prints the hand design of the amplifier.
+
+```python
+import klayout.db as db
+
+from sagprim import devices, kits
+from sagprim.blocks.scamp import sizing
+from sagprim.primitives import DiffPair
+
+kit = kits.load("sky130")
+pair = DiffPair(kit, w=2.0, l=0.5, fingers=8)
+gds = devices.generate(kit, pair.device_list(), "devices")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = pair.build(layout, gds)
+layout.write("diffpair.gds")
+print(f"{top.name}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+sizing.main(["--kit", "sky130"])
+```
+
+`devices.generate` runs the generator once for the whole device list and returns the GDS file of each device by name, here under `devices/`. `build` places the devices, draws the wiring and the guard ring, and returns the top cell. `sizing.main` takes the arguments of `python -m sagprim.blocks.scamp.sizing`, prints the report and returns 0, or 2 with the reason on standard error.
 
 ## Cells
 
