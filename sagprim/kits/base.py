@@ -69,6 +69,11 @@ class Kit:
     ring: dict                  # guard ring stack
     conductors: list            # bottom up from poly; the first cut also lands on diffusion
     contacts: tuple             # cuts from diffusion up to metal 1
+    mos_line: str               # MOS instance of our own netlists, as the kit's xschem symbols write it
+    mos_properties: str         # xschem properties of a MOS
+    mim_properties: str         # and of a MIM capacitor
+    probe_device: str           # operating-point name of the model device inside a MOS instance
+    probe_vectors: dict         # column -> operating-point vector
     own_checks: tuple = ()
     file_names: dict = field(default_factory=dict)   # key -> path below the kit folder
 
@@ -122,21 +127,22 @@ class Kit:
     def spiceinit_lines(self):
         raise NotImplementedError
 
-    def sweep_line(self, name, device, width, length):
-        """One MOS of the gm/Id sweep, terminals d g 0 b."""
-        raise NotImplementedError
-
     def probes(self, device, name):
-        """Operating-point vectors of the sweep's MOS, by column."""
-        raise NotImplementedError
+        """Operating-point vectors of a MOS instance, by column."""
+        inner = self.probe_device.format(name=name, device=device)
+        return {column: f"{inner}[{vector}]" for column, vector in self.probe_vectors.items()}
 
     def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
-        """A MOS line of our own subcircuits, as the kit's xschem symbols netlist it."""
-        raise NotImplementedError
+        """A MOS line of our own subcircuits and decks, as the kit's xschem symbols netlist it."""
+        model = self.nmos_model if polarity == "n" else self.pmos_model
+        return self.mos_line.format(name=name, drain=drain, gate=gate, source=source, body=body, model=model,
+                                    width=width, length=length, fingers=fingers)
 
     def properties(self, name, size):
         """xschem instance properties of a sizes-table row."""
-        raise NotImplementedError
+        template = self.mim_properties if size["kind"] == self.mim else self.mos_properties
+        return template.format(name=name, kind=size["kind"], width=size["w"], length=size["l"],
+                               fingers=size["fingers"])
 
     def generate(self, devices, outdir):
         """Draw every device of the list in one run of the kit's generator; returns the log."""

@@ -21,27 +21,6 @@ class Sg13g2(Kit):
         self.require([osdi])
         return [f"osdi '{osdi}'", "set num_threads=1"]
 
-    def sweep_line(self, name, device, width, length):
-        return f"x{name} d g 0 b {device} w={width}u l={length}u ng=1"
-
-    def probes(self, device, name):
-        inner = f"@n.x{name}.n{device}"
-        names = {"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss", "cgg": "cgg",
-                 "cgso": "cgsol", "cgdo": "cgdol", "cgd": "cgd", "cdb": "cjd"}
-        return {column: f"{inner}[{vector}]" for column, vector in names.items()}
-
-    # NETLISTS AND SCHEMATICS
-    def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
-        model = self.nmos_model if polarity == "n" else self.pmos_model
-        return f"X{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng={fingers} m=1"
-
-    def properties(self, name, size):
-        kind = size["kind"]
-        if kind == self.mim:
-            return f"name={name}\nmodel={kind}\nw={size['w']:g}u\nl={size['l']:g}u\nm=1\nspiceprefix=X"
-        return (f"name={name}\nl={size['l']:g}u\nw={size['w']:g}u\nng={size['fingers']}\nm=1\nmodel={kind}\n"
-                f"spiceprefix=X")
-
     # LAYOUT
     def generate(self, devices, outdir):
         """SG13_dev PCells under klayout -zz, one run."""
@@ -157,6 +136,12 @@ def make(root):
         },
         conductors=["poly", "cont", "met1", "via1", "met2", "via2", "met3"],
         contacts=("cont",),
+        mos_line="X{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng={fingers} m=1",
+        mos_properties="name={name}\nl={length:g}u\nw={width:g}u\nng={fingers}\nm=1\nmodel={kind}\nspiceprefix=X",
+        mim_properties="name={name}\nmodel={kind}\nw={width:g}u\nl={length:g}u\nm=1\nspiceprefix=X",
+        probe_device="@n.x{name}.n{device}",
+        probe_vectors={"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss", "cgg": "cgg",
+                       "cgso": "cgsol", "cgdo": "cgdol", "cgd": "cgd", "cdb": "cjd"},
         own_checks=("ihp_rules",),
         file_names={
             "klayout_path": "libs.tech/klayout",

@@ -38,27 +38,6 @@ class Sky130(Kit):
     def spiceinit_lines(self):
         return ["set ngbehavior=hsa", "set num_threads=1"]
 
-    def sweep_line(self, name, device, width, length):
-        return f"x{name} d g 0 b sky130_fd_pr__{device} w={width} l={length} nf=1"
-
-    def probes(self, device, name):
-        inner = f"@m.x{name}.msky130_fd_pr__{device}"
-        names = {"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat", "cgg": "cgg",
-                 "cgso": "cgso", "cgdo": "cgdo", "cgd": "cgd", "cdb": "capbd"}
-        return {column: f"{inner}[{vector}]" for column, vector in names.items()}
-
-    # NETLISTS AND SCHEMATICS
-    def subckt_line(self, name, drain, gate, source, body, polarity, width, length, fingers):
-        model = self.nmos_model if polarity == "n" else self.pmos_model
-        return f"X{name} {drain} {gate} {source} {body} {model} L={length:g} W={width:g} nf={fingers} m=1"
-
-    def properties(self, name, size):
-        kind = size["kind"]
-        if kind == self.mim:
-            return f"name={name} model={kind} W={size['w']:g} L={size['l']:g} MF=1 spiceprefix=X"
-        return (f"name={name}\nL={size['l']:g}\nW={size['w']:g}\nnf={size['fingers']}\nmult=1\n{AREAS}\n"
-                f"model={kind}\nspiceprefix=X")
-
     # LAYOUT
     def generate(self, devices, outdir):
         """Magic's device generators, one batch run."""
@@ -186,6 +165,13 @@ def make(root):
         },
         conductors=["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"],
         contacts=("licon", "mcon"),
+        mos_line="X{name} {drain} {gate} {source} {body} {model} L={length:g} W={width:g} nf={fingers} m=1",
+        mos_properties=("name={name}\nL={length:g}\nW={width:g}\nnf={fingers}\nmult=1\n" + AREAS
+                        + "\nmodel={kind}\nspiceprefix=X"),
+        mim_properties="name={name} model={kind} W={width:g} L={length:g} MF=1 spiceprefix=X",
+        probe_device="@m.x{name}.msky130_fd_pr__{device}",
+        probe_vectors={"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat", "cgg": "cgg",
+                       "cgso": "cgso", "cgdo": "cgdo", "cgd": "cgd", "cdb": "capbd"},
         file_names={
             "magicrc": "libs.tech/magic/sky130A.magicrc",
             "xschemrc": "libs.tech/xschem/xschemrc",

@@ -66,7 +66,7 @@ def deck(kit, device, process, temperature):
     lines += [f".temp {temperature}", "vd d 0 0", "vg g 0 0", "vb b 0 0"]
     names = [f"l{index}" for index in range(len(sweep.lengths))]
     for name, length in zip(names, sweep.lengths):
-        lines.append(kit.sweep_line(name, device, WIDTH, length))
+        lines.append(kit.subckt_line(name, "d", "g", "0", "b", kit.polarity(device), WIDTH, length, 1))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6"]
     saves = []
     for name in names:
