@@ -68,7 +68,6 @@ class Kit:
     isolated_pwell: bool        # a p-well of its own under an NMOS
     ring: dict                  # guard ring stack
     conductors: list            # bottom up from poly; the first cut also lands on diffusion
-    contacts: tuple             # cuts from diffusion up to metal 1
     mos_line: str               # MOS instance of our own netlists, as the kit's xschem symbols write it
     mos_properties: str         # xschem properties of a MOS
     mim_properties: str         # and of a MIM capacitor
@@ -82,6 +81,11 @@ class Kit:
         if self.root is None:
             raise KitError(f"kit {self.name}: loaded for its facts only, without PDK_ROOT")
         return self.root / self.folder
+
+    @property
+    def contacts(self):
+        """Cuts from diffusion up to metal 1, as the ring stacks them."""
+        return tuple(cut for cut, *_ in self.ring["cuts"])
 
     @property
     def files(self):

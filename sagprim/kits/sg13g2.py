@@ -135,7 +135,6 @@ def make(root):
             "metals": ["met1"],
         },
         conductors=["poly", "cont", "met1", "via1", "met2", "via2", "met3"],
-        contacts=("cont",),
         mos_line="X{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng={fingers} m=1",
         mos_properties="name={name}\nl={length:g}u\nw={width:g}u\nng={fingers}\nm=1\nmodel={kind}\nspiceprefix=X",
         mim_properties="name={name}\nmodel={kind}\nw={width:g}u\nl={length:g}u\nm=1\nspiceprefix=X",

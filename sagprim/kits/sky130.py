@@ -164,7 +164,6 @@ def make(root):
             "metals": ["li", "met1"],
         },
         conductors=["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"],
-        contacts=("licon", "mcon"),
         mos_line="X{name} {drain} {gate} {source} {body} {model} L={length:g} W={width:g} nf={fingers} m=1",
         mos_properties=("name={name}\nL={length:g}\nW={width:g}\nnf={fingers}\nmult=1\n" + AREAS
                         + "\nmodel={kind}\nspiceprefix=X"),

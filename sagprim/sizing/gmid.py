@@ -39,9 +39,9 @@ def corners(kit):
 
 def points(kit):
     """Table point -> process, temperature."""
+    shared = corners(kit)
     return {corner.name: (corner.process, corner.temp)
-            for corner in spec.corners(kit) + spec.crossings(kit)
-            if corners(kit)[corner.name][0] == corner.name}
+            for corner in spec.corners(kit) + spec.crossings(kit) if shared[corner.name][0] == corner.name}
 
 
 def locked(kit):
