@@ -80,8 +80,8 @@ def probe_net(held):
     return f"PROBE_{held}"
 
 
-def probed_netlist(text, probes=PROBES):
-    """The netlist with each switch's HELD terminal on a net of its own and a probe from there to the held net."""
+def probed_netlist(text, probes=PROBES, port=HELD):
+    """The netlist with each instance's `port` terminal on a net of its own and a probe from there to its net."""
     lines = text.splitlines()
     try:
         cards = read_cards(text)
@@ -94,27 +94,29 @@ def probed_netlist(text, probes=PROBES):
     nets = {word.text.lower() for word in header.positional[1:]}
     nets |= {word.text.lower() for card in body for word in card.words[1:]}
     added = []
-    for name, switch, held in probes:
-        matches = [card for card in body if card.head == switch.lower()]
+    for name, instance, held in probes:
+        matches = [card for card in body if card.head == instance.lower()]
         if not matches:
-            raise ProbeError(f"no instance {switch} in .subckt {TOP}")
+            raise ProbeError(f"no instance {instance} in .subckt {TOP}")
         if len(matches) > 1:
-            raise ProbeError(f"{len(matches)} instances named {switch} in .subckt {TOP}")
+            raise ProbeError(f"{len(matches)} instances named {instance} in .subckt {TOP}")
         positional = matches[0].positional
         if len(positional) < 2:
-            raise ProbeError(f"{switch} names no nets and subcircuit")
+            raise ProbeError(f"{instance} names no nets and subcircuit")
         model = positional[-1].text
+        what = f"the {port} terminal of {instance}"
         try:
-            ports = [port.upper() for port in subckt_ports(cards, model)]
+            ports = [entry.upper() for entry in subckt_ports(cards, model)]
         except NetlistError as error:
-            raise ProbeError(f"{error}, so the held terminal of {switch} is not known") from None
-        if HELD not in ports:
-            raise ProbeError(f"no .subckt {model} with a port {HELD}, so the held terminal of {switch} is not known")
+            raise ProbeError(f"{error}, so {what} is not known") from None
+        if port not in ports:
+            raise ProbeError(f"no .subckt {model} with a port {port}, so {what} is not known")
         if len(positional) - 1 != len(ports):
-            raise ProbeError(f"{switch} has {len(positional) - 1} nets for the {len(ports)} ports of {model}")
-        word = positional[ports.index(HELD)]
+            raise ProbeError(f"{instance} has {len(positional) - 1} nets for the {len(ports)} ports of {model}")
+        word = positional[ports.index(port)]
         if word.text.lower() != held.lower():
-            raise ProbeError(f"{switch} holds net {word.text}, not {held}")
+            verb = "holds" if port == HELD else "drives"
+            raise ProbeError(f"{instance} {verb} net {word.text}, not {held}")
         new = probe_net(held)
         if new.lower() in nets:
             raise ProbeError(f"net {new} is already in .subckt {TOP}")
@@ -157,11 +159,12 @@ def runs(probes):
     return lines
 
 
-def deck(header, kit, probes=PROBES):
+def ac_deck(title, header, kit, control, copy=COPY):
+    """A deck of AC runs on the probed copy in the hold network, with its control lines."""
     return "\n".join([
-        f"scamp common-mode loop gains by Tian probes at the held nets, {kit}",
+        f"{title}, {kit}",
         f".include {header}",
-        f".include {COPY}",
+        f".include {copy}",
         "",
         "* LEVELS",
         levels(kit),
@@ -172,11 +175,15 @@ def deck(header, kit, probes=PROBES):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=10",
-        *runs(probes),
+        *control,
         ".endc",
         "",
         ".end",
     ]) + "\n"
+
+
+def deck(header, kit, probes=PROBES):
+    return ac_deck("scamp common-mode loop gains by Tian probes at the held nets", header, kit, runs(probes))
 
 
 # RECORDS
@@ -275,9 +282,9 @@ def margin(frequency, gain, what):
 
 
 # RUN
-def environment(arguments):
+def environment(arguments, script="cmprobe.py"):
     if len(arguments) != 1:
-        raise ProbeError("usage: cmprobe.py KIT, in a signoff command bench")
+        raise ProbeError(f"usage: {script} KIT, in a signoff command bench")
     try:
         kit = canonical(arguments[0])
         netlist, header, folder = command_files()
@@ -286,18 +293,22 @@ def environment(arguments):
     return kit, netlist, header, folder
 
 
-def simulate(folder, kit, netlist, header, probes=PROBES):
-    """Write the copy and the deck into the folder and run ngspice on them."""
+def run_copy(folder, copy, deck_text, records, deck_name=DECK, log=LOG):
+    """Write the probed copy and the deck into the folder, clear the records and run ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / COPY).write_text(probed_netlist(netlist.read_text(), probes))
-    (folder / DECK).write_text(deck(header, kit, probes))
-    for name, _, _ in probes:
-        for kind in ("voltage", "current"):
-            (folder / f"{name}_{kind}.txt").unlink(missing_ok=True)
+    (folder / COPY).write_text(copy)
+    (folder / deck_name).write_text(deck_text)
+    for record in records:
+        (folder / record).unlink(missing_ok=True)
     try:
-        run_deck(folder, DECK, LOG)
+        run_deck(folder, deck_name, log)
     except SimulationError as error:
         raise ProbeError(str(error)) from None
+
+
+def simulate(folder, kit, netlist, header, probes=PROBES):
+    records = [f"{name}_{kind}.txt" for name, _, _ in probes for kind in ("voltage", "current")]
+    run_copy(folder, probed_netlist(netlist.read_text(), probes), deck(header, kit, probes), records)
 
 
 def measure(folder, probes=PROBES):
@@ -322,19 +333,24 @@ def measure(folder, probes=PROBES):
     return lines, reasons
 
 
-def main():
+def command_main(name, simulate_bench, measure_bench):
+    """Run a probe bench as signoff's command: its figures on stdout, its reasons on stderr."""
     try:
-        kit, netlist, header, folder = environment(sys.argv[1:])
-        simulate(folder, kit, netlist, header)
+        kit, netlist, header, folder = environment(sys.argv[1:], f"{name}.py")
+        simulate_bench(folder, kit, netlist, header)
     except ProbeError as error:
-        print(f"cmprobe: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 2
-    lines, reasons = measure(folder)
+    lines, reasons = measure_bench(folder)
     if lines:
         print("\n".join(lines))
     for reason in reasons:
-        print(f"cmprobe: {reason}", file=sys.stderr)
+        print(f"{name}: {reason}", file=sys.stderr)
     return 2 if reasons else 0
+
+
+def main():
+    return command_main("cmprobe", simulate, measure)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - A 1 V step from a reset output of 0 V needs VREF + 0.5 V per side. OUTP reaches 1.15 V on SG13G2 against a 1.08 V supply at ss_hot and tt_low, and OUTN at 0.5 V sits at or below CS2 on SKY130.
      - serious
      - The step bench moves the differential output from -0.5 V to +0.5 V without a reset. The hold bench holds both extremes of the swing row (+-0.8 V on SKY130, +-0.5 V on SG13G2).
-     - step and hold benches, in CI on the schematic at every locked corner. The step moves the output from -0.5 V to +0.5 V inside one hold phase, and the hold bench holds +-0.8 V (SKY130) and +-0.5 V (SG13G2) and zero. SG13G2 settles in 21.3 ns at the most. SKY130 settles in 34.4 ns at tt and not at all at ff_cold, where a booster loop oscillates (R21 of the review of the built schematic), which is listed.
+     - step and hold benches, in CI on the schematic at every locked corner. The step moves the output from -0.5 V to +0.5 V inside one hold phase, and the hold bench holds +-0.8 V (SKY130) and +-0.5 V (SG13G2) and zero. With the booster capacitors of R21, SG13G2 settles in 18.0 ns and SKY130 in 17.6 ns at the most.
    * - R2
      - With the summing nodes at VREF (1.0 V) and X at 0.35 V, N1 has 68 mV across it on SKY130. Its gm ro falls from about 50 to 4 and the DC gain loses 16 to 20 dB.
      - serious
@@ -33,7 +33,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - An nfet_01v8 zero-nulling device with its gate at VDD measures 0.16 to 8 GOhm at X1 = 1.2 to 1.45 V on SKY130, so C1 is open and the phase margin fails. NMOS reset switches fail the same way.
      - serious
      - A PMOS in triode with its gate at VSS (or a replica-biased device) on the X1 side of C1, and CMOS reset switches. The sizing code tabulates each resistance at every corner.
-     - sizing resistance table, run in CI: a PMOS of 8/0.15 um with its gate at VSS gives 0.78 to 1.02 kOhm on SKY130, and a CMOS pair 0.57 to 1.16 kOhm on SG13G2, at the locked corners. The CMOS output reset of SKY130 misses its budget at ff_cold and is listed. The loopgain bench runs in CI on the schematic, where the SKY130 phase margin is at least 71.2 deg (ff_cold) with the PMOS nulling device.
+     - sizing resistance table, run in CI: a PMOS of 8/0.15 um with its gate at VSS gives 0.78 to 1.02 kOhm on SKY130, and a CMOS pair 0.57 to 1.16 kOhm on SG13G2, at the locked corners. The CMOS output reset of SKY130 misses its budget at ff_cold and is listed. The loopgain bench runs in CI on the schematic, where the SKY130 phase margin is at least 71.0 deg (ff_cold) with the PMOS nulling device.
    * - R5
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
@@ -53,7 +53,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - An output railed by the A3-swap fault misses every staircase level, so an interpolation finds no crossing and crashes, which does not count as a catch.
      - minor
      - vpp_diff = 0 where the first level misses, and an error where no level misses, each with a test.
-     - ``tests/test_sc_benches.py``, run in CI: a first level just past 0.1 % gives 0, no level past it fails, and a railed output gives 0. The swing bench reads 0 on SKY130 at ff_cold, where the stage oscillates.
+     - ``tests/test_sc_benches.py``, run in CI: a first level just past 0.1 % gives 0, no level past it fails, and a railed output gives 0. Before the booster capacitors of R21 the swing bench read 0 on SKY130 at ff_cold, where the stage oscillated.
    * - R9
      - nfet_01v8 has no model under 0.42 um. SG13G2 fingers under 0.3 um off the 10 nm grid are drawn without contacts and KLayout goes on.
      - minor
@@ -115,6 +115,31 @@ The last column names the test or run that covers each finding. Most of them bel
      - minor
      - The PGA transient bench runs at every locked corner.
      - PGA transient bench. Not written yet, not run.
+   * - R21
+     - The continuous gain-of-2 hold network on SKY130 at ff_cold, kicked by 10 mV differential, rings at about 225 MHz and grows from 1.2 to 34.5 mV peak-to-peak, with 182 mV between the A1 outputs. The loopgain row still reads 71.2 degrees, because its probe leaves the booster loops closed.
+     - serious
+     - Probes at both outputs of each booster pair with a 45 degree row of our own, a kick bench, and the A1 loop compensated.
+     - loops and kick benches, in CI on the schematic at every locked corner, and once at both crossings. Before the mend the loops bench read the SKY130 A1 pair at -2.0 degrees at ff_cold, and the kick bench read a growth of 52.4 with 37.5 mV of late ripple there. Every booster now drives a MIM capacitor to its rail (Schematic of scamp, Every loop). The pairs read at least 53.2 degrees on SKY130 and 54.8 on SG13G2, and every kick decays, with a growth of at most 0.0047 at the locked corners. The SG13G2 clocked kick at the ff 85 C crossing fails from a hold droop, not a ring, and is listed.
+   * - R22
+     - A 1 V step inside a long hold settles in 47 ns on SKY130 at tt, because a ripple grows over the hold.
+     - serious
+     - As R21. The step bench steps inside the hold phase.
+     - step and kick benches, in CI on the schematic at every locked corner. With the booster capacitors the SKY130 step settles in 12.4 to 17.6 ns (34.4 ns at tt before). The clocked kick, 10 mV inside a hold of 1.14 us, decays at every locked corner.
+   * - R26
+     - A probe at one booster output reads the pair high: 0.8 degrees on SKY130 at ff_cold while the pair's differential mode reads -2.0 and its common mode 9.1 degrees.
+     - serious
+     - Probes at both outputs of each pair at once, in differential and common mode, the worse mode held as the row.
+     - loops bench, in CI on the schematic at every locked corner, with ``tests/test_loops.py`` on ideal loops of known margin. Before the mend it read -2.0 (differential) and 9.1 degrees (common mode) for the SKY130 A1 pair at ff_cold, the figures of the review. The single-output probe was not rebuilt.
+   * - R27
+     - A kick bench that compares late with early ripple passes a steady oscillation, which reads a ratio of 1.000 from 0.6 to 2.4 us.
+     - serious
+     - A kick fails when its late ripple exceeds 0.3 of the early one or 0.1 mV peak-to-peak, with the early window a few ring periods after the kick and the clocked kick inside a hold of at least 1 us.
+     - kick bench and our rows ring_growth and ring_late, in CI at every locked corner. ``tests/test_kick.py`` passes a decaying ring and fails a growing ring, a steady ring and rings just past each bound.
+   * - R29
+     - One 620 ns continuous kick took 24.5 s at a 0.02 ns step, so four kicks per corner would exceed their ceiling.
+     - minor
+     - The kick at a 0.1 ns step, with a 40 s ceiling per run.
+     - the kick bench's runs in the signoff runs of 2026-12-24, each one deck of two 600 ns continuous kicks and one 1.2 us clocked kick at 0.1 ns: about 17 s per corner on SKY130 (``signoff sim`` at ff_cold). The CI time is in the review row R5.
 
 The review also checked that xschem's commented-out top ``.subckt`` line is no fault. signoff restores it, and ``sagprim.netlist`` does the same when our tests read a schematic netlist (``tests/test_netlist.py``).
 

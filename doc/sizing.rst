@@ -66,6 +66,10 @@ Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in eac
      - 50 fF, 4.85 um plate
      - 50 fF, 5.72 um plate
      - loading of X1 and the outputs, residual charge on 100 fF
+   * - CA1 in each A1, CA2 in each A2
+     - 200 fF and 50 fF
+     - 250 fF and 200 fF
+     - each booster loop's margin, at least 45 degrees by the loops bench (see Booster loops)
    * - S2, S3 main N10
      - 4/0.15, 8/0.15
      - 2/0.13, 6/0.13
@@ -196,7 +200,33 @@ Settling is slewing plus linear settling. The slew rate is the smaller of 2 I1 /
      - 14.0 ns
      - 13.3 ns
 
-Both boosters have their unity-gain frequency inside the window from beta times the amplifier's unity-gain frequency to the second pole, at every locked corner and crossing on both kits (SKY130 A1 135 to 169 MHz and A2 99 to 141 MHz, against 65 to 249 MHz. SG13G2 A1 105 to 143 MHz and A2 90 to 131 MHz, against 75 to 266 MHz). The doublet's time constant is therefore at most 1.8 ns, well inside the 40 ns.
+The window runs from beta times the amplifier's unity-gain frequency to the second pole. Without output capacitors both boosters sat inside it at every locked corner and crossing, but their loops around the cascodes had too little margin (see Booster loops). With the capacitors A1 on SKY130 stays inside it (69 to 88 MHz against 65 to 85 MHz at the window's low edge) except at the ss -40 C crossing, while A2 on SKY130 (56 to 82 MHz) and both boosters on SG13G2 (48 to 84 MHz against 75 to 111 MHz) fall under it. The doublet's time constant is then at most 3.3 ns, and the step bench settles in 18.0 ns at the most on the schematic, so the low edge does not bind the settling row there. The test that holds the boosters inside the window is a listed miss on both kits.
+
+Booster loops
+~~~~~~~~~~~~~
+
+Each booster closes a loop through its cascode. The booster's output node carries its own drain capacitances and its output capacitor, and the cascode's gate, whose gate-source capacitance follows the source. The cascode's source is the sensed node, with the current source's drain, the cascode's own junction and the booster's input gate on it. Its drain is X1, loaded by X1's own capacitance and by C1 across the second stage to the loaded output, which at these frequencies looks like a conductance of about gm6 C1 / (C1 + CL). The folded cascode adds its folding-node pole, and half its signal crosses the mirror's pole. ``sagprim.analysis.loop.booster_loop`` solves the two cascode nodes for each frequency and reads the crossover and margin from 1 MHz up, because below a few MHz the outer loops hold X1, which this load leaves out. ``make sizing`` prints both per corner.
+
+.. list-table:: Booster loops at tt, hand design (per side) against the loops bench (both sides, worse mode)
+   :header-rows: 1
+
+   * - Booster
+     - Hand crossover, margin
+     - Probe crossover, margin
+   * - SKY130 A1
+     - 109 MHz, 56.6 deg
+     - 84 MHz, 59.2 deg
+   * - SKY130 A2
+     - 113 MHz, 71.3 deg
+     - 72 MHz, 74.5 deg
+   * - SG13G2 A1
+     - 87 MHz, 44.1 deg
+     - 89 MHz, 60.3 deg
+   * - SG13G2 A2
+     - 67 MHz, 71.1 deg
+     - 59 MHz, 59.2 deg
+
+``tests/test_sizing_boosters.py`` holds the hand crossover within a factor of 1.41 of the probe's at tt, so that a factor of 2 either way falls outside, and the margin within 20 degrees. SKY130's A2 misses by a factor of 1.57 and is a listed miss. The probe reads more phase lag at 100 MHz than the hand loop on every booster (10 to 25 degrees), so the hand margins are no better than 16 degrees. The bench decides the rows. The test also checks the loop mathematics against a one-pole and a two-pole loop of known crossover and margin. The probe figures are the recorded output of ``signoff sim signoff/scamp_KIT.toml loops --schematic`` of 2026-12-24 (``tests/cases/loops/``).
 
 Headroom
 --------
@@ -377,28 +407,28 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - 145.9 / 141.3 / 149.0 / 143.1 dB
      - 138.7 / 122.3 / 147.6 / 133.0 dB
    * - open-loop unity gain (ac)
-     - 166 / 128 / 209 / 155 MHz
+     - 156 / 124 / 193 / 150 MHz
      - 150 / 133 / 175 / 150 MHz (gm1 / C1)
    * - phase margin, gain of 2 (loopgain)
-     - 76.0 / 78.5 / 71.2 / 74.6 deg
+     - 75.8 / 78.4 / 71.0 / 74.6 deg
      - 82.5 / 82.1 / 82.0 / 81.7 deg
    * - crossover, gain of 2
-     - 73 / 58 / 93 / 72 MHz
+     - 73 / 57 / 93 / 71 MHz
      - 70 / 62 / 81 / 70 MHz
    * - phase margin, -6 dB code
-     - 73.1 / 76.1 / 67.2 / 71.4 deg
+     - 73.0 / 76.3 / 67.3 / 71.7 deg
      - 81.8 / 81.3 / 81.2 / 80.8 deg
    * - crossover, -6 dB code
-     - 98 / 78 / 124 / 95 MHz
+     - 96 / 76 / 121 / 94 MHz
      - 93 / 82 / 108 / 92 MHz
    * - first CM loop, probe at D (cmprobe)
      - 68.7 / 69.9 / 64.2 / 66.6 deg
      - none
    * - second CM loop, probe at G9 (cmprobe)
-     - 51.4 / 55.3 / 49.5 / 53.3 deg
+     - 51.4 / 55.2 / 49.5 / 53.2 deg
      - none
    * - second CM loop, VREF step (cmloop)
-     - 45.5 / 49.5 / 43.0 / 47.0 deg
+     - 45.4 / 49.4 / 42.9 / 47.0 deg
      - none
    * - X1 common mode, CS2 (ac)
      - 1.257, 0.545 / 1.213, 0.513 / 1.321, 0.590 / 1.256, 0.546 V
@@ -413,7 +443,7 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - 23.9 / 25.4 / 22.5 / 23.9 nV/rtHz
      - none
    * - supply current at tt (supply)
-     - 1.075 mA
+     - 1.073 mA
      - 1.068 mA
 
 .. list-table:: SG13G2, tt / ss_hot / ff_cold / tt_low
@@ -426,28 +456,28 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - 119.6 / 107.6 / 124.2 / 118.0 dB
      - 112.4 / 103.9 / 119.7 / 110.2 dB
    * - open-loop unity gain (ac)
-     - 161 / 123 / 205 / 157 MHz
+     - 149 / 118 / 192 / 147 MHz
      - 189 / 163 / 227 / 189 MHz (gm1 / C1)
    * - phase margin, gain of 2 (loopgain)
-     - 79.1 / 82.1 / 74.3 / 79.0 deg
+     - 78.9 / 82.2 / 74.2 / 78.9 deg
      - 83.3 / 87.6 / 79.6 / 84.8 deg
    * - crossover, gain of 2
-     - 75 / 58 / 100 / 74 MHz
+     - 73 / 56 / 96 / 71 MHz
      - 78 / 69 / 93 / 78 MHz
    * - phase margin, -6 dB code
-     - 75.9 / 79.9 / 69.4 / 75.7 deg
+     - 76.9 / 81.0 / 71.1 / 76.9 deg
      - 82.4 / 87.7 / 78.0 / 84.3 deg
    * - crossover, -6 dB code
-     - 100 / 77 / 132 / 98 MHz
+     - 94 / 74 / 124 / 93 MHz
      - 103 / 92 / 122 / 104 MHz
    * - first CM loop, probe at D (cmprobe)
-     - 75.4 / 74.1 / 73.5 / 73.8 deg, read one turn down
+     - 75.4 / 74.1 / 73.5 / 73.7 deg, read one turn down
      - none
    * - second CM loop, probe at G9 (cmprobe)
      - 84.5 / 86.9 / 80.0 / 84.9 deg
      - none
    * - second CM loop, VREF step (cmloop)
-     - 66.1 / 67.3 / 63.3 / 66.5 deg
+     - 66.0 / 67.1 / 63.2 / 66.3 deg
      - none
    * - X1 common mode, CS2 (ac)
      - 0.674, 0.229 / 0.693, 0.232 / 0.667, 0.232 / 0.671, 0.229 V
@@ -462,15 +492,15 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - 11.5 / 13.8 / 9.1 / 11.5 nV/rtHz
      - none
    * - supply current at tt (supply)
-     - 1.312 mA
+     - 1.311 mA
      - 1.140 mA
 
-Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees.
+Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees. These runs carry the booster output capacitors, which moved the differential loop's margins by at most 0.2 degrees and lowered the ac bench's unity gain by 3 to 8 %.
 
 These differences exceed 20 % and have a reason.
 
 - The DC gain in dB agrees within 16 %, but above 100 dB that is a factor of 10 or more in gain. Both figures depend on the output conductances of boosted cascodes, which the tables give at three drain voltages only. The row holds with more than 37 dB to spare either way.
-- The open-loop unity gain of SG13G2 at ss_hot reads 25 % below gm1 / C1. The second pole lies close above it there, and the ac bench reads the 0 dB point of the whole two-pole response, while the hand figure ignores the second pole. The crossover of the gain-of-2 loop, which the hand design computes with both poles, is 16 % low at that corner.
+- The open-loop unity gain of SG13G2 at ss_hot reads 28 % below gm1 / C1. The second pole lies close above it there, and the ac bench reads the 0 dB point of the whole two-pole response, while the hand figure ignores the second pole. The crossover of the gain-of-2 loop, which the hand design computes with both poles, is 19 % low at that corner.
 
 The phase margins read 4 to 15 degrees below the hand figures, most at ff_cold. The hand loop holds two nodes, while the schematic adds the boosters' doublets, A3's and the CM loops' load on the outputs, and the nulling device's own capacitance. The supply current of SG13G2 is 15 % above the hand figure, because its bias branches carry 5 to 15 % more than 10 uA (N9 668 uA at tt against 600 uA), as the long reference devices leave them.
 
@@ -490,29 +520,29 @@ The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or ste
      - SKY130
      - SG13G2
    * - settle_ns (step), at most 40
-     - 34.4 / 19.9 / not settled / 18.5
-     - 17.4 / 21.3 / 16.5 / 17.3
+     - 12.5 / 17.6 / 13.8 / 12.4
+     - 17.6 / 17.6 / 15.5 / 18.0
    * - vpp_diff (swing), at least 1.6 and 1.0
-     - 2.434 / 1.918 / 0 / 1.917 V
-     - 2.002 / 1.450 / 2.045 / 1.490 V
+     - 2.469 / 1.921 / 2.505 / 1.921 V
+     - 2.001 / 1.450 / 2.044 / 1.490 V
    * - cm_error_mv (hold), at most 10
-     - 4.8 (high, zero) / 12.5 (high, neg) / 5.8 (low, pos) / 8.6 (high, neg)
-     - 15.5 (high, zero) / 13.5 (low, zero) / 23.3 (high, zero) / 8.7 (high, neg)
+     - 4.8 (high, zero) / 12.5 (high, neg) / 4.6 (low, neg) / 8.6 (high, neg)
+     - 15.4 (high, zero) / 13.5 (low, zero) / 23.3 (high, zero) / 8.7 (high, neg)
    * - cm_shift_mv per 10 mV of input common mode (hold)
-     - -2.0 / -1.4 / -2.4 / -1.7
+     - -2.0 / -1.4 / -2.5 / -1.7
      - -7.7 / -6.0 / -9.9 / -7.2
    * - cm_yield, 40 samples at tt, at least 0.95
-     - 0.95
-     - 0.10
+     - 0.975
+     - 0.075
    * - sfdr_db (fft), stretch, at least 70
-     - 83.9 / 89.9 / 38.4 / 90.9
-     - 92.4 / 89.7 / 93.8 / 90.6
+     - 93.6 / 89.0 / 91.6 / 90.3
+     - 93.0 / 90.9 / 93.7 / 91.6
 
-SG13G2 meets settling, swing and SFDR at every locked corner. Its hold-phase common mode misses at three corners, because the held loops pass 0.6 to 1.0 of the input common mode's offset from VREF to the output, and the yield misses with it. These are the cases R23, R24, R28 and R30 of the design review of the built schematic. SKY130 misses three rows at ff_cold, where the A1 booster loop oscillates (R21). The step's ring grows from 15 to 34 mV peak-to-peak over the 150 ns after the edge, the first staircase level already misses, and the FFT reads 38 dB. At tt the step settles in 34.4 ns, because a ring of about 3 mV peak-to-peak decays slowly after the slewing (R22). SKY130's hold misses at ss_hot, where both swing extremes read 8 mV below zero output (R15). The yield of 0.95 is met with no sample to spare.
+Both kits meet settling, swing and SFDR at every locked corner. SG13G2's hold-phase common mode misses at three corners, because the held loops pass 0.6 to 1.0 of the input common mode's offset from VREF to the output, and the yield misses with it (3 of 40 samples). These are the cases R23, R24, R28 and R30 of the design review of the built schematic. SKY130's hold misses at ss_hot, where both swing extremes read 8 mV below zero output (R15), and its yield of 0.975 is met with one sample to spare. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
 
 The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. ff_cold on SKY130 and ss_hot on SG13G2 read worse at VREF - 10 mV. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
 
-Compared with the hand design, the settling at the corners where nothing rings (SKY130 ss_hot and tt_low 19.9 and 18.5 against 15.4 and 13.7 ns, SG13G2 16.5 to 21.3 ns against 10.6 to 16.4 ns) is 1.3 to 1.6 times the hand figure, which leaves out the boosters' doublets and the CM loops' load on the outputs. The swing reads 1.1 to 1.7 times the hand figure, which counts the output from VREF to the first device leaving saturation by its Vdsat, while the bench reads where the gain error reaches 0.1 %.
+Compared with the hand design at the same corner, the settling reads 0.89 to 1.14 times the hand figure on SKY130 (12.4 to 17.6 ns against 12.2 to 15.4 ns) and 1.07 to 1.46 times on SG13G2 (15.5 to 18.0 ns against 10.6 to 16.4 ns). The hand figure leaves out the boosters' doublets and the CM loops' load on the outputs. The swing reads 1.1 to 1.7 times the hand figure, which counts the output from VREF to the first device leaving saturation by its Vdsat, while the bench reads where the gain error reaches 0.1 %.
 
 Widened dummy
 ~~~~~~~~~~~~~
@@ -527,15 +557,15 @@ The planted fault ``tests/faults/dummy_width.patch`` makes N11 of S2 and S3 as w
      - Margin over 10 mV, least
      - Without the fault
    * - SKY130
-     - 38.9 / 33.7 / 41.4 / 32.7
+     - 38.8 / 33.6 / 41.4 / 32.7
      - 22.7 mV at tt_low
-     - 4.8 / 12.5 / 5.8 / 8.6
+     - 4.8 / 12.5 / 4.6 / 8.6
    * - SG13G2
      - 36.7 / 14.7 / 49.1 / 26.4
      - 4.7 mV at ss_hot
-     - 15.5 / 13.5 / 23.3 / 8.7
+     - 15.4 / 13.5 / 23.3 / 8.7
 
-The hand design predicted 34.8 mV (SKY130, tt_low) and 45.0 mV (SG13G2, ss_hot) for the least. SKY130 agrees within 7 %. At SG13G2 ss_hot the fault moves every reading down by about 14.6 mV, a third of the hand figure, and the design without it already reads up to +13.5 mV there, so the worst magnitude goes only from 13.5 to 14.7 mV. The fault fails cm_error at every corner, but the row already fails without it on both kits, so signoff cannot count it as caught. The ``dummy_width`` entry of both configurations runs it on every ``signoff run`` and is listed in ``signoff/pending`` until the row passes without it. Nothing in the design was changed for the fault.
+The hand design predicted 34.8 mV (SKY130, tt_low) and 45.0 mV (SG13G2, ss_hot) for the least. SKY130 agrees within 7 %. At SG13G2 ss_hot the fault moves every reading down by about 14.6 mV, a third of the hand figure, and the design without it already reads up to +13.5 mV there, so the worst magnitude goes only from 13.5 to 14.7 mV. The fault fails cm_error at every corner, but the row already fails without it on both kits, so signoff cannot count it as caught. The ``dummy_width`` entry of both configurations runs it on every ``signoff run`` and is listed in ``signoff/pending`` until the row passes without it. Nothing in the design was changed for the fault. The figures are those of a second run in a patched copy on 2026-12-24, after the booster output capacitors were added, and moved by at most 0.1 mV from the first.
 
 Run times
 ~~~~~~~~~
@@ -569,8 +599,16 @@ Each run was timed alone on one pinned core, at tt and ss_hot, by ``signoff sim 
      - 14.3 to 15.7
      - 27.9 to 28.4
      - 40
+   * - kick (two 600 ns and one 1.2 us transient)
+     - 16.1 to 17.2
+     - 33.1 to 35.6
+     - 40
+   * - loops (eight AC sweeps, tt only)
+     - 3.9
+     - 8.1
+     - 5
 
-The SG13G2 hold bench is already over its ceilings on the schematic, and the SG13G2 swing is near its own, so both must be shortened before they run on the extracted netlist. This is listed in ``signoff/pending``. The swing and fft benches take a 0.2 ns time step. Against 0.1 ns it moved the swing by at most 0.8 % (SKY130 tt) and the SFDR by 0.2 to 2.4 dB, and neither changed a verdict. The hold bench gave the same nine readings to the printed digit with either step at SG13G2 tt and was no faster, so it keeps 0.1 ns. The first reading of each hold transient, which follows the start, differs by 0.3 mV from the same level read a cycle later (SG13G2 tt, a scratch run with one more cycle), and later readings by 0.02 mV.
+The SG13G2 hold and loops benches are already over their ceilings on the schematic, and the SG13G2 swing and kick are near their own, so all four must be shortened before they run on the extracted netlist. This is listed in ``signoff/pending``. The swing and fft benches take a 0.2 ns time step. Against 0.1 ns it moved the swing by at most 0.8 % (SKY130 tt) and the SFDR by 0.2 to 2.4 dB, and neither changed a verdict. The hold bench gave the same nine readings to the printed digit with either step at SG13G2 tt and was no faster, so it keeps 0.1 ns. The first reading of each hold transient, which follows the start, differs by 0.3 mV from the same level read a cycle later (SG13G2 tt, a scratch run with one more cycle), and later readings by 0.02 mV.
 
 Commands
 --------

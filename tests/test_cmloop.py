@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import subprocess
 import sys
@@ -9,6 +8,7 @@ import pytest
 
 from cases.printed import figures
 from cases.cmloop import records
+from cases.scripts import load
 from sagprim import kits, spec
 from sagprim.simulation import run_deck
 
@@ -18,14 +18,9 @@ STANDIN = ROOT / "tests" / "cases" / "benches" / "scamp_standin.sp"
 PROBE = ROOT / "tests" / "cases" / "cmloop" / "probe.sp"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("cmloop", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-cmloop = load()
+cmloop = load("cmloop")
 
 
 def both_loops(folder, first_margin, second_margin):

@@ -1,6 +1,4 @@
-import importlib.util
 import math
-import os
 import re
 import subprocess
 import sys
@@ -9,20 +7,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.scripts import changed as changed_copy
+from cases.scripts import load, run_command, true_margin
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "cmprobe.py"
 CASES = ROOT / "tests" / "cases" / "cmprobe"
 IDEAL = CASES / "ideal_loops.spice"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("cmprobe", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-cmprobe = load()
+cmprobe = load("cmprobe")
 
 
 def figures(text):
@@ -34,18 +30,6 @@ def figures(text):
     return found
 
 
-# KNOWN LOOPS
-# written here from the loop's own equation, not taken from the script under test
-def true_margin(gain, first_pole, second_pole):
-    """Phase margin in degrees and crossover in Hz of gain / ((1 + jf/first)(1 + jf/second)), by bisection."""
-    low, high = 1e-3, 1e13
-    for _ in range(300):
-        middle = math.sqrt(low * high)
-        if gain / (math.hypot(1, middle / first_pole) * math.hypot(1, middle / second_pole)) > 1:
-            low = middle
-        else:
-            high = middle
-    return 180 - math.degrees(math.atan(middle / first_pole) + math.atan(middle / second_pole)), middle
 
 
 # RUNS ON THE IDEAL LOOPS
@@ -60,25 +44,11 @@ LOOPS = {
 
 def run(folder, netlist=IDEAL, kit="sky130", environment=None, **parameters):
     """The bench command as signoff starts it, on a header that sets the ideal loops' parameters."""
-    folder.mkdir(parents=True, exist_ok=True)
-    values = LOOPS | parameters
-    header = folder / "header.spice"
-    header.write_text(".param vdd=1.8\n" + "".join(f".param {name}={value:.10g}\n" for name, value in values.items()))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    settings = {
-        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder),
-        "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1",
-    } | (environment or {})
-    merged = {name: value for name, value in (os.environ | settings).items() if value is not None}
-    return subprocess.run([sys.executable, str(SCRIPT), kit], capture_output=True, text=True, cwd=ROOT, env=merged)
+    return run_command("cmprobe", folder, netlist, kit, LOOPS | parameters, environment)
 
 
 def changed(folder, old, new):
-    text = IDEAL.read_text()
-    assert old in text
-    path = folder / "changed.spice"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return changed_copy(IDEAL, folder, old, new)
 
 
 @pytest.mark.parametrize("second_poles, above", [((710e3, 6.8e6), True), ((700e3, 6.7e6), False)])

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -8,17 +7,13 @@ import pytest
 
 from cases.printed import figures
 from cases.sc import records
+from cases.scripts import load
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 import held  # noqa: E402  the scripts' own copy, so that their RecordError is this one

@@ -1,24 +1,18 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from cases.scripts import load
 from sagprim import kits, spec
 from sagprim.simulation import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-DRIVER = ROOT / "benches" / "switch_ron.py"
 AC_DECK = ROOT / "tests" / "cases" / "simulation" / "switch_ron_ac.sp"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("switch_ron", DRIVER)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-driver = load()
+driver = load("switch_ron")
 
 GOOD_LOG = """
 Note: Compatibility modes selected: hs a
@@ -80,7 +74,7 @@ def test_parse_bad_log_gives_no_figure(case):
 # MISSING SETUP
 def test_import_and_missing_pdk_root(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    module = load()
+    module = load("switch_ron")
     assert module.main(["--runs", str(tmp_path)]) != 0
     assert "PDK_ROOT is not set" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())

@@ -14,6 +14,62 @@ def parallel(*values):
 
 
 
+def crossing(loop_gain, start=1.0):
+    """Crossover in rad/s and phase margin in degrees of a loop gain, a function of omega that takes arrays.
+
+    The phase at start, in rad/s, is taken in (-180, 180] and followed from there.
+    """
+    # crossover: first fall below one, on a log grid from far below the dominant pole
+    first = math.log10(start)
+    omegas = numpy.logspace(first, 13, round((13 - first) * 400) + 1)
+    gains = loop_gain(omegas)
+    if abs(gains[0]) <= 1:
+        raise LoopError(f"loop gain {abs(gains[0]):.3g} at {start:.3g} rad/s does not exceed one")
+    below = numpy.nonzero(numpy.abs(gains) < 1)[0]
+    if not below.size:
+        raise LoopError("the loop gain never falls below one")
+    index = below[0]
+    low, high = math.log(omegas[index - 1]), math.log(omegas[index])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(loop_gain(math.exp(middle))) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.exp(0.5 * (low + high))
+    # the phase is followed from DC, so a loop past -180 degrees reads a negative margin
+    phases = numpy.unwrap(numpy.angle(numpy.append(gains[:index], loop_gain(crossover))))
+    return crossover, 180 + math.degrees(phases[-1])
+
+
+def booster_loop(gm_in, gain, output_cap, fold_pole, mirror_pole, cascode, source_cap, source_conductance,
+                 drain_admittance, start):
+    """Crossover in rad/s and margin in degrees of a gain booster closed around its cascode, per side.
+
+    The booster's output drives the cascode's gate, whose source is the sensed node and whose drain is the
+    main stage's node, of admittance drain_admittance(s). cascode holds gm, gds, cgs and cgd; poles and
+    start are in rad/s.
+    """
+    gm, gds, cgs, cgd = (cascode[key] for key in ("gm", "gds", "cgs", "cgd"))
+    output_conductance = gm_in / gain
+
+    def loop_gain(omega):
+        s = 1j * omega
+        source = source_conductance + s * source_cap
+        drain = drain_admittance(s)
+        # cascode's source and drain for one volt on its gate
+        through = 1 + gds / drain
+        v_source = (gm + s * cgs * through) / ((source + s * cgs) * through + gm + gds)
+        channel = (source + s * cgs) * v_source - s * cgs
+        v_drain = -channel / drain
+        gate = s * cgd * (1 - v_drain) + s * cgs * (1 - v_source)
+        # half the signal crosses the mirror
+        forward = gm_in / (1 + s / fold_pole) * (1 + 1 / (1 + s / mirror_pole)) / 2
+        return forward / (output_conductance + s * output_cap + gate) * v_source
+
+    return crossing(loop_gain, start)
+
+
 def loop(gm1, gm6, c1, x1_cap, ci, co, input_cap, load, rz, g1, g2):
     """Gain-of-beta loop of the half circuit, from its two node equations."""
     beta = co / (ci + co + input_cap)
@@ -29,26 +85,7 @@ def loop(gm1, gm6, c1, x1_cap, ci, co, input_cap, load, rz, g1, g2):
         u = 1j * omega / SCALE
         return beta * numerator(u) / denominator(u)
 
-    # crossover: first fall below one, on a log grid from far below the dominant pole
-    omegas = numpy.logspace(0, 13, 13 * 400 + 1)
-    gains = beta * numerator(1j * omegas / SCALE) / denominator(1j * omegas / SCALE)
-    if abs(gains[0]) <= 1:
-        raise LoopError(f"loop gain {abs(gains[0]):.3g} at 1 rad/s does not exceed one")
-    below = numpy.nonzero(numpy.abs(gains) < 1)[0]
-    if not below.size:
-        raise LoopError("the loop gain never falls below one")
-    index = below[0]
-    low, high = math.log(omegas[index - 1]), math.log(omegas[index])
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(loop_gain(math.exp(middle))) > 1:
-            low = middle
-        else:
-            high = middle
-    crossover = math.exp(0.5 * (low + high))
-    # the phase is followed from DC, so a loop past -180 degrees reads a negative margin
-    phases = numpy.unwrap(numpy.angle(numpy.append(gains[:index], loop_gain(crossover))))
-    margin = 180 + math.degrees(phases[-1])
+    crossover, margin = crossing(loop_gain)
 
     # closed loop: poles and the linear step error
     closed = denominator + beta * numerator

@@ -2,13 +2,15 @@ import math
 
 from sagprim import kits, spec
 from sagprim.analysis.charge import dummy_charge, switch_charge
-from sagprim.analysis.loop import linear_settling, loop, parallel
+from sagprim.analysis.loop import booster_loop, linear_settling, loop, parallel
 from sagprim.sizing import gmid
 from sagprim.sizing.gmid import TableError
 
 from .design import (ACCURACY, CLOCK_EDGE, FEEDBACK, LOAD, MARGIN, PHASE, STEP, SizingError, a3_diode_current,
                      design_of, device_table, references, size)
 
+
+BOOSTER_START = 2 * math.pi * 1e6  # rad/s, where the booster loops are read from
 
 # OPERATING POINTS
 class Corner:
@@ -77,8 +79,8 @@ def evaluate(design, corner_name):
     p3 = corner.op(parts["P3"], vsd3)
 
     # BOOSTERS
-    a2 = booster(corner, parts, "A2", n4["cgg"])
-    a1 = booster(corner, parts, "A1", p1["cgg"])
+    a2 = booster(corner, parts, "A2", n4["cgg"], design.booster_caps["A2"])
+    a1 = booster(corner, parts, "A1", p1["cgg"], design.booster_caps["A1"])
 
     # HEADROOM
     ops = dict(n1=n1, n3=n3, n8=n8, n4=n4, p1=p1, p3=p3, n6=n6, p5=p5, a1=a1, a2=a2)
@@ -127,12 +129,24 @@ def evaluate(design, corner_name):
     result.update(slew_v_per_us=slew / 1e6, t_slew_ns=t_slew * 1e9, tau_ns=tau * 1e9,
                   t_linear_ns=t_linear * 1e9, settle_ns=(t_slew + t_linear) * 1e9)
 
+    # BOOSTER LOOPS
+    # The main-stage load is X1 with C1 across the second stage to the loaded output. Below a few MHz the
+    # outer loops hold X1, which this load leaves out, so the loops are read from BOOSTER_START up.
+    second_stage = n6["gds"] + p5["gds"]
+
+    def x1_load(s):
+        return s * x1_cap + s * design.c1 * (1 + n6["gm"] / (second_stage + s * (loop_main["load"] + design.c1)))
+
+    loop_a1 = booster_margin(a1, p1, p3["cdb"] + p3["cgd"] + p1["cdb"], p3["gds"], x1_load)
+    loop_a2 = booster_margin(a2, n4, n1["cdb"] + n1["cgd"] + n4["cdb"], n1["gds"], x1_load)
+
     # BOOSTER WINDOW
     low_edge = loop_main["beta_ugf"]
     high_edge = loop_main["p2"]
     result["boosters"] = {}
-    for name, part in (("A1", a1), ("A2", a2)):
+    for name, part, booster_loop_result in (("A1", a1, loop_a1), ("A2", a2, loop_a2)):
         result["boosters"][name] = dict(
+            loop_crossover_mhz=booster_loop_result["crossover_mhz"], loop_pm_deg=booster_loop_result["pm_deg"],
             ugf_mhz=part["ugf"] / (2 * math.pi) / 1e6,
             low_mhz=low_edge / (2 * math.pi) / 1e6,
             high_mhz=high_edge / (2 * math.pi) / 1e6,
@@ -188,7 +202,7 @@ def headroom_rows(design, vdd, swing, ops, nodes):
     return rows
 
 
-def booster(corner, parts, name, load):
+def booster(corner, parts, name, load, capacitor):
     tail = corner.op(parts[f"{name}_tail"], 0.3)
     entry = corner.op(parts[f"{name}_in"], 0.3)
     fold = corner.op(parts[f"{name}_fold"], 0.3)
@@ -199,7 +213,12 @@ def booster(corner, parts, name, load):
     folded = foldcasc["gm"] / foldcasc["gds"] / (fold["gds"] + entry["gds"])
     mirrored = mirrorcasc["gm"] / mirrorcasc["gds"] / mirror["gds"]
     gain = entry["gm"] * parallel(folded, mirrored)
-    output_cap = load + foldcasc["cdb"] + mirrorcasc["cdb"] + foldcasc["cgd"] + mirrorcasc["cgd"]
+    own_cap = capacitor + foldcasc["cdb"] + mirrorcasc["cdb"] + foldcasc["cgd"] + mirrorcasc["cgd"]
+    output_cap = load + own_cap
+    # folding node under the cascode, and the mirror's gate node
+    fold_cap = fold["cdb"] + fold["cgd"] + entry["cdb"] + entry["cgd"] + foldcasc["cgg"] - foldcasc["cgd"] \
+        + foldcasc["cdb"]
+    mirror_cap = 2 * mirror["cgg"] + mirrorcasc["cdb"] + mirrorcasc["cgd"] + foldcasc["cdb"] + foldcasc["cgd"]
     vdd = corner.vdd
     if parts[f"{name}_in"].polarity == "p":
         # PMOS input: mirror on top, folding sinks below
@@ -213,7 +232,17 @@ def booster(corner, parts, name, load):
         input_low = tail["vdsat"] + entry["vgs"]
         input_high = None
     return dict(gain=gain, ugf=entry["gm"] / output_cap, high=high, low=low,
-                input_high=input_high, input_low=input_low)
+                input_high=input_high, input_low=input_low, gm_in=entry["gm"], input_cap=entry["cgg"],
+                own_cap=own_cap, fold_pole=foldcasc["gm"] / fold_cap, mirror_pole=mirror["gm"] / mirror_cap)
+
+
+def booster_margin(booster, cascode, source_cap, source_conductance, drain_admittance):
+    """Crossover in MHz and margin in degrees of one booster around its cascode."""
+    device = dict(gm=cascode["gm"], gds=cascode["gds"], cgs=cascode["cgg"] - cascode["cgd"], cgd=cascode["cgd"])
+    crossover, margin = booster_loop(booster["gm_in"], booster["gain"], booster["own_cap"], booster["fold_pole"],
+                                     booster["mirror_pole"], device, source_cap + booster["input_cap"],
+                                     source_conductance, drain_admittance, BOOSTER_START)
+    return dict(crossover_mhz=crossover / (2 * math.pi) / 1e6, pm_deg=margin)
 
 
 def nulling(design, corner, x1):

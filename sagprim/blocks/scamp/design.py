@@ -43,6 +43,7 @@ class Design:
     c1: float  # Miller capacitor, F
     c3: float  # first-stage CMFB capacitors, F each
     c5: float  # second-stage CMFB capacitors, F each
+    booster_caps: dict  # booster: output capacitor to its rail, F, one in each booster
     vx: float  # N1 drain, from A2's reference
     vsd3: float  # P3 source-drain, from A1's reference
     n6_body_on_source: bool  # isolated p-well under N6/N7
@@ -77,6 +78,7 @@ def design_sky130():
         device("N9", "n", 0.5, 2 * i6, 15, 0.4, 0, "second-stage tail"),
     ]
     # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
+    # until the output capacitors set them
     # the pfet's weak inversion needs very wide devices, so no PMOS here runs above gm/Id 14; A2's input pair is short
     # because the short pfet's lower threshold keeps V(X) inside its input range
     parts += booster_devices("A2", "p", 0.7 * ib, 0.5, input_length=0.15, ceiling={"p": 14})
@@ -85,6 +87,7 @@ def design_sky130():
     return Design(
         kit="sky130", devices={part.name: part for part in parts},
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
+        booster_caps={"A1": 200e-15, "A2": 50e-15},
         switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
         nulling_widths=(0.0, 8.0), a3_output_ohm=2e3,
@@ -106,11 +109,13 @@ def design_sg13g2():
         device("N9", "n", 0.5, 2 * i6, 15, 0.3, 0, "second-stage tail"),
     ]
     # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
+    # until the output capacitors set them
     parts += booster_devices("A2", "p", 1.5 * ib, 0.5, input_gm_id=20) + booster_devices("A1", "n", 3.5 * ib, 0.5)
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sg13g2", devices={part.name: part for part in parts},
         c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
+        booster_caps={"A1": 250e-15, "A2": 200e-15},
         switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
         nulling_widths=(6.0, 12.0), a3_output_ohm=2e3,

@@ -38,6 +38,7 @@ def booster_a2():
         mos("MMCASCB", row + "mirrorcasc", "OUT", "VBPC", "MCB", "VDD"),
         mos("MMIRA", row + "mirror", "MCA", "MA", "VDD", "VDD"),
         mos("MMIRB", row + "mirror", "MCB", "MA", "VDD", "VDD"),
+        cap("CC", "CA2", "OUT", "VSS"),
     ]
     ports = [("SENSE", "in"), ("REF", "in"), ("VBT", "in"), ("VBF", "in"), ("VBNC", "in"), ("VBPC", "in"),
              ("OUT", "out")] + SUPPLY
@@ -59,6 +60,7 @@ def booster_a1():
         mos("MMCASCB", row + "mirrorcasc", "OUT", "VBNC", "MCB", "VSS"),
         mos("MMIRA", row + "mirror", "MCA", "MA", "VSS", "VSS"),
         mos("MMIRB", row + "mirror", "MCB", "MA", "VSS", "VSS"),
+        cap("CC", "CA1", "OUT", "VDD"),
     ]
     ports = [("SENSE", "in"), ("REF", "in"), ("VBT", "in"), ("VBF", "in"), ("VBPC", "in"), ("VBNC", "in"),
              ("OUT", "out")] + SUPPLY

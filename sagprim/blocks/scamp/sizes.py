@@ -62,7 +62,9 @@ def write_sizes(design, path):
         lines.append(size_line(part.name, kind(part.polarity), part, part.role))
     for name, value, role in (("C1", design.c1, "Miller capacitors C1 and C2"),
                               ("C3", design.c3, "first-stage CMFB C3 and C4"),
-                              ("C5", design.c5, "second-stage CMFB C5 and C6")):
+                              ("C5", design.c5, "second-stage CMFB C5 and C6"),
+                              ("CA1", design.booster_caps["A1"], "A1 output to VDD, in each A1"),
+                              ("CA2", design.booster_caps["A2"], "A2 output to VSS, in each A2")):
         side = mim_side(design.kit, value)
         lines.append(f"{name},{kit.mim},{side:g},{side:g},,2,,{mim_value(design.kit, side) * 1e15:.4g},{role}")
     lines.append(f"VREF,level,,,,,,{design.vref:g},output common mode")

@@ -146,6 +146,11 @@ def print_report(kit, design, results, out=None):
     row("  window low MHz", lambda r: r["boosters"]["A1"]["low_mhz"], "{:>9.0f}")
     row("  window high MHz", lambda r: r["boosters"]["A1"]["high_mhz"], "{:>9.0f}")
     say()
+    say("booster loops around their cascodes, per side (the loops bench reads both sides at once)")
+    for name in ("A1", "A2"):
+        row(f"{name} crossover MHz", lambda r, n=name: r["boosters"][n]["loop_crossover_mhz"], "{:>9.0f}")
+        row("  margin deg", lambda r, n=name: r["boosters"][n]["loop_pm_deg"], "{:>9.1f}")
+    say()
     say(f"switches, kOhm (budget 7 R C <= {PHASE / 4 * 1e9:.1f} ns)")
     for index, entry in enumerate(results["tt"]["switches"]["rows"]):
         row(entry["name"], lambda r, i=index: r["switches"]["rows"][i]["resistance"] / 1e3)

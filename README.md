@@ -62,8 +62,8 @@ The library, the sizing code and the benches' post scripts import klayout and nu
 | `sagprim/schematic` | the xschem writer the blocks share |
 | `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
 | `benches/KIT` | ngspice decks of the amplifier's benches |
-| `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
-| `signoff` | configurations, locked limits, `pending` |
+| `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `loops.py`, `kick.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
+| `signoff` | configurations, locked limits, `pending`; `crossings/` adds the two crossings to each kit's configuration, for `signoff sim` outside CI |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 
