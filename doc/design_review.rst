@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
      - A budget of about 90 core-minutes with ceilings per bench, ``.ic`` starts for the switched-capacitor benches, fault builds that remake only what they touch, and capacitance-only extraction of the primitives' test cells.
-     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. The layouts and the extracted netlists are not built yet, so the budget has not been tested on them, and the SG13G2 hold bench already exceeds its per-run ceilings on the schematic (listed).
+     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. With the loops and kick benches and the booster output capacitors, one run took 952 s on two pinned cores (spec check 481 s on SG13G2 and 220 s on SKY130). The layouts and the extracted netlists are not built yet, so the budget has not been tested on them, and the SG13G2 hold bench already exceeds its per-run ceilings on the schematic (listed).
    * - R6
      - The loop from X1 through CS2 and D to N8 never reaches a port, so a probe at the outputs reports the second loop only.
      - serious
@@ -139,7 +139,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - One 620 ns continuous kick took 24.5 s at a 0.02 ns step, so four kicks per corner would exceed their ceiling.
      - minor
      - The kick at a 0.1 ns step, with a 40 s ceiling per run.
-     - the kick bench's runs in the signoff runs of 2026-12-24, each one deck of two 600 ns continuous kicks and one 1.2 us clocked kick at 0.1 ns: about 17 s per corner on SKY130 (``signoff sim`` at ff_cold). The CI time is in the review row R5.
+     - kick bench, in CI, one deck per corner with two 600 ns continuous kicks and one 1.2 us clocked kick at 0.1 ns. On 2026-12-24 it took 16.1 to 17.2 s per corner on SKY130 and 33.1 to 35.6 s on SG13G2, each alone on one pinned core at tt and ss_hot. SG13G2 is near the ceiling on the schematic, which is listed. The CI time is in the review row R5.
 
 The review also checked that xschem's commented-out top ``.subckt`` line is no fault. signoff restores it, and ``sagprim.netlist`` does the same when our tests read a schematic netlist (``tests/test_netlist.py``).
 

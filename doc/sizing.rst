@@ -226,7 +226,7 @@ Each booster closes a loop through its cascode. The booster's output node carrie
      - 67 MHz, 71.1 deg
      - 59 MHz, 59.2 deg
 
-``tests/test_sizing_boosters.py`` holds the hand crossover within a factor of 1.41 of the probe's at tt, so that a factor of 2 either way falls outside, and the margin within 20 degrees. SKY130's A2 misses by a factor of 1.57 and is a listed miss. The probe reads more phase lag at 100 MHz than the hand loop on every booster (10 to 25 degrees), so the hand margins are no better than 16 degrees. The bench decides the rows. The test also checks the loop mathematics against a one-pole and a two-pole loop of known crossover and margin. The probe figures are the recorded output of ``signoff sim signoff/scamp_KIT.toml loops --schematic`` of 2026-12-24 (``tests/cases/loops/``).
+``tests/test_sizing_boosters.py`` holds the hand crossover within a factor of 1.41 of the probe's at tt, so that a factor of 2 either way falls outside, and the margin within 20 degrees. SKY130's A2 misses by a factor of 1.57 and is a listed miss. The hand margins differ from the probe's by -16 to +12 degrees at tt, so the bench, not the hand design, decides the rows. The test also checks the loop mathematics against a one-pole and a two-pole loop of known crossover and margin. The probe figures are the recorded output of ``signoff sim signoff/scamp_KIT.toml loops --schematic`` of 2026-12-24 (``tests/cases/loops/``).
 
 Headroom
 --------
@@ -495,7 +495,7 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - 1.311 mA
      - 1.140 mA
 
-Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees. These runs carry the booster output capacitors, which moved the differential loop's margins by at most 0.2 degrees and lowered the ac bench's unity gain by 3 to 8 %.
+Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees. These runs carry the booster output capacitors, which moved the gain-of-2 margins by at most 0.2 degrees and the -6 dB code's by up to 1.7 degrees, and lowered the ac bench's unity gain by 3 to 8 %.
 
 These differences exceed 20 % and have a reason.
 
