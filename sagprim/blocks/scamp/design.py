@@ -77,8 +77,8 @@ def design_sky130():
         device("P5", "p", 0.5, i6, 14, 0.4, 0, "second-stage load (and P6)", 2),
         device("N9", "n", 0.5, 2 * i6, 15, 0.4, 0, "second-stage tail"),
     ]
-    # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
-    # until the output capacitors set them
+    # A1 drives P1's wide gate and A2 N4's narrow one; the output capacitors of booster_caps set the unity gain
+    # of each booster's loop around its cascode
     # the pfet's weak inversion needs very wide devices, so no PMOS here runs above gm/Id 14; A2's input pair is short
     # because the short pfet's lower threshold keeps V(X) inside its input range
     parts += booster_devices("A2", "p", 0.7 * ib, 0.5, input_length=0.15, ceiling={"p": 14})
@@ -108,8 +108,8 @@ def design_sg13g2():
         device("P5", "p", 0.5, i6, 16, 0.3, 0, "second-stage load (and P6)", 2),
         device("N9", "n", 0.5, 2 * i6, 15, 0.3, 0, "second-stage tail"),
     ]
-    # A1 drives P1's wide gate and A2 N4's narrow one; their currents keep both unity gains inside the window
-    # until the output capacitors set them
+    # A1 drives P1's wide gate and A2 N4's narrow one; the output capacitors of booster_caps set the unity gain
+    # of each booster's loop around its cascode
     parts += booster_devices("A2", "p", 1.5 * ib, 0.5, input_gm_id=20) + booster_devices("A1", "n", 3.5 * ib, 0.5)
     parts += a3_devices(ia, 0.5)
     return Design(
