@@ -35,14 +35,14 @@ def mode(columns, prefix, kind):
 
 def ripple(time, signal, start, end, what):
     """Peak-to-peak of a signal over [start, end], refused when the window holds too few or too coarse points."""
-    inside = (time >= start) & (time <= end)
-    count = int(np.count_nonzero(inside))
+    inside = np.flatnonzero((time >= start) & (time <= end))
+    count = len(inside)
     if count < MIN_POINTS:
         raise RecordError(f"{what}: {count} points from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
                           f"fewer than {MIN_POINTS}")
     # the points on either side of the window count, so that a gap across its edge is seen
-    first = max(int(np.flatnonzero(inside)[0]) - 1, 0)
-    last = min(int(np.flatnonzero(inside)[-1]) + 1, len(time) - 1)
+    first = max(int(inside[0]) - 1, 0)
+    last = min(int(inside[-1]) + 1, len(time) - 1)
     widest = float(np.max(np.diff(time[first:last + 1])))
     if widest > TIME_STEP * STEP_TOLERANCE:
         raise RecordError(f"{what}: a time step of {widest * 1e9:.3f} ns from {start * 1e9:.1f} to "

@@ -99,7 +99,8 @@ def measure(folder, pairs=PAIRS):
             except ProbeError as error:
                 reasons.append(str(error))
         for mode, (dc, crossover, phase_margin, turns) in modes.items():
-            lines += [f"{name}_{mode}_pm_deg = {phase_margin:.3f}", f"{name}_{mode}_crossover_mhz = {crossover / 1e6:.4g}",
+            lines += [f"{name}_{mode}_pm_deg = {phase_margin:.3f}",
+                      f"{name}_{mode}_crossover_mhz = {crossover / 1e6:.4g}",
                       f"{name}_{mode}_dc_db = {dc:.2f}", f"{name}_{mode}_turns = {turns}"]
         if len(modes) == len(MODES):
             worse = min(modes, key=lambda mode: modes[mode][2])

@@ -23,48 +23,39 @@ def cap(name, row, top, bottom):
 
 
 # BOOSTERS
-def booster_a2():
-    """PMOS-input folded cascode, cascoded PMOS mirror on top; OUT falls as SENSE rises."""
-    row = "A2_"
+def booster(name, tail_rail, fold_rail, input_body, fold_gate, mirror_gate):
+    """Folded cascode with a cascoded mirror on the tail's rail and its output capacitor to the other rail.
+
+    OUT falls as SENSE rises.
+    """
+    row = f"{name}_"
     parts = [
-        mos("MTAIL", row + "tail", "T", "VBT", "VDD", "VDD"),
-        mos("MREF", row + "in", "FA", "REF", "T", "T"),
-        mos("MSENSE", row + "in", "FB", "SENSE", "T", "T"),
-        mos("MFOLDA", row + "fold", "FA", "VBF", "VSS", "VSS"),
-        mos("MFOLDB", row + "fold", "FB", "VBF", "VSS", "VSS"),
-        mos("MCASCA", row + "foldcasc", "MA", "VBNC", "FA", "VSS"),
-        mos("MCASCB", row + "foldcasc", "OUT", "VBNC", "FB", "VSS"),
-        mos("MMCASCA", row + "mirrorcasc", "MA", "VBPC", "MCA", "VDD"),
-        mos("MMCASCB", row + "mirrorcasc", "OUT", "VBPC", "MCB", "VDD"),
-        mos("MMIRA", row + "mirror", "MCA", "MA", "VDD", "VDD"),
-        mos("MMIRB", row + "mirror", "MCB", "MA", "VDD", "VDD"),
-        cap("CC", "CA2", "OUT", "VSS"),
+        mos("MTAIL", row + "tail", "T", "VBT", tail_rail, tail_rail),
+        mos("MREF", row + "in", "FA", "REF", "T", input_body),
+        mos("MSENSE", row + "in", "FB", "SENSE", "T", input_body),
+        mos("MFOLDA", row + "fold", "FA", "VBF", fold_rail, fold_rail),
+        mos("MFOLDB", row + "fold", "FB", "VBF", fold_rail, fold_rail),
+        mos("MCASCA", row + "foldcasc", "MA", fold_gate, "FA", fold_rail),
+        mos("MCASCB", row + "foldcasc", "OUT", fold_gate, "FB", fold_rail),
+        mos("MMCASCA", row + "mirrorcasc", "MA", mirror_gate, "MCA", tail_rail),
+        mos("MMCASCB", row + "mirrorcasc", "OUT", mirror_gate, "MCB", tail_rail),
+        mos("MMIRA", row + "mirror", "MCA", "MA", tail_rail, tail_rail),
+        mos("MMIRB", row + "mirror", "MCB", "MA", tail_rail, tail_rail),
+        cap("CC", f"C{name}", "OUT", fold_rail),
     ]
-    ports = [("SENSE", "in"), ("REF", "in"), ("VBT", "in"), ("VBF", "in"), ("VBNC", "in"), ("VBPC", "in"),
+    ports = [("SENSE", "in"), ("REF", "in"), ("VBT", "in"), ("VBF", "in"), (fold_gate, "in"), (mirror_gate, "in"),
              ("OUT", "out")] + SUPPLY
-    return Cell("booster_a2", ports, parts)
+    return Cell(f"booster_{name.lower()}", ports, parts)
+
+
+def booster_a2():
+    """PMOS input with NMOS folding sinks, mirror on VDD."""
+    return booster("A2", "VDD", "VSS", "T", "VBNC", "VBPC")
 
 
 def booster_a1():
-    """NMOS-input folded cascode, cascoded NMOS mirror below; OUT falls as SENSE rises."""
-    row = "A1_"
-    parts = [
-        mos("MTAIL", row + "tail", "T", "VBT", "VSS", "VSS"),
-        mos("MREF", row + "in", "FA", "REF", "T", "VSS"),
-        mos("MSENSE", row + "in", "FB", "SENSE", "T", "VSS"),
-        mos("MFOLDA", row + "fold", "FA", "VBF", "VDD", "VDD"),
-        mos("MFOLDB", row + "fold", "FB", "VBF", "VDD", "VDD"),
-        mos("MCASCA", row + "foldcasc", "MA", "VBPC", "FA", "VDD"),
-        mos("MCASCB", row + "foldcasc", "OUT", "VBPC", "FB", "VDD"),
-        mos("MMCASCA", row + "mirrorcasc", "MA", "VBNC", "MCA", "VSS"),
-        mos("MMCASCB", row + "mirrorcasc", "OUT", "VBNC", "MCB", "VSS"),
-        mos("MMIRA", row + "mirror", "MCA", "MA", "VSS", "VSS"),
-        mos("MMIRB", row + "mirror", "MCB", "MA", "VSS", "VSS"),
-        cap("CC", "CA1", "OUT", "VDD"),
-    ]
-    ports = [("SENSE", "in"), ("REF", "in"), ("VBT", "in"), ("VBF", "in"), ("VBPC", "in"), ("VBNC", "in"),
-             ("OUT", "out")] + SUPPLY
-    return Cell("booster_a1", ports, parts)
+    """NMOS input with PMOS folding sources, mirror on VSS."""
+    return booster("A1", "VSS", "VDD", "VSS", "VBPC", "VBNC")
 
 
 # SECOND-STAGE CMFB AMPLIFIER
