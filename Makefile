@@ -17,7 +17,7 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists schematics test pytest check-layout sizing sizing-tables signoff clean
+.PHONY: all layouts netlists schematics test pytest check-layout sizing sizing-tables signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -69,6 +69,19 @@ sizing-tables:
 # the amplifier's xschem cells from the sizes tables; committed, so run it after a resize
 schematics:
 	$(PYTHON) -m sagprim.blocks.scamp.schematic --out xschem
+
+# CROSSINGS
+# the shortest benches at the crossings, on the schematic, outside CI; figures in build/crossings/KIT.txt
+CROSSING_BENCHES := ac hold kick
+CROSSING_CORNERS := ss_cold,ff_hot,ff_cold_slow_rc,ss_hot_fast_rc
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for kit in $(KITS); do \
+		echo "== crossings of scamp on $$kit"; \
+		signoff sim signoff/crossings/scamp_$$kit.toml $(CROSSING_BENCHES) --schematic --samples 0 \
+			--corner $(CROSSING_CORNERS) -j $(or $(JOBS),2) > build/crossings/$$kit.txt 2>&1 || status=1; \
+		cat build/crossings/$$kit.txt; \
+	done; exit $$status
 
 # TESTS
 test: pytest check-layout sizing signoff

@@ -461,7 +461,7 @@ def recorded(kit):
 
 # the corner of least probe margin per kit and loop, none where no corner gives a probe figure
 LEAST = {("sky130", "cm1"): "ff_cold", ("sky130", "cm2"): "ff_cold",
-         ("sg13g2", "cm1"): "ff_cold", ("sg13g2", "cm2"): "ff_cold"}
+         ("sg13g2", "cm1"): "ff_cold", ("sg13g2", "cm2"): "ss_hot"}
 
 
 @pytest.mark.parametrize("kit, loop", LEAST)
@@ -483,24 +483,24 @@ def miss(reason):
 COMPARISONS = [
     pytest.param("sky130", "cm1", "tt", marks=miss(
         "SKY130 first loop at tt: the step method prints no figure (1 ringing peak above 0.2 %), "
-        "the probe at D gives 68.7 deg")),
+        "the probe at D gives 61.7 deg")),
     pytest.param("sky130", "cm1", "ff_cold", marks=miss(
         "SKY130 first loop at ff_cold: the step method prints no figure (1 ringing peak above 0.2 %), "
-        "the probe at D gives 64.2 deg")),
+        "the probe at D gives 58.0 deg")),
     pytest.param("sky130", "cm2", "tt", marks=miss(
-        "SKY130 second loop at tt: the VREF step reads 45.5 deg, the probe at G9 51.4 deg")),
+        "SKY130 second loop at tt: the VREF step reads 55.3 deg, the probe at G9 66.8 deg")),
     pytest.param("sky130", "cm2", "ff_cold", marks=miss(
-        "SKY130 second loop at ff_cold: the VREF step reads 43.0 deg, the probe at G9 49.5 deg")),
+        "SKY130 second loop at ff_cold: the VREF step reads 54.8 deg, the probe at G9 64.6 deg")),
     pytest.param("sg13g2", "cm1", "tt", marks=miss(
         "SG13G2 first loop at tt: the step method prints no figure (no ringing peak above 0.2 %), the probe "
-        "at D gives 75.4 deg, read one turn down")),
+        "at D gives 70.1 deg")),
     pytest.param("sg13g2", "cm1", "ff_cold", marks=miss(
         "SG13G2 first loop at ff_cold: the step method prints no figure (no ringing peak above 0.2 %), the "
-        "probe at D gives 73.5 deg, read one turn down")),
+        "probe at D gives 68.8 deg")),
     pytest.param("sg13g2", "cm2", "tt", marks=miss(
-        "SG13G2 second loop at tt: the VREF step reads 66.1 deg, the probe at G9 84.5 deg")),
-    pytest.param("sg13g2", "cm2", "ff_cold", marks=miss(
-        "SG13G2 second loop at ff_cold: the VREF step reads 63.3 deg, the probe at G9 80.0 deg")),
+        "SG13G2 second loop at tt: the VREF step reads 62.5 deg, the probe at G9 77.9 deg")),
+    pytest.param("sg13g2", "cm2", "ss_hot", marks=miss(
+        "SG13G2 second loop at ss_hot: the VREF step reads 56.5 deg, the probe at G9 69.1 deg")),
 ]
 
 

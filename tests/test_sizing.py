@@ -101,7 +101,7 @@ def test_lookups_outside_the_table_fail():
     with pytest.raises(TableError, match="not a tabulated length"):
         table.at_vgs(0.3, 0.4, 0.0, 0.7)
     with pytest.raises(TableError, match="vds"):
-        table.at_vgs(0.5, 1.2, 0.0, 0.7)
+        table.at_vgs(0.5, 1.3, 0.0, 0.7)
     with pytest.raises(TableError, match="vgs"):
         table.at_vgs(0.5, 0.4, 0.0, 1.7)
     with pytest.raises(TableError, match="outside the table"):
@@ -111,8 +111,8 @@ def test_lookups_outside_the_table_fail():
 def test_table_interpolates_between_vds():
     table = gmid.table("sg13g2", "sg13_lv_nmos", "tt")
     low = table.at_vgs(0.5, 0.3, 0.0, 0.4)["id"]
-    high = table.at_vgs(0.5, 0.6, 0.0, 0.4)["id"]
-    middle = table.at_vgs(0.5, 0.45, 0.0, 0.4)["id"]
+    high = table.at_vgs(0.5, 0.45, 0.0, 0.4)["id"]
+    middle = table.at_vgs(0.5, 0.375, 0.0, 0.4)["id"]
     assert low < middle < high
     assert middle == pytest.approx((low + high) / 2)
 

@@ -134,9 +134,9 @@ def test_common_source_gain_matches_hand_g2(tmp_path, kit):
     parts = design(kit).devices
     amplifier, load = parts["N6"], parts["P5"]
     vdd = corners.Corner(kit, POINT).vdd
-    # mid-supply is the top of both tables' vds range
+    # mid-supply is a point of both tables' vds grid
     middle = vdd / 2
-    assert middle == pytest.approx(max(kits.facts(kit).sweep.vds))
+    assert min(abs(middle - vds) for vds in kits.facts(kit).sweep.vds) < 1e-6
     corner = corners.Corner(kit, POINT)
     load_vsg = corner.op(load, middle)["vgs"]
     figures = simulate(

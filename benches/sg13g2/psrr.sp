@@ -1,7 +1,7 @@
 scamp supply rejection at 1 MHz, open loop, SG13G2
 
 * LEVELS
-.param vcmi=0.569 vref=0.635
+.param vcmi=0.568 vref=0.634
 
 * SUPPLY, BIAS AND CLOCKS
 * PHI1 high and RST low keep both common-mode loops running

@@ -1,8 +1,8 @@
 scamp settling of a 1 V differential step in the gain-of-2 hold network, SKY130
 
 * LEVELS
-.param vcmi=1.059 vref=1.085 vstep=1
-.param prepare=0 dstart=0 g9start=0 x1pstart=0 x1nstart=0
+.param vcmi=1.057 vref=1.085 vstep=1
+.param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -43,9 +43,10 @@ rservo sense servo 1
 cservo servo 0 1e6
 
 * START
-* D, G9 and X1 come from an operating point with PHI1 high, since the run starts in the hold phase.
-* With D held, nothing sets X1's common mode at DC, and an operating point finds it near a rail.
-.ic v(xdut.d)={dstart} v(xdut.g9)={g9start} v(xdut.x1p)={x1pstart} v(xdut.x1n)={x1nstart}
+* D, G9, X1 and A3's integrator output H come from an operating point with PHI1 high, since the run
+* starts in the hold phase. With D held, nothing sets X1's common mode at DC, and with the outputs set by
+* .ic nothing sets H, so an operating point finds either near a rail.
+.ic v(xdut.d)={dstart} v(xdut.g9)={g9start} v(xdut.xa3.h)={hstart} v(xdut.x1p)={x1pstart} v(xdut.x1n)={x1nstart}
 
 .control
 set num_threads=1
@@ -59,11 +60,13 @@ reset
 op
 let dlevel = v(xdut.d)
 let g9level = v(xdut.g9)
+let hlevel = v(xdut.xa3.h)
 let x1plevel = v(xdut.x1p)
 let x1nlevel = v(xdut.x1n)
 alterparam prepare=0
 alterparam dstart=$&dlevel
 alterparam g9start=$&g9level
+alterparam hstart=$&hlevel
 alterparam x1pstart=$&x1plevel
 alterparam x1nstart=$&x1nlevel
 reset

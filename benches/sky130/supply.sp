@@ -2,8 +2,8 @@ scamp supply current of the gain-of-2 stage at 10 MHz, SKY130
 
 * LEVELS
 * 0.2 V differential input, so the held output is -0.4 V differential
-.param vcmi=1.059 vref=1.085 vd=0.2
-.param prepare=0 dstart=0 g9start=0
+.param vcmi=1.057 vref=1.085 vd=0.2
+.param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -47,10 +47,11 @@ sholdon bon outp hold 0 switch
 .model switch sw vt=0.5 vh=0 ron=100 roff=1e12
 
 * START
-* D and G9 come from an operating point in the sampling phase, the outputs from the held differential.
-* In the hold phase Co carries the output common mode onto the summing nodes, which then sit at
-* (vcmi + vref)/2 and not at vcmi.
-.ic v(xdut.d)={dstart} v(xdut.g9)={g9start}
+* D, G9, X1 and A3's integrator output H come from an operating point in the sampling phase, the outputs
+* from the held differential. With D held, nothing sets X1's common mode at DC, and with the outputs set
+* by .ic nothing sets H, so an operating point finds either near a rail. In the hold phase Co carries the
+* output common mode onto the summing nodes, which then sit at (vcmi + vref)/2 and not at vcmi.
+.ic v(xdut.d)={dstart} v(xdut.g9)={g9start} v(xdut.xa3.h)={hstart} v(xdut.x1p)={x1pstart} v(xdut.x1n)={x1nstart}
 .ic v(outp)={vref - vd} v(outn)={vref + vd} v(inp)={(vcmi + vref)/2} v(inn)={(vcmi + vref)/2}
 
 .control
@@ -62,9 +63,15 @@ reset
 op
 let dlevel = v(xdut.d)
 let g9level = v(xdut.g9)
+let hlevel = v(xdut.xa3.h)
+let x1plevel = v(xdut.x1p)
+let x1nlevel = v(xdut.x1n)
 alterparam prepare=0
 alterparam dstart=$&dlevel
 alterparam g9start=$&g9level
+alterparam hstart=$&hlevel
+alterparam x1pstart=$&x1plevel
+alterparam x1nstart=$&x1nlevel
 reset
 
 * TWO CYCLES

@@ -1,8 +1,8 @@
 scamp differential swing of the gain-of-2 stage at 10 MHz, SKY130
 
 * LEVELS
-.param vcmi=1.059 vref=1.085
-.param prepare=0 dstart=0 g9start=0 x1pstart=0 x1nstart=0
+.param vcmi=1.057 vref=1.085
+.param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -73,9 +73,10 @@ sholdon bon outp hold 0 switch
 .model switch sw vt=0.5 vh=0 ron=100 roff=1e12
 
 * START
-* D, G9 and X1 come from an operating point in the sampling phase. With D held, nothing sets X1's
-* common mode at DC, and an operating point finds it near a rail.
-.ic v(xdut.d)={dstart} v(xdut.g9)={g9start} v(xdut.x1p)={x1pstart} v(xdut.x1n)={x1nstart}
+* D, G9, X1 and A3's integrator output H come from an operating point in the sampling phase. With D held,
+* nothing sets X1's common mode at DC, and with the outputs set by .ic nothing sets H, so an operating
+* point finds either near a rail.
+.ic v(xdut.d)={dstart} v(xdut.g9)={g9start} v(xdut.xa3.h)={hstart} v(xdut.x1p)={x1pstart} v(xdut.x1n)={x1nstart}
 .ic v(outp)={vref} v(outn)={vref} v(inp)={vcmi} v(inn)={vcmi}
 
 .control
@@ -90,11 +91,13 @@ reset
 op
 let dlevel = v(xdut.d)
 let g9level = v(xdut.g9)
+let hlevel = v(xdut.xa3.h)
 let x1plevel = v(xdut.x1p)
 let x1nlevel = v(xdut.x1n)
 alterparam prepare=0
 alterparam dstart=$&dlevel
 alterparam g9start=$&g9level
+alterparam hstart=$&hlevel
 alterparam x1pstart=$&x1plevel
 alterparam x1nstart=$&x1nlevel
 reset

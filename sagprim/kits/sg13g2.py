@@ -115,7 +115,7 @@ def make(root):
         physics=Physics(cox=9.9e-15, overlap=0.64e-15, length_offset=0.059, mim=1.5e-15, mim_edge=40e-18),
         sweep=Sweep(
             lengths=(0.13, 0.5, 1.0, 2.0),
-            vds=(0.1, 0.3, 0.6),
+            vds=(0.1, 0.2, 0.3, 0.45, 0.6, 0.9),
             vsb=(0.0, 0.4),
             vgs=(0.05, 0.85, 0.02),
             triode_vsb=(0.0, 1.0, 0.1),

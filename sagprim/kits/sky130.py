@@ -144,7 +144,7 @@ def make(root):
         physics=Physics(cox=8.3e-15, overlap=0.25e-15, length_offset=0.024, mim=2e-15, mim_grow=0.15),
         sweep=Sweep(
             lengths=(0.15, 0.5, 1.0, 2.0),
-            vds=(0.15, 0.4, 0.9),
+            vds=(0.15, 0.25, 0.4, 0.6, 0.9, 1.2),
             vsb=(0.0, 0.6),
             vgs=(0.3, 1.3, 0.025),
             triode_vsb=(0.0, 1.6, 0.2),

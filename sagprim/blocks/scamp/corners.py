@@ -6,8 +6,8 @@ from sagprim.analysis.loop import booster_loop, linear_settling, loop, parallel
 from sagprim.sizing import gmid
 from sagprim.sizing.gmid import TableError
 
-from .design import (ACCURACY, CLOCK_EDGE, FEEDBACK, LOAD, MARGIN, PHASE, STEP, SizingError, a3_diode_current,
-                     design_of, device_table, references, size)
+from .design import (ACCURACY, CI, CLOCK_EDGE, CO, FEEDBACK, INTEGRATOR_TAIL, LOAD, MARGIN, PHASE, STEP,
+                     SizingError, a3_diode_current, design_of, device_table, references, size)
 
 
 BOOSTER_START = 2 * math.pi * 1e6  # rad/s, where the booster loops are read from
@@ -163,6 +163,12 @@ def evaluate(design, corner_name):
     # CHARGE
     result["charge"] = charge(design, corner, cs2, n9["vgs"], n8["cgg"], n9["cgg"])
 
+    # HOLD-PHASE COMMON MODE
+    hold_ops = dict(n1=n1, n3=n3, n8=n8, n9=n9, p5=p5,
+                    tail_follows=follower_gain(corner, parts["N1"], vx - tail),
+                    cs2_follows=1.0 if design.n6_body_on_source else follower_gain(corner, parts["N6"], design.vref - cs2))
+    result["hold"] = hold_error(design, corner, hold_ops, result["charge"], swing, x1_cap + design.c1)
+
     # SUPPLY
     result["supply_a"] = supply(design)
     result["clamped"] = corner.clamped
@@ -317,13 +323,111 @@ def charge(design, corner, cs2, vgs9, cgg8, cgg9):
     return rows
 
 
+# HOLD-PHASE COMMON MODE
+INPUT_SHIFTS = (-10e-3, 0.0, 10e-3)  # V, input common mode against VREF, as the hold bench takes it
+LEVELS = ("neg", "zero", "pos")
+HOLD_READ = 47.5e-9  # s into the hold phase, where the hold bench reads
+
+
+def drain_current(table, part, vgs, vds, vsb=0.0):
+    """Drain current of a whole device at a gate and drain voltage, straight beyond the table's drain range."""
+    grid = table.vds_grid
+    inside = min(max(vds, grid[0]), grid[-1])
+    density = table.at_vgs(part.length, inside, vsb, vgs)["id"]
+    if vds != inside:
+        low, high = (grid[0], grid[1]) if vds < grid[0] else (grid[-2], grid[-1])
+        slope = (table.at_vgs(part.length, high, vsb, vgs)["id"] - table.at_vgs(part.length, low, vsb, vgs)["id"]) \
+            / (high - low)
+        density += slope * (vds - inside)
+    return density * part.width
+
+
+def follower_gain(corner, part, vds):
+    """Source follower's gain with its body on VSS, from the threshold's rise with source-body voltage."""
+    table = device_table(corner.kit, part.polarity, corner.point)
+    low, high = table.vsb_grid[0], table.vsb_grid[-1]
+    slope = (corner.op(part, vds, high)["vth"] - corner.op(part, vds, low)["vth"]) / (high - low)
+    return 1 / (1 + slope)
+
+
+def hold_error(design, corner, ops, charge_result, swing, x1_common_cap):
+    """The held output common mode against VREF in four parts, per input common mode and held level.
+
+    In the hold phase D and G9 float on C3/C4 and C5/C6, so the tail, X1 and the output move towards the
+    point where the currents balance with the gates moved only by those capacitive dividers. X1 gets
+    there through N8 alone and is read before it has, so its part is scaled by the share it has covered.
+    """
+    parts, bias = design.devices, design.bias
+    n1, n3, n8, n9, p5 = (ops[key] for key in ("n1", "n3", "n8", "n9", "p5"))
+    vdd, vref = corner.vdd, design.vref
+
+    # held dividers
+    d_cap = 2 * design.c3 + n8["cgg"]
+    g9_cap = 2 * design.c5 + n9["cgg"]
+    k1, k8 = 2 * design.c3 / d_cap, n8["cgd"] / d_cap
+    k2, k9 = 2 * design.c5 / g9_cap, n9["cgd"] / g9_cap
+    # X1 rise per volt of tail fall, output common mode per volt of X1 (through CS2 and N9)
+    first = (n3["gds"] + n8["gds"] + n8["gm"] * k8) / (n8["gm"] * k1) * ops["tail_follows"]
+    x1_tau = 2 * x1_common_cap / (n8["gm"] * k1)
+    first *= 1 - math.exp(-HOLD_READ / x1_tau)
+    output_conductance = n9["gm"] * k2 + 2 * p5["gds"]
+    second = -(n9["gm"] * k9 + n9["gds"]) / output_conductance * ops["cs2_follows"]
+    # Co returns the output common mode to the summing nodes
+    total_cap = CI + CO + n1["cgg"]
+    beta, gamma = CO / total_cap, (CI + CO) / total_cap
+    feedback = 1 + second * first * beta
+
+    # 1: A3 in phase 1, after its integrator, which takes up what A3's pairs and mirror push into the diode
+    ptable = device_table(design.kit, "p", corner.point)
+    g9a = n9["vgs"]  # the output diode is an N9 replica with its drain at CS2
+    load = corner.op(parts["A3_load"], 0.3)
+    load_vsg = load["vgs"]
+    mirror = drain_current(ptable, parts["A3_load"], load_vsg, vdd - g9a) \
+        - drain_current(ptable, parts["A3_load"], load_vsg, load_vsg)
+    entry = corner.op(parts["A3_in"], 0.3, 0.2)
+    pushed = mirror + 2 * entry["gds"] * (vdd - load_vsg - g9a)
+    source = corner.op(bias["A3_source"], 0.3)
+    integrator_in = corner.op(bias["A3I_in"], 0.3, 0.3)
+    integrator_load = corner.op(bias["A3I_load"], 0.3)
+    integrator_gain = 2 * integrator_in["gm"] / (integrator_load["gds"] + 2 * integrator_in["gds"])
+    phase1 = -(pushed / source["gm"]) / integrator_gain
+
+    # 2: charge of S3 on G9 and of S2 on D, each held by its loop; the widened-dummy fault with full-width dummies
+    switch = charge_result["S3"]["half"]["shift_v"] + second * charge_result["S2"]["half"]["shift_v"]
+    fault = charge_result["S3"]["full"]["shift_v"] + second * charge_result["S2"]["full"]["shift_v"]
+
+    # 3: P5 and P6 at the held levels; the output with more headroom gains less than the other loses
+    quarter = swing / 4
+    base = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref)
+    lost = {level: 0.0 for level in LEVELS}
+    for level in ("neg", "pos"):
+        lost[level] = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref - quarter) \
+            + drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref + quarter) - 2 * base
+    levels = {level: value / output_conductance for level, value in lost.items()}
+
+    # 4: the input common mode, through the summing nodes and the held first loop
+    per_volt = second * first * gamma
+
+    def nine(charge_part):
+        return {(shift, level): (phase1 + charge_part + levels[level] + per_volt * shift) / feedback
+                for shift in INPUT_SHIFTS for level in LEVELS}
+
+    readings, faulted = nine(switch), nine(fault)
+    worst = max(readings, key=lambda key: abs(readings[key]))
+    return dict(phase1_v=phase1 / feedback, switch_v=switch / feedback, load_v=levels["pos"] / feedback,
+                fault_error_v=max(abs(value) for value in faulted.values()),
+                input_v_per_v=per_volt / feedback, feedback=feedback, k1=k1, k2=k2, x1_tau_s=x1_tau,
+                x1_per_tail=first, output_per_x1=second, readings=readings, worst=worst,
+                error_v=abs(readings[worst]), shift_per_10mv=per_volt / feedback * 10e-3)
+
+
 # SUPPLY
 def supply(design):
     parts = design.devices
     first = 2 * parts["P3"].current
     second = 2 * parts["P5"].current
     boosters = 2 * (2 * parts["A1_tail"].current) + 2 * (2 * parts["A2_tail"].current)
-    a3 = 2 * parts["A3_tail"].current + a3_diode_current(design)
+    a3 = 2 * parts["A3_tail"].current + a3_diode_current(design) + 2 * INTEGRATOR_TAIL
     # IBIAS's own branch, then one branch behind each sink and each source
     bias = sum(design.bias[name].current * design.bias[name].count
                for name in ("B_REF", "B_SINK", "B_SOURCE") if name in design.bias)

@@ -56,7 +56,6 @@ class Design:
     vcmi: float = 0.0
     bias: dict = dataclasses.field(default_factory=dict)  # set by bias_design()
     logic: dict = dataclasses.field(default_factory=dict)  # inverters: (nmos W, pmos W), shortest length
-    a3_source_trim: float = 1.0  # width of A3's diode source against a P5 replica
 
 
 def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=1):
@@ -86,12 +85,12 @@ def design_sky130():
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sky130", devices={part.name: part for part in parts},
-        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
+        c1=0.6e-12, c3=200e-15, c5=400e-15, vx=0.6, vsd3=0.18, n6_body_on_source=True,
         booster_caps={"A1": 200e-15, "A2": 50e-15},
         switch_widths={"S2": 4.0, "S3": 8.0}, switch_length=0.15,
         reset_widths={"X1": (2.0, 4.0), "OUT": (4.0, 8.0)},
         nulling_widths=(0.0, 8.0), a3_output_ohm=2e3,
-        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.97)
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)})
 
 
 def design_sg13g2():
@@ -114,12 +113,12 @@ def design_sg13g2():
     parts += a3_devices(ia, 0.5)
     return Design(
         kit="sg13g2", devices={part.name: part for part in parts},
-        c1=0.6e-12, c3=50e-15, c5=50e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
+        c1=0.6e-12, c3=200e-15, c5=400e-15, vx=0.42, vsd3=0.2, n6_body_on_source=False,
         booster_caps={"A1": 250e-15, "A2": 200e-15},
         switch_widths={"S2": 2.0, "S3": 6.0}, switch_length=0.13,
         reset_widths={"X1": (4.0, 8.0), "OUT": (6.0, 12.0)},
         nulling_widths=(6.0, 12.0), a3_output_ohm=2e3,
-        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)}, a3_source_trim=0.82)
+        logic={"T1": (1.0, 2.0), "RSTINV": (1.0, 2.0)})
 
 
 def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_length=None, ceiling=None):
@@ -264,13 +263,35 @@ def bias_design(design):
     diode_current = a3_diode_current(design)
     parts.append(replica(design, "A3_diode", "N9", diode_current, "A3 output diode, N9 replica"))
     parts.append(replica(design, "A3_level", "N6", diode_current / 2, "A3 diode's drain at CS2, N6 replicas", count=2))
-    # the replica sits at VDD - V(G9), P5 at VDD - VREF, and A3's mirror sees a similar drain difference; both are
-    # systematic, so the source is trimmed to put the output common mode on VREF at tt (schematic operating point)
-    source = replica(design, "A3_source", "P5", diode_current, "A3 output diode source, trimmed P5 replica")
-    parts.append(sized(source.name, "p", source.length, source.width * design.a3_source_trim,
-                       diode_current * design.a3_source_trim, source.role))
+    parts += integrator_devices(design, ptable, parts[0], diode_current)
     design.bias = {part.name: part for part in parts}
     return design
+
+
+# A3 INTEGRATOR
+# A3's pairs and mirror work at unequal drain voltages, and a P5 replica feeding the diode would sit at VDD - V(G9A)
+# while P5 sits at VDD - VREF, so a fixed source leaves a corner-dependent error of several mV. A slow second DDA
+# integrates the output common mode against VREF and sets the diode's source instead.
+INTEGRATOR_TAIL = 2.5e-6  # A, each pair
+INTEGRATOR_LENGTH = 2.0  # um, loads and the steered source
+INTEGRATOR_GM_ID = 12  # /V, steered source and loads at one current density
+INTEGRATOR_INPUT = (8.0, 2.0)  # um, W and L of each input device, sized for matching
+
+
+def integrator_devices(design, ptable, reference, steered):
+    """Tails, pairs and mirror of the integrating DDA, and the diode's source it sets."""
+    point = ptable.at_gm_id(INTEGRATOR_LENGTH, ptable.vds_grid[-1] / 2, 0.0, INTEGRATOR_GM_ID)
+    source = steered / point["id"]
+    # loads at the source's current density, so that its gate sits at the mirror's diode level
+    load = source * INTEGRATOR_TAIL / steered
+    width, length = INTEGRATOR_INPUT
+    return [
+        sized("A3_source", "p", INTEGRATOR_LENGTH, source, steered, "A3 output diode source, set by the integrator"),
+        sized("A3I_tail", "n", reference.length, reference.width * INTEGRATOR_TAIL / BRANCH, INTEGRATOR_TAIL,
+              "A3 integrator tails, IBIAS diode replicas", count=2),
+        sized("A3I_in", "n", length, width, INTEGRATOR_TAIL / 2, "A3 integrator input pairs", count=4),
+        sized("A3I_load", "p", INTEGRATOR_LENGTH, load, INTEGRATOR_TAIL, "A3 integrator loads", count=2),
+    ]
 
 
 def references(design, corner):

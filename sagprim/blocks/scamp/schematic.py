@@ -76,10 +76,19 @@ def cmfb_a3(design):
         mos("MLEVELP", "A3_level", "OUT", "X1N", "LEVEL", body),
         mos("MLEVELN", "A3_level", "OUT", "X1P", "LEVEL", body),
         mos("MDIODE", "A3_diode", "LEVEL", "OUT", "VSS", "VSS"),
-        mos("MSOURCE", "A3_source", "OUT", "VBP", "VDD", "VDD"),
+        # integrator: slow DDA, high-impedance output H on the gate of the diode's source
+        mos("MSOURCE", "A3_source", "OUT", "H", "VDD", "VDD"),
+        mos("MITAILP", "A3I_tail", "IP", "VBI", "VSS", "VSS"),
+        mos("MITAILN", "A3I_tail", "IN", "VBI", "VSS", "VSS"),
+        mos("MIOUTP", "A3I_in", "H", "OUTP", "IP", "VSS"),
+        mos("MIREFP", "A3I_in", "LI", "VREF", "IP", "VSS"),
+        mos("MIOUTN", "A3I_in", "H", "OUTN", "IN", "VSS"),
+        mos("MIREFN", "A3I_in", "LI", "VREF", "IN", "VSS"),
+        mos("MILOADA", "A3I_load", "LI", "LI", "VDD", "VDD"),
+        mos("MILOADB", "A3I_load", "H", "LI", "VDD", "VDD"),
     ]
     ports = [("OUTP", "in"), ("OUTN", "in"), ("VREF", "in"), ("X1P", "in"), ("X1N", "in"), ("VBT", "in"),
-             ("VBP", "in"), ("OUT", "out")] + SUPPLY
+             ("VBI", "in"), ("OUT", "out")] + SUPPLY
     return Cell("cmfb_a3", ports, parts)
 
 
@@ -168,7 +177,7 @@ def scamp(design, sizes):
         Use("XA1N", "booster_a1", {"SENSE": "YN", "OUT": "GP1", **a1}),
         Use("XA1P", "booster_a1", {"SENSE": "YP", "OUT": "GP2", **a1}),
         Use("XA3", "cmfb_a3", {"OUTP": "OUTP", "OUTN": "OUTN", "VREF": "VREF", "X1P": "X1P", "X1N": "X1N",
-                               "VBT": "VBT3", "VBP": "VBP5",
+                               "VBT": "VBT3", "VBI": "IBIAS",
                                "OUT": "G9A", **supply}),
         Use("XS2", "switchpair_s2", {"CLK": "PHI1", "SOURCE": "CS2", "HELD": "D", **supply}),
         Use("XS3", "switchpair_s3", {"CLK": "PHI1", "SOURCE": "G9A", "HELD": "G9", **supply}),

@@ -32,7 +32,7 @@ def figures(result):
         pm_6db_deg=result["loops"]["-6 dB code"]["pm_deg"],
         vpp_diff=result["vpp_diff"],
         settle_ns=result["settle_ns"],
-        cm_error_mv=abs(result["charge"]["S3"]["half"]["shift_v"]) * 1e3,
+        cm_error_mv=result["hold"]["error_v"] * 1e3,
         supply_ma=result["supply_a"]["total"] * 1e3,
     )
 
@@ -167,7 +167,20 @@ def print_report(kit, design, results, out=None):
     say(f"A3 output time constant {results['tt']['charge']['a3_time_constant_s'] * 1e12:.0f} ps at tt, "
         f"against a {CLOCK_EDGE * 1e12:.0f} ps clock edge")
     say()
-    fault = [(name, abs(results[name]["charge"]["S3"]["full"]["shift_v"]) * 1e3) for name in gmid.locked(kit)]
+    say("hold-phase output common mode against VREF, mV, read 47.5 ns into the hold phase")
+    row("A3 in phase 1", lambda r: r["hold"]["phase1_v"] * 1e3)
+    row("S2 and S3 charge", lambda r: r["hold"]["switch_v"] * 1e3)
+    row("held at the swing extremes", lambda r: r["hold"]["load_v"] * 1e3)
+    row("per 10 mV of input CM", lambda r: r["hold"]["shift_per_10mv"] * 1e3)
+    row("  C3/C4 share of D", lambda r: r["hold"]["k1"])
+    row("  C5/C6 share of G9", lambda r: r["hold"]["k2"])
+    row("  X1 per V of tail", lambda r: r["hold"]["x1_per_tail"])
+    row("  output per V of X1", lambda r: r["hold"]["output_per_x1"], "{:>9.3f}")
+    row("  X1 time constant ns", lambda r: r["hold"]["x1_tau_s"] * 1e9, "{:>9.0f}")
+    row("worst of nine", lambda r: r["hold"]["error_v"] * 1e3)
+    row("  at input CM mV, level", lambda r: f"{r['hold']['worst'][0] * 1e3:+.0f},{r['hold']['worst'][1]}", "{:>9}")
+    say()
+    fault = [(name, results[name]["hold"]["fault_error_v"] * 1e3) for name in gmid.locked(kit)]
     corner, value = min(fault, key=lambda item: item[1])
     say(f"widened-dummy fault: cm_error {value:.2f} mV at {corner} (least of the locked corners), "
         f"margin over 10 mV {value - 10:+.2f} mV")
