@@ -18,12 +18,12 @@ The last column names the test or run that covers each finding. Most of them bel
      - A 1 V step from a reset output of 0 V needs VREF + 0.5 V per side. OUTP reaches 1.15 V on SG13G2 against a 1.08 V supply at ss_hot and tt_low, and OUTN at 0.5 V sits at or below CS2 on SKY130.
      - serious
      - The step bench moves the differential output from -0.5 V to +0.5 V without a reset. The hold bench holds both extremes of the swing row (+-0.8 V on SKY130, +-0.5 V on SG13G2).
-     - step and hold benches, in CI on the schematic at every locked corner. The step moves the output from -0.5 V to +0.5 V inside one hold phase, and the hold bench holds +-0.8 V (SKY130) and +-0.5 V (SG13G2) and zero. With the booster capacitors of R21, SG13G2 settles in 18.0 ns and SKY130 in 17.6 ns at the most.
+     - step and hold benches, in CI on the schematic at every locked corner. The step moves the output from -0.5 V to +0.5 V inside one hold phase, and the hold bench holds +-0.8 V (SKY130) and +-0.5 V (SG13G2) and zero. After the hold-phase change of R30, SKY130 settles in 20.4 ns and SG13G2 in 18.9 ns at the most.
    * - R2
      - With the summing nodes at VREF (1.0 V) and X at 0.35 V, N1 has 68 mV across it on SKY130. Its gm ro falls from about 50 to 4 and the DC gain loses 16 to 20 dB.
      - serious
      - A separate input level VCMI, checked in the headroom table at every corner. A2 is a PMOS-input folded cascode.
-     - sizing headroom table, run in CI by ``make sizing`` and ``tests/test_sizing.py``: VCMI is 1.059 V on SKY130 and 0.569 V on SG13G2, and N1's saturation holds at every locked corner. The ac bench runs in CI on the schematic at every locked corner and prints its operating point (``vcmi_v``, ``x1p_v``, ``cs2_v``), with a DC gain of at least 141 dB on SKY130 and 108 dB on SG13G2.
+     - sizing headroom table, run in CI by ``make sizing`` and ``tests/test_sizing.py``: VCMI is 1.057 V on SKY130 and 0.568 V on SG13G2, and N1's saturation holds at every locked corner. The ac bench runs in CI on the schematic at every locked corner and prints its operating point (``vcmi_v``, ``x1p_v``, ``cs2_v``), with a DC gain of at least 140.7 dB on SKY130 and 107.4 dB on SG13G2.
    * - R3
      - Vgs8 peaks at -40 C, not at ss_hot. Sized at ss_hot, N8 gives 0.54 V at ff_cold and the SKY130 swing falls to about 1.50 Vpp. At the ss -40 C crossing X1cm reaches 1.43 to 1.45 V against a 1.40 V ceiling.
      - serious
@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
      - A budget of about 90 core-minutes with ceilings per bench, ``.ic`` starts for the switched-capacitor benches, fault builds that remake only what they touch, and capacitance-only extraction of the primitives' test cells.
-     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. With the loops and kick benches and the booster output capacitors, one run took 952 s on two pinned cores (spec check 481 s on SG13G2 and 220 s on SKY130). The layouts and the extracted netlists are not built yet, so the budget has not been tested on them, and the SG13G2 hold bench already exceeds its per-run ceilings on the schematic (listed).
+     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. With the loops and kick benches and the booster output capacitors, one run took 952 s on two pinned cores (spec check 481 s on SG13G2 and 220 s on SKY130). After the hold-phase change of R30 (integrator, larger C3 to C6, six-point gm/Id tables), one run took 647 s on two pinned cores of a machine that runs the SG13G2 hold bench in 11.3 s where the earlier figures were taken at 16.9 s (spec check 342 s on SG13G2 and 141 s on SKY130). The layouts and the extracted netlists are not built yet, so the budget has not been tested on them, and the SG13G2 hold bench already exceeds its per-sample ceiling on the schematic (listed).
    * - R6
      - The loop from X1 through CS2 and D to N8 never reaches a port, so a probe at the outputs reports the second loop only.
      - serious
@@ -48,7 +48,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the smallest SKY130 pair, C5 = C6 = 25 fF and a 100 kOhm A3 output, the uncompensated error is 13.5 mV but the widened dummy gives only 7.4 mV, so the fault passes cm_error.
      - serious
      - A3's output impedance near 1 kOhm. N10 and C3 to C6 are fixed once from loading, settling and the yield budget. The sizing code and a schematic bench simulate the fault at every corner and report its margin. A fault without margin stays a listed miss.
-     - sizing fault table, run in CI: the widened dummy is predicted at 34.8 mV on SKY130 and 45.0 mV on SG13G2 at the least of the locked corners, with N10 sized from the switch budget and C5 = C6 = 50 fF. The hold bench with the fault (``dummy_width``, a fault entry of both configurations) reads 32.7 mV on SKY130 and 14.7 mV on SG13G2 at the least, 22.7 and 4.7 mV over 10 mV. The row already fails without the fault on both kits, so signoff cannot count it as caught, and it is listed.
+     - sizing fault table, run in CI: the widened dummy is predicted at 34.8 mV on SKY130 and 45.0 mV on SG13G2 at the least of the locked corners, with N10 sized from the switch budget and C5 = C6 = 50 fF. With C5 = C6 = 50 fF the hold bench with the fault (``dummy_width``, a fault entry of both configurations) read 32.7 mV on SKY130 and 14.7 mV on SG13G2 at the least. After R30 (C5 = C6 = 400 fF, C3 = C4 = 200 fF) it reads 6.7 to 7.8 mV on SKY130 and 5.2 to 6.6 mV on SG13G2 at the locked corners, run once on a patched copy, so the fault has no margin over 10 mV and stays a listed miss. The hand design gives 5.9 and 9.2 mV. signoff skips the entry while cm_error waits for the layout.
    * - R8
      - An output railed by the A3-swap fault misses every staircase level, so an interpolation finds no crossing and crashes, which does not count as a catch.
      - minor
@@ -89,7 +89,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - Held at +-0.8 V on SKY130 at 1.62 V, the load current pulls the output common mode down by some 7 mV at either sign while S3's residual charge pushes it up by some 12 mV, so both extremes read 5 mV and pass while zero output would read 12 mV.
      - serious
      - The hold bench also holds zero, and cm_error and cm_within take the worst of the three levels.
-     - hold bench, in CI on the schematic at every locked corner: three levels at each of three input common modes, the worst of the nine. On SKY130 at ss_hot both extremes read 12.5 mV and zero 4.4 mV, the case itself, and the row is listed as missed.
+     - hold bench, in CI on the schematic at every locked corner: three levels at each of three input common modes, the worst of the nine. Before R30, SKY130 at ss_hot read 12.5 mV at both extremes and 4.4 mV at zero, the case itself. After R30 the extremes read 3.4 to 3.8 mV and zero 2.4 to 2.9 mV there, and the row is met at every locked corner.
    * - R16
      - A3 and C5/C6 sense the outputs inside the cell, so a probe at the output pins opens neither the second common-mode loop nor, in the PGA, the loop through Co.
      - serious
@@ -119,12 +119,27 @@ The last column names the test or run that covers each finding. Most of them bel
      - The continuous gain-of-2 hold network on SKY130 at ff_cold, kicked by 10 mV differential, rings at about 225 MHz and grows from 1.2 to 34.5 mV peak-to-peak, with 182 mV between the A1 outputs. The loopgain row still reads 71.2 degrees, because its probe leaves the booster loops closed.
      - serious
      - Probes at both outputs of each booster pair with a 45 degree row of our own, a kick bench, and the A1 loop compensated.
-     - loops and kick benches, in CI on the schematic at every locked corner, and once at both crossings. Before the mend the loops bench read the SKY130 A1 pair at -2.0 degrees at ff_cold, and the kick bench read a growth of 52.4 with 37.5 mV of late ripple there. Every booster now drives a MIM capacitor to its rail (Schematic of scamp, Every loop). The pairs read at least 53.2 degrees on SKY130 and 54.8 on SG13G2, and every kick decays, with a growth of at most 0.0047 at the locked corners. The SG13G2 clocked kick at the ff 85 C crossing fails from a hold droop, not a ring, and is listed.
+     - loops and kick benches, in CI on the schematic at every locked corner, and once at both crossings. Before the mend the loops bench read the SKY130 A1 pair at -2.0 degrees at ff_cold, and the kick bench read a growth of 52.4 with 37.5 mV of late ripple there. Every booster now drives a MIM capacitor to its rail (Schematic of scamp, Every loop). After R30 the pairs read at least 58.4 degrees on SKY130 and 54.9 on SG13G2, and every kick decays, with a growth of at most 0.000013 at the locked corners. The SG13G2 clocked kick at the ff 85 C crossing failed from a hold droop, not a ring, and now reads a growth of 0.034 with 0.004 mV late (``make crossings``).
    * - R22
      - A 1 V step inside a long hold settles in 47 ns on SKY130 at tt, because a ripple grows over the hold.
      - serious
      - As R21. The step bench steps inside the hold phase.
      - step and kick benches, in CI on the schematic at every locked corner. With the booster capacitors the SKY130 step settles in 12.4 to 17.6 ns (34.4 ns at tt before). The clocked kick, 10 mV inside a hold of 1.14 us, decays at every locked corner.
+   * - R23
+     - SG13G2 with the input and Ci's hold reference at VCMI, as the supply bench does, holds 17.7 to 28.5 mV against VREF at the locked corners, because the summing nodes rise by (VREF - VCMI)/2 in the hold phase.
+     - serious
+     - The hold bench takes its input common mode and Ci's hold reference at VREF, as a preceding stage of the same kind delivers.
+     - hold bench, in CI on the schematic at every locked corner, with Ci's hold reference at VREF and the input common mode at VREF - 10 mV, VREF and VREF + 10 mV (R28). The supply bench still samples at VCMI and reads only the current.
+   * - R24
+     - With the input at VREF the row still fails: SG13G2 at ff_cold holds -11.4 to -13.3 mV, mostly A3's phase-1 error of -7.7 mV from a P5 replica trimmed at tt, and SKY130 at ss_hot -11.2 mV at the extremes.
+     - serious
+     - A3's phase-1 error from gain, at every corner, rather than a trim.
+     - A3's diode source is set by a slow integrating DDA, and the trim is gone (Schematic of scamp, Second common-mode loop). The ac bench, in CI at every locked corner, puts the phase-1 output common mode within 0.05 mV of VREF on SKY130 and 0.17 mV on SG13G2. The hold bench reads at most 3.75 and 2.45 mV, and 40 of 40 mismatch samples hold within 10 mV on both kits.
+   * - R25
+     - SG13G2 stops working at the ff 85 C, 1.08 V crossing: X1 at 0.43 V and CS2 at 0.11 V, the output common mode 85 to 99 mV below VREF.
+     - serious
+     - Mend the first stage's levels there, or list the crossing after three recorded attempts with its best figure.
+     - ``make crossings``, outside CI. The integrator brings the hold figure there from 70.7 to 18.8 mV, but X1 still sits at 0.42 V with N1 and N4 out of saturation. Three attempts are recorded in Hand sizing of scamp, section Crossings (best 11.1 mV, with a change that moves every locked corner's phase-1 error by up to 2 mV), and the row is listed in ``signoff/pending``.
    * - R26
      - A probe at one booster output reads the pair high: 0.8 degrees on SKY130 at ff_cold while the pair's differential mode reads -2.0 and its common mode 9.1 degrees.
      - serious
@@ -135,11 +150,21 @@ The last column names the test or run that covers each finding. Most of them bel
      - serious
      - A kick fails when its late ripple exceeds 0.3 of the early one or 0.1 mV peak-to-peak, with the early window a few ring periods after the kick and the clocked kick inside a hold of at least 1 us.
      - kick bench and our rows ring_growth and ring_late, in CI at every locked corner. ``tests/test_kick.py`` passes a decaying ring and fails a growing ring, a steady ring and rings just past each bound.
+   * - R28
+     - Both Ci and Co sample the input, so an input common mode of VREF + e moves the summing nodes by -e in the hold phase, and the held first loop passed about 0.75 of it to the output. A preceding stage may be 10 mV off VREF.
+     - serious
+     - The hold bench at input common modes of VREF - 10 mV, VREF and VREF + 10 mV, the worst of the nine readings, the mismatch samples at the worse side, and cm_shift_mv printed. The input term is the fourth part of the hand design's held error.
+     - hold bench, in CI at every locked corner, with ``tests/test_sc_benches.py`` on its readings and our row yield_side, which holds the samples' side to the side that reads worse at tt (VREF + 10 mV on both kits). cm_shift_mv is -0.24 mV on SKY130 and -0.93 mV on SG13G2 per 10 mV at tt, against -2.0 and -7.7 mV before R30. The hand design is compared with the bench in ``tests/test_sizing_hold.py``, which SKY130 passes and SG13G2 misses by a factor of 1.7 (listed).
    * - R29
      - One 620 ns continuous kick took 24.5 s at a 0.02 ns step, so four kicks per corner would exceed their ceiling.
      - minor
      - The kick at a 0.1 ns step, with a 40 s ceiling per run.
      - kick bench, in CI, one deck per corner with two 600 ns continuous kicks and one 1.2 us clocked kick at 0.1 ns. On 2026-12-24 it took 16.1 to 17.2 s per corner on SKY130 and 33.1 to 35.6 s on SG13G2, each alone on one pinned core at tt and ss_hot. SG13G2 is near the ceiling on the schematic, which is listed. The CI time is in the review row R5.
+   * - R30
+     - The held common-mode loops had almost no gain: on SG13G2 at ff_cold D moved only 0.06 of X1's common mode and G9 not at all, so the output common mode followed the input common mode by 1.0 mV per mV.
+     - serious
+     - Hold capacitors large against the gates they drive, and a phase-1 loop whose error is small from A3's gain at every corner.
+     - C3 and C4 are 200 fF and C5 and C6 400 fF on both kits, which puts 0.27 to 0.37 of D and about 0.5 of G9 on them by the hand design, and A3 has its integrator (R24). The hold bench, in CI at every locked corner with 40 mismatch samples, meets cm_error and cm_yield on the schematic on both kits. The differential loop's margin fell to 64.4 degrees on SKY130 and 70.7 on SG13G2 at ff_cold (71.0 and 74.2 before), and the widened-dummy fault lost its margin (R7).
 
 The review also checked that xschem's commented-out top ``.subckt`` line is no fault. signoff restores it, and ``sagprim.netlist`` does the same when our tests read a schematic netlist (``tests/test_netlist.py``).
 

@@ -1,19 +1,23 @@
 Hand sizing of scamp
 ====================
 
-The hand design of the amplifier is code (``sagprim.blocks.scamp``, with the loop and switch-charge mathematics in ``sagprim.analysis``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). The corners, their supplies and the limits of every row are read from the locked limits files, and the crossings are formed from them: each skewed process at the other temperature extreme and the lowest locked supply. Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every figure below comes from ``make sizing`` on 2026-12-24, which prints the same tables. The sizes tables that the schematics carry are ``sagprim/blocks/scamp/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.blocks.scamp.sizing --write FOLDER``.
+The hand design of the amplifier is code (``sagprim.blocks.scamp``, with the loop and switch-charge mathematics in ``sagprim.analysis``) and runs at every locked corner and at the two crossings (ss at -40 C and ff at 85 C, both at minimum supply). The corners, their supplies and the limits of every row are read from the locked limits files, and the crossings are formed from them: each skewed process at the other temperature extreme and the lowest locked supply. Each device gets its width from a gm/Id target at tt, and keeps that width and its current at every other corner, where the tables give its new gate voltage, gm, gds, Vdsat and capacitances. Every hand figure below comes from ``make sizing`` on 2026-12-24, after the hold-phase common-mode change, which prints the same tables. The simulated figures name their own runs. The sizes tables that the schematics carry are ``sagprim/blocks/scamp/sizes/scamp_sky130.csv`` and ``scamp_sg13g2.csv``, written by ``python -m sagprim.blocks.scamp.sizing --write FOLDER``.
 
 gm/Id tables
 ------------
 
 ``python -m sagprim.sizing.gmid`` sweeps nfet_01v8 and pfet_01v8 on SKY130 and sg13_lv_nmos and sg13_lv_pmos on SG13G2 in ngspice, one thread per run, and writes one CSV file per device and table point into the folder given by ``--out`` (``make sizing-tables`` gives ``sagprim/sizing/tables/``). The five points are tt at 27 C, ss at 85 C, ff at -40 C, ss at -40 C and ff at 85 C. tt_low shares the tt table, because the supply does not enter a device table. The SKY130 runs include the kit's combined continuous models, the same files that signoff's runs include.
 
-Each table holds one 2 um finger at four lengths (0.15 or 0.13, 0.5, 1 and 2 um), three drain voltages and two source-bulk voltages, swept in gate voltage (25 mV steps on SKY130, 20 mV on SG13G2), and a deep-triode sweep at the shortest length (10 mV across the channel) for switches and nulling devices. Current, gm, gds and the capacitances are per um of width. A lookup outside a table raises an error. The hand design never extrapolates.
+Each table holds one 2 um finger at four lengths (0.15 or 0.13, 0.5, 1 and 2 um), six drain voltages and two source-bulk voltages, swept in gate voltage (25 mV steps on SKY130, 20 mV on SG13G2), and a deep-triode sweep at the shortest length (10 mV across the channel) for switches and nulling devices. The drain voltages are 0.15, 0.25, 0.4, 0.6, 0.9 and 1.2 V on SKY130 and 0.1, 0.2, 0.3, 0.45, 0.6 and 0.9 V on SG13G2. Current, gm, gds and the capacitances are per um of width. The twenty sweeps take about 1.6 s on 8 threads.
+
+The tables held three drain voltages before (0.15, 0.4 and 0.9 V on SKY130, 0.1, 0.3 and 0.6 V on SG13G2). The lowest point then lay in triode for N3, N8 and N9, and the linear interpolation of gds across the knee doubled the hand design's input sensitivity of the held common mode. The held-level part of that error also needs P5's current up to VDD - VREF + swing/4, beyond the old grid. The six-point tables moved the SKY130 booster devices and bias diodes by 5 to 33 % (A1's input devices from 6 to 4 um) and SG13G2's P3 from 434 to 412 um, and VCMI and the SG13G2 VREF by 1 to 2 mV.
+
+A lookup outside a table raises an error. A device whose drain voltage lies below the lowest point takes its small-signal figures at the table's end, and ``make sizing`` lists these (P1 and P3 on SKY130, N1, N4 and P1 on SG13G2). The hand design extrapolates in one place only. ``drain_current`` in ``corners.py`` extends a device's current straight past the table's drain range along the slope of the two nearest points, and this happens only for P5 at the held extremes (see Hold-phase common mode).
 
 The design
 ----------
 
-Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in each second-stage branch and 600 uA in N9. N3 carries seven eighths of the first-stage tail and N8 the rest. A3 runs two 20 uA tails with its input pairs at gm/Id 20, and its output diode, an N9 replica at 50 uA, sets 2 kOhm at G9A. The main devices are listed here. The sizes tables also hold the boosters, A3 with its output diode, its pair of N6 replicas and its trimmed source, the switches, the inverter T1 and the RST inverter, the bias block and the levels. A capacitor's row gives the sides of its square MIM plate as w and l and the model's capacitance of that plate in the column value.
+Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in each second-stage branch and 600 uA in N9. N3 carries seven eighths of the first-stage tail and N8 the rest. A3 runs two 20 uA tails with its input pairs at gm/Id 20, and its output diode, an N9 replica at 50 uA, sets 2 kOhm at G9A. The main devices are listed here. The sizes tables also hold the boosters, A3 with its output diode, its pair of N6 replicas, the diode's source and the integrator that sets it, the switches, the inverter T1 and the RST inverter, the bias block and the levels. A capacitor's row gives the sides of its square MIM plate as w and l and the model's capacitance of that plate in the column value.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +48,7 @@ Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in eac
      - low Vdsat
    * - P3, P4
      - 122/1
-     - 434/2
+     - 412/2
      - low Vdsat
    * - N6, N7
      - 114/0.5
@@ -63,9 +67,9 @@ Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in eac
      - 600 fF, 19.95 um plate
      - unity-gain frequency about 150 MHz at tt
    * - C3 to C6
-     - 50 fF, 4.85 um plate
-     - 50 fF, 5.72 um plate
-     - loading of X1 and the outputs, residual charge on 100 fF
+     - 200 fF (C3, C4) and 400 fF (C5, C6), 9.85 and 13.99 um plates
+     - 200 fF (C3, C4) and 400 fF (C5, C6), 11.49 and 16.28 um plates
+     - the held loops' gain, the shares k1 of D and k2 of G9 (see Hold-phase common mode), against the loops' margins
    * - CA1 in each A1, CA2 in each A2
      - 200 fF and 50 fF
      - 250 fF and 200 fF
@@ -76,6 +80,15 @@ Both kits use the same currents: 40 uA in each first-stage branch, 300 uA in eac
      - seven time constants of D and G9 in a quarter phase at ss_hot, G9 with a 1 kOhm A3 (S3 now misses, see Switches)
 
 On SKY130 the pfet needs very wide devices in weak inversion, so no PMOS there runs above gm/Id 14. A2's input pair is a short pfet (0.15 um), whose lower threshold keeps V(X) inside its input range. N6 and N7 sit in an isolated p-well with their bodies on CS2, which the headroom of X1 needs on SKY130. On SG13G2 their bodies stay on VSS. The zero-nulling device is a PMOS of 8/0.15 um in triode with its gate at VSS on SKY130, and a CMOS pair (6 and 12 um at 0.13 um) on SG13G2, where X1 sits near mid-supply.
+
+A3's integrator
+~~~~~~~~~~~~~~~
+
+The output diode's current comes from a PMOS 2 um long, 154/2 um on SKY130 and 110/2 um on SG13G2, sized for 50 uA at gm/Id 12 at tt. Its gate H is the high-impedance output of the integrator, a second and slow DDA inside cmfb_a3. Two NMOS pairs of 8/2 um at 1.25 uA per device sense OUTP and OUTN against VREF. Their 2.5 uA tails are IBIAS diode replicas at L = 2 um, whose gates reach IBIAS through the new port VBI, and their loads are PMOS devices 2 um long at the source's current density (7.7/2 um on SKY130, 5.48/2 um on SG13G2). H therefore sits at the level of the loads' mirror diode when the fast DDA's error is zero. The fast DDA of 20 uA tails is unchanged and still sets the second loop's crossover. cmfb_a3 lost its VBP port and gained VBI. Schematic of scamp, section Second common-mode loop, gives the circuit.
+
+The integrator replaces a P5 replica trimmed at tt (0.97 of its width on SKY130, 0.82 on SG13G2). A3 alone left a phase-1 error that moved with the corner. With the trim the SG13G2 ac bench read -4.2, +7.2, -7.7 and +1.1 mV at tt, ss_hot, ff_cold and tt_low, and without it -28 to -21 mV. With ideal sources in place of the replica's drain and the mirror's drain, a scratch run still read -16 to -23 mV on SG13G2, so the pairs' unequal drain voltages dominate. A fully two-stage A3, with its pairs' mirror on the source's gate, nulled the error (under 0.5 mV), but the second loop then had no margin (-28 to -60 degrees), even with 3 pF at H, because the output common mode already brings a pole near 300 kHz into that loop. The slow integrator in parallel with the fast path leaves the fast path's margin in place. These runs were made on the schematic on 2026-12-24, the trimmed figures by the ac bench of the ``signoff run`` before the change.
+
+Three other integrators were run at the four locked corners and with 40 mismatch samples at tt, and dropped. Tails of 0.42/0.5 um from VBT3, and tails of 2/4 um from VBT3 with loads not matched to the source's density, both gave hundreds of mV in the clocked hold bench with mismatch, because H had no ``.ic`` and the operating point with clamped outputs put H near a rail. With H from ``.ic`` the longer tails held 37 of 40 samples on SKY130 and 38 of 40 on SG13G2. Input switches to VREF in the hold phase, which would keep the pairs out of saturation at the held extremes, fail on SKY130, where the NMOS switches do not conduct at VREF = 1.085 V. A first version steered half of the source and kept a fixed P5 replica for the other half (see Crossings).
 
 Bias block
 ~~~~~~~~~~
@@ -95,10 +108,10 @@ VREF is placed at the middle of the output range that the four locked corners sh
      - SG13G2
    * - VREF (window for the swing row)
      - 1.085 V (1.073 to 1.097 V)
-     - 0.635 V (0.597 to 0.672 V)
+     - 0.634 V (0.596 to 0.672 V)
    * - VCMI (window)
-     - 1.059 V (0.961 to 1.158 V)
-     - 0.569 V (0.562 to 0.576 V)
+     - 1.057 V (0.957 to 1.157 V)
+     - 0.568 V (0.561 to 0.576 V)
    * - V(X), A2's reference
      - 0.60 V (0.58 to 0.63 V)
      - 0.42 V (0.39 to 0.46 V)
@@ -124,52 +137,52 @@ Each row as the hand design predicts it at its worst locked corner. The supply c
      - Margin
    * - DC gain
      - >= 70 dB
-     - 122.3 dB (ss_hot)
-     - 52.3 dB
-     - 103.9 dB (ss_hot)
-     - 33.9 dB
+     - 141.5 dB (ss_hot)
+     - 71.5 dB
+     - 113.0 dB (ss_hot)
+     - 43.0 dB
    * - phase margin, gain of 2
      - >= 55 deg
-     - 81.7 deg (tt_low)
-     - 26.7 deg
-     - 79.6 deg (ff_cold)
-     - 24.6 deg
+     - 75.5 deg (tt_low)
+     - 20.5 deg
+     - 74.9 deg (ff_cold)
+     - 19.9 deg
    * - phase margin, -6 dB code
      - >= 55 deg
-     - 80.8 deg (tt_low)
-     - 25.8 deg
-     - 78.0 deg (ff_cold)
-     - 23.0 deg
+     - 73.2 deg (tt_low)
+     - 18.2 deg
+     - 72.2 deg (ff_cold)
+     - 17.2 deg
    * - swing
      - >= 1.6 / 1.0 Vpp
      - 1.646 Vpp (ss_hot)
      - 0.046 V
-     - 1.149 Vpp (ss_hot)
-     - 0.149 V
+     - 1.152 Vpp (ss_hot)
+     - 0.152 V
    * - settling
      - <= 40 ns
-     - 15.4 ns (ss_hot)
-     - 24.6 ns
-     - 16.4 ns (ss_hot)
-     - 23.6 ns
-   * - CM error, S3 residual only
+     - 12.4 ns (ss_hot)
+     - 27.6 ns
+     - 15.9 ns (ss_hot)
+     - 24.1 ns
+   * - CM error, worst held reading
      - <= 10 mV
-     - 0.26 mV (ff_cold)
-     - 9.7 mV
-     - 1.18 mV (ff_cold)
-     - 8.8 mV
+     - 3.52 mV (ss_hot)
+     - 6.48 mV
+     - 4.76 mV (ss_hot)
+     - 5.24 mV
    * - supply current
      - <= 3 / 2.5 mA
-     - 1.07 mA (tt)
-     - 1.93 mA
-     - 1.14 mA (tt)
-     - 1.36 mA
+     - 1.073 mA (tt)
+     - 1.927 mA
+     - 1.145 mA (tt)
+     - 1.355 mA
 
-The gain is G1 G2 with G1 = gmN1 (roN1 A2 gmN4 roN4 || roP3 A1 gmP1 roP1) and G2 = gmN6 (roN6 || roP5). G2 is 34 dB on SKY130 and about 22 dB on SG13G2, where the short N6 has little intrinsic gain. The boosters give 36 to 55 dB. These gains come from small-signal resistances in the tables and take no account of the output's excursion, so the swing and hold benches will read less.
+The gain is G1 G2 with G1 = gmN1 (roN1 A2 gmN4 roN4 || roP3 A1 gmP1 roP1) and G2 = gmN6 (roN6 || roP5). G2 is 34 to 35 dB on SKY130 and about 22 dB on SG13G2, where the short N6 has little intrinsic gain. The boosters give 44 to 63 dB. These gains come from small-signal resistances in the tables and take no account of the output's excursion, so the swing and hold benches will read less.
 
 The swing figure is four times the smaller distance from VREF to the output limits (CS2 + Vdsat6 below, VDD - Vdsat5 above).
 
-The hand figure of the CM error is only the residual charge of S3 with its half-width dummy. The change of the PMOS load current with the held output (review R15), A3's offset and the mismatch of N10 and N11 are left to the hold bench and its 40 samples.
+The hand figure of the CM error is the worst of nine held readings (three input common modes, three held levels), each the sum of the four parts of Hold-phase common mode, among them the change of the PMOS load current with the held output (Design review of the plan, R15). A3's offset and the mismatch of N10 and N11 are left to the hold bench and its 40 samples.
 
 Compensation and settling
 -------------------------
@@ -186,21 +199,26 @@ Settling is slewing plus linear settling. The slew rate is the smaller of 2 I1 /
      - SG13G2
    * - gm1, gm6
      - 0.57 mS, 4.5 mS
-     - 0.71 mS, 6.6 mS
+     - 0.72 mS, 6.6 mS
    * - gm1 / C1
-     - 150 MHz
-     - 189 MHz
+     - 152 MHz
+     - 192 MHz
+   * - second pole, gain of 2
+     - 157 MHz
+     - 178 MHz
    * - nulling resistance
      - 0.93 kOhm (0.78 to 1.02 over the locked corners)
-     - 0.80 kOhm (0.57 to 1.15)
+     - 0.80 kOhm (0.57 to 1.16)
    * - phase margin, gain of 2 and -6 dB code
-     - 82.5 and 81.8 deg
-     - 83.3 and 82.4 deg
+     - 76.3 and 74.1 deg
+     - 78.7 and 76.6 deg
    * - settling (slewing + linear)
-     - 14.0 ns
-     - 13.3 ns
+     - 11.8 ns
+     - 12.5 ns
 
-The window runs from beta times the amplifier's unity-gain frequency to the second pole. Without output capacitors both boosters sat inside it at every locked corner and crossing, but their loops around the cascodes had too little margin (see Booster loops). With the capacitors A1 on SKY130 stays inside it (69 to 88 MHz against 65 to 85 MHz at the window's low edge) except at the ss -40 C crossing, while A2 on SKY130 (56 to 82 MHz) and both boosters on SG13G2 (48 to 84 MHz against 75 to 111 MHz) fall under it. The doublet's time constant is then at most 3.3 ns, and the step bench settles in 18.0 ns at the most on the schematic, so the low edge does not bind the settling row there. The test that holds the boosters inside the window is a listed miss on both kits.
+C3 and C4 load X1 and C5 and C6 the outputs. At 200 and 400 fF they put the second pole at tt at 157 MHz on SKY130 and 178 MHz on SG13G2, against 216 and 233 MHz with 50 fF, and the hand margins of the gain-of-2 loop lie 4 to 6 degrees below those before the change.
+
+The window runs from beta times the amplifier's unity-gain frequency to the second pole. Without output capacitors both boosters sat inside it at every locked corner and crossing, but their loops around the cascodes had too little margin (see Booster loops). With the capacitors every booster on both kits falls under it at every locked corner and crossing, on SKY130 at 57 to 83 MHz against 65 to 85 MHz at the window's low edge, and on SG13G2 at 48 to 85 MHz against 75 to 111 MHz. The doublet's time constant is then at most 3.3 ns, and the step bench settles in 20.4 ns at the most on the schematic, so the low edge does not bind the settling row there. The test that holds the boosters inside the window is a listed miss on both kits.
 
 Booster loops
 ~~~~~~~~~~~~~
@@ -214,24 +232,24 @@ Each booster closes a loop through its cascode. The booster's output node carrie
      - Hand crossover, margin
      - Probe crossover, margin
    * - SKY130 A1
-     - 109 MHz, 56.6 deg
-     - 84 MHz, 59.2 deg
+     - 104 MHz, 60.1 deg
+     - 75 MHz, 64.1 deg
    * - SKY130 A2
-     - 113 MHz, 71.3 deg
-     - 72 MHz, 74.5 deg
+     - 119 MHz, 70.8 deg
+     - 70 MHz, 75.4 deg
    * - SG13G2 A1
-     - 87 MHz, 44.1 deg
-     - 89 MHz, 60.3 deg
+     - 95 MHz, 45.6 deg
+     - 90 MHz, 60.7 deg
    * - SG13G2 A2
-     - 67 MHz, 71.1 deg
-     - 59 MHz, 59.2 deg
+     - 69 MHz, 70.0 deg
+     - 59 MHz, 59.3 deg
 
-``tests/test_sizing_boosters.py`` holds the hand crossover within a factor of 1.41 of the probe's at tt, so that a factor of 2 either way falls outside, and the margin within 20 degrees. SKY130's A2 misses by a factor of 1.57 and is a listed miss. The hand margins differ from the probe's by -16 to +12 degrees at tt, so the bench, not the hand design, decides the rows. The test also checks the loop mathematics against a one-pole and a two-pole loop of known crossover and margin. The probe figures are the recorded output of ``signoff sim signoff/scamp_KIT.toml loops --schematic`` of 2026-12-24 (``tests/cases/loops/``).
+``tests/test_sizing_boosters.py`` holds the hand crossover within a factor of 1.41 of the probe's at tt, so that a factor of 2 either way falls outside, and the margin within 20 degrees. SKY130's A2 misses by a factor of 1.70 and is a listed miss. The others agree within a factor of 1.38. The hand margins differ from the probe's by -15 to +11 degrees at tt, so the bench, not the hand design, decides the rows. The test also checks the loop mathematics against a one-pole and a two-pole loop of known crossover and margin. The probe figures are the recorded output of ``signoff sim signoff/scamp_KIT.toml loops --schematic`` of 2026-12-24, recorded again after the hold-phase change (``tests/cases/loops/``).
 
 Headroom
 --------
 
-Every inequality of the plan's headroom table is printed with its margin at every corner, together with the saturation of N1, N4, P1 and P3 and the input and output ranges of both boosters. V(X) and VSD3 in these rows are the bias block's values at each corner. On SKY130 all margins are positive at the four locked corners. On SG13G2 ss_hot misses two rows. There the diodes raise V(X) to 0.46 V and VSD3 to 0.23 V, so N4's gate sits 6 mV above A2's highest output and P1 is 4 mV short of its saturation limit. This is a listed miss, a strict xfail in the sizing tests and a row in the pending list. The tightest margins at the locked corners are listed here.
+Every inequality of the plan's headroom table is printed with its margin at every corner, together with the saturation of N1, N4, P1 and P3 and the input and output ranges of both boosters. V(X) and VSD3 in these rows are the bias block's values at each corner. On SKY130 all margins are positive at the four locked corners. On SG13G2 ss_hot misses two rows. There the diodes raise V(X) to 0.46 V and VSD3 to 0.23 V, so N4's gate sits 5 mV above A2's highest output and P1 is 2 mV short of its saturation limit. This is a listed miss, a strict xfail in the sizing tests and a row in the pending list. The tightest margins at the locked corners are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -250,13 +268,13 @@ Every inequality of the plan's headroom table is printed with its margin at ever
      - 13 mV (ff_cold)
    * - SKY130
      - V(X) + Vgs4 <= highest output of A2
-     - 15 mV (tt_low)
+     - 6 mV (tt_low)
    * - SG13G2
      - V(X) + Vgs4 <= highest output of A2
-     - -6 mV (ss_hot), misses
+     - -5 mV (ss_hot), misses
    * - SG13G2
      - VDD - VSD3 - V(X1) >= Vdsat1 + 50 mV
-     - -4 mV (ss_hot), misses
+     - -2 mV (ss_hot), misses
    * - SG13G2
      - V(X) - tail >= Vdsat1 + 50 mV
      - 7 mV (ff_cold)
@@ -278,26 +296,26 @@ The budget is seven time constants in a quarter of the 50 ns phase (12.5 ns). Th
      - SKY130, worst locked corner
      - SG13G2, worst locked corner
    * - reset across X1, CMOS
-     - 3.1 ns (ss_hot)
-     - 3.6 ns (ss_hot)
+     - 4.1 ns (ss_hot)
+     - 4.5 ns (ss_hot)
    * - reset across the outputs, CMOS
-     - 14.3 ns (ff_cold), misses
-     - 9.9 ns (ss_hot)
+     - 17.3 ns (ff_cold), misses
+     - 11.7 ns (ss_hot)
    * - S2
-     - 7.2 ns (ss_hot)
-     - 5.1 ns (ss_hot)
+     - 9.0 ns (ss_hot)
+     - 7.0 ns (ss_hot)
    * - S3
-     - 17.4 ns (ss_hot), misses
-     - 16.7 ns (ss_hot), misses
+     - 33.0 ns (ss_hot), misses
+     - 29.8 ns (ss_hot), misses
 
-The CMOS output reset of SKY130 misses at ff_cold (2.4 kOhm at 1.085 V, where both devices are near threshold at -40 C), as the plan expected. The switch table of the next build step decides it, probably as a bootstrapped switch.
+The CMOS output reset of SKY130 misses at ff_cold (2.4 kOhm at 1.085 V, where both devices are near threshold at -40 C), as the plan expected, and with C5 and C6 on the outputs it now misses at tt as well (13.1 ns). The switch table of the next build step decides it, probably as a bootstrapped switch.
 
-S3 misses at every locked corner on both kits, with 12.8 to 17.4 ns on SKY130 and 13.7 to 16.7 ns on SG13G2. A3's output resistance of 2 kOhm is most of S3's 3.2 kOhm (SKY130) and 2.8 kOhm (SG13G2) at ss_hot, so a wider N10 gains little. A3 was given 2 kOhm for the accuracy and margin of the second common-mode loop (Schematic of scamp). G9 sits inside that loop, which settles faster than the open RC suggests, so the hold bench decides whether phase 1 is long enough. The miss is listed.
+S3 misses at every locked corner on both kits, with 23.7 to 33.0 ns on SKY130 and 24.5 to 29.8 ns on SG13G2, now that G9 carries 2 C5 = 800 fF. A3's output resistance of 2 kOhm is most of S3's 3.2 kOhm (SKY130) and 2.8 kOhm (SG13G2) at ss_hot, so a wider N10 gains little. A3 was given 2 kOhm for the accuracy and margin of the second common-mode loop (Schematic of scamp). G9 sits inside that loop, which settles faster than the open RC suggests. The hold bench holds cm_error within 3.8 mV at every locked corner, but G9's settling in phase 1 has not been read from it. The miss is listed.
 
 Charge of S2 and S3
 -------------------
 
-The main device's channel charge and overlap are split by the slope model of Sheu and Hu (a 200 ps gate edge, the far side a source). A dummy of width Wd takes Wd L Cox (VDD - V - Vth) plus its two overlaps from the held node. The held node's voltage is restored by the loop in hold, so the charge ends on C3 and C4 (or C5 and C6) and moves X1's (or the output's) common mode by -q / 2C. A3's output time constant is 115 ps on SKY130 and 126 ps on SG13G2, under the 200 ps edge, so its side counts as a source.
+The main device's channel charge and overlap are split by the slope model of Sheu and Hu (a 200 ps gate edge, the far side a source). A dummy of width Wd takes Wd L Cox (VDD - V - Vth) plus its two overlaps from the held node. The held node's voltage is restored by the loop in hold, so the charge ends on C3 and C4 (or C5 and C6) and moves X1's (or the output's) common mode by -q / 2C. A3's output time constant is 115 ps on SKY130 and 122 ps on SG13G2, under the 200 ps edge, so its side counts as a source.
 
 .. list-table::
    :header-rows: 1
@@ -306,28 +324,161 @@ The main device's channel charge and overlap are split by the slope model of She
      - SKY130 (tt / ss_hot / ff_cold / tt_low)
      - SG13G2 (tt / ss_hot / ff_cold / tt_low)
    * - no dummy
-     - 45.7 / 35.4 / 44.5 / 34.8
-     - 52.5 / 44.9 / 53.1 / 45.9
+     - 5.73 / 4.43 / 5.58 / 4.35
+     - 6.60 / 5.62 / 6.70 / 5.75
    * - half-width dummy (the design)
-     - -0.26 / -0.01 / -0.26 / -0.01
-     - -0.72 / -0.07 / -1.18 / -0.19
+     - -0.02 / 0.00 / -0.02 / 0.00
+     - -0.05 / -0.01 / -0.09 / -0.01
    * - full-width dummy (the fault)
-     - -46.2 / -35.4 / -45.0 / -34.8
-     - -53.9 / -45.0 / -55.5 / -46.2
+     - -5.76 / -4.43 / -5.61 / -4.35
+     - -6.70 / -5.63 / -6.87 / -5.77
 
-A transient of S3's main device on a 200 fF held capacitor, with a 1 kOhm source in place of A3 (``tests/test_sizing_devices.py``), leaves 27 % more charge than the hand model on SKY130 and 9 % less on SG13G2. The test still drives the switch through 1 kOhm, the output resistance of the earlier A3. With the half-width dummy it leaves -3.6 mV on SKY130 and -2.0 mV on SG13G2, where the hand model gives +0.5 and +1.4 mV. The residual is the difference of two charges of similar size, so the hand model cannot predict it. Moved onto C5 + C6 = 100 fF, the simulated residual is about 7 mV of output CM error on SKY130 and 4 mV on SG13G2, which leaves little of the 10 mV for A3's offset and the load current. The hold bench on the schematic decides the cm_error row, and the miss of the hand model is listed in the pending list.
+A transient of S3's main device on a 200 fF held capacitor, with a 1 kOhm source in place of A3 (``tests/test_sizing_devices.py``), left 27 % more charge than the hand model on SKY130 and 9 % less on SG13G2 in the run before the hold-phase change, which was not repeated for this note. The test still drives the switch through 1 kOhm, the output resistance of the earlier A3. With the half-width dummy it left -3.6 mV on SKY130 and -2.0 mV on SG13G2, where the hand model gave +0.5 and +1.4 mV. The residual is the difference of two charges of similar size, so the hand model cannot predict it. Moved onto C5 + C6 = 800 fF, the simulated residual is about 0.9 mV of output CM error on SKY130 and 0.5 mV on SG13G2, which leaves most of the 10 mV for the other parts of the held error. The hold bench on the schematic decides the cm_error row, and the miss of the hand model is listed in the pending list.
 
-The widened-dummy fault is predicted at 34.8 mV on SKY130 (tt_low) and 45.0 mV on SG13G2 (ss_hot), the least of the locked corners, so its margin over 10 mV is 24.8 mV and 35.0 mV. N10's widths come from the switch budget above and C5, C6 from the load and residual budget. Neither was chosen for the fault.
+The widened-dummy fault, with full-width dummies in S2 and S3 carried through all four parts of the held error (see Hold-phase common mode), is predicted at 5.88 mV on SKY130 and 9.20 mV on SG13G2 at ff_cold, the least of the locked corners, so it stays 4.1 and 0.8 mV under 10 mV. N10's widths come from the switch budget above and C3 to C6 from the held loops' gain. Neither was chosen for the fault.
+
+Hold-phase common mode
+----------------------
+
+In the hold phase D and G9 float on C3/C4 and C5/C6, so the tail, X1 and the outputs move until the currents balance with N8's and N9's gates moved only through these capacitive dividers. The shares that the capacitors hold are k1 = 2 C3 / (2 C3 + Cgg8) at D and k2 = 2 C5 / (2 C5 + Cgg9) at G9. The hand design (``hold_error`` in ``corners.py``) reads the held output common mode against VREF 47.5 ns into the hold phase, as the hold bench does, as the sum of four parts. The first is A3's phase-1 error, the current that A3's fast pairs and mirror push into the diode from their unequal drain voltages, divided by the source's gm and by the integrator's gain. The second is the charge of S2 and S3 with their half-width dummies, S2's part reaching the output through X1. The third is the held level, the sum of the P5 and P6 currents at VREF + swing/4 and VREF - swing/4 against twice their current at VREF, over the held second loop's conductance gm9 k2 + 2 gds5. The fourth is the input common mode. The tail follows the summing nodes as a follower with body effect, and X1 rises by Gx per volt of tail fall, counted as far as it gets in 47.5 ns along X1's time constant 2 C_X1 / (gm8 k1). The output then moves by Go per volt of X1, through N9's gds and N9's Cgd share of G9 over gm9 k2 + 2 gds5, times N6's follower gain on SG13G2, where N6's body is on VSS. Each part is divided by 1 + Go Gx beta, the positive feedback of the output common mode through Co onto the summing nodes, with beta = Co / (Ci + Co + Cin).
+
+.. list-table:: SKY130, hold-phase output common mode against VREF by the hand design
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt_low
+   * - A3 in phase 1 (mV)
+     - 0.00
+     - 0.02
+     - 0.01
+     - 0.03
+   * - S2 and S3 charge (mV)
+     - -0.01
+     - 0.00
+     - -0.01
+     - 0.00
+   * - held at the swing extremes (mV)
+     - -0.71
+     - -3.28
+     - -0.58
+     - -2.43
+   * - per 10 mV of input common mode (mV)
+     - -0.23
+     - -0.26
+     - -0.22
+     - -0.23
+   * - k1, k2
+     - 0.27, 0.54
+     - 0.27, 0.54
+     - 0.26, 0.53
+     - 0.27, 0.54
+   * - Gx (X1 per V of tail), Go (output per V of X1)
+     - 0.26, -0.088
+     - 0.30, -0.087
+     - 0.25, -0.089
+     - 0.26, -0.088
+   * - X1 time constant (ns)
+     - 40
+     - 46
+     - 35
+     - 40
+   * - worst of nine, at +10 mV and the negative level (mV)
+     - 0.95
+     - 3.52
+     - 0.80
+     - 2.63
+
+.. list-table:: SG13G2, hold-phase output common mode against VREF by the hand design
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt_low
+   * - A3 in phase 1 (mV)
+     - -0.59
+     - -0.39
+     - -0.49
+     - -0.38
+   * - S2 and S3 charge (mV)
+     - -0.04
+     - 0.00
+     - -0.07
+     - -0.01
+   * - held at the swing extremes (mV)
+     - -1.04
+     - -2.44
+     - -1.04
+     - -2.09
+   * - per 10 mV of input common mode (mV)
+     - -1.67
+     - -1.93
+     - -1.48
+     - -1.66
+   * - k1, k2
+     - 0.36, 0.52
+     - 0.37, 0.53
+     - 0.35, 0.51
+     - 0.36, 0.52
+   * - Gx (X1 per V of tail), Go (output per V of X1)
+     - 0.67, -0.241
+     - 0.70, -0.261
+     - 0.63, -0.229
+     - 0.67, -0.240
+   * - X1 time constant (ns)
+     - 29
+     - 34
+     - 24
+     - 29
+   * - worst of nine, at +10 mV and the negative level (mV)
+     - 3.34
+     - 4.76
+     - 3.09
+     - 4.15
+
+C3 to C6 were chosen for these shares. Larger capacitors would lower the input sensitivity further (``tests/test_sizing_hold.py`` checks that four times C3 to C6 at least halves it on SG13G2 at tt), but they load X1 and the outputs and cost the differential and first common-mode loops margin (see The schematic against the hand design).
+
+``tests/test_sizing_hold.py`` compares the hand design with the recorded hold bench (``tests/cases/hold/``, the output of ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on 2026-12-24) at the bench's worst reading and in the input sensitivity at tt. Each comparison asks for the same sign and a factor of at most 1.41 either way, so that a factor of 2 falls outside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, figure
+     - Hold bench
+     - Hand
+     - Hand / bench
+   * - SKY130, worst reading (ss_hot, +10 mV, negative level)
+     - -3.75 mV
+     - -3.52 mV
+     - 0.94, agrees
+   * - SKY130, per 10 mV of input common mode at tt
+     - -0.24 mV
+     - -0.23 mV
+     - 0.97, agrees
+   * - SG13G2, worst reading (tt_low, +10 mV, negative level)
+     - -2.45 mV
+     - -4.15 mV
+     - 1.69, listed miss
+   * - SG13G2, per 10 mV of input common mode at tt
+     - -0.93 mV
+     - -1.67 mV
+     - 1.79, listed miss
+
+The two SG13G2 comparisons are strict xfails and are listed in ``signoff/pending`` (``sizing:sg13g2:hold_model``). The parts do not all agree either. On SG13G2 at tt the bench reads the held extremes 0.3 to 0.5 mV above its zero level, where the hand design puts them 1.04 mV below. In the clocked hold bench the phase-1 output common mode at tt is -2.7 mV on SG13G2 (schematic, 2026-12-24), against -0.14 mV in the ac bench's operating point and -0.59 mV by the hand design, because the integrator also integrates over the hold phases, which the hand design leaves out. On SKY130 the totals agree, but the bench reads the held extremes only 0.7 to 1.0 mV below its zero level at ss_hot, where the hand design puts 3.28 mV, and the bench's zero level there (-2.57 mV at VREF input common mode) has no counterpart among the hand parts (0.02 mV).
 
 Supply current
 --------------
 
-At tt the hand design draws 1.07 mA on SKY130 and 1.14 mA on SG13G2: 80 uA in the first stage, 600 uA in the second, 128 and 200 uA in the four boosters, 90 uA in A3 (two 20 uA tails and the 50 uA diode of its 2 kOhm output) and 170 uA in the bias block, 17 branches of 10 uA with IBIAS's own.
+At tt the hand design draws 1.073 mA on SKY130 and 1.145 mA on SG13G2: 80 uA in the first stage, 600 uA in the second, 128 and 200 uA in the four boosters, 95 uA in A3 (two 20 uA tails, the 50 uA diode of its 2 kOhm output and the integrator's two 2.5 uA tails) and 170 uA in the bias block, 17 branches of 10 uA with IBIAS's own.
 
 Crossings
 ---------
 
-Both crossings were evaluated and these miss. They are listed in ``signoff/pending``.
+The hand design evaluates both crossings, and these rows miss there. They are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +486,153 @@ Both crossings were evaluated and these miss. They are listed in ``signoff/pendi
    * - Kit, crossing
      - Misses
    * - SKY130, ss -40 C at 1.62 V
-     - X1 ceiling by 15 mV, P1 saturation by 66 mV, A2's output ceiling by 84 mV and its input range by 98 mV, output low by 27 mV, swing 1.49 Vpp, S3 does not conduct (cm_error 32 mV from the dummy alone)
+     - X1 ceiling by 15 mV, P1 saturation by 66 mV, A2's output ceiling by 93 mV and its input range by 105 mV, output low by 27 mV, swing 1.49 Vpp, S3 does not conduct
    * - SG13G2, ss -40 C at 1.08 V
-     - X1 ceiling by 31 mV, P1 saturation by 107 mV, A2's output ceiling by 13 mV, the tail by 10 mV, output low by 22 mV, swing 0.91 Vpp
+     - X1 ceiling by 32 mV, P1 saturation by 107 mV, A2's output ceiling by 13 mV, the tail by 11 mV, output low by 23 mV, swing 0.91 Vpp
    * - SG13G2, ff 85 C at 1.08 V
-     - N1 saturation by 116 mV, N4 saturation by 127 mV and the input pair's limit by 19 mV, because X1 falls to 0.43 V
+     - N1 saturation by 115 mV, N4 saturation by 127 mV and the input pair's limit by 18 mV, because X1 falls to 0.43 V
+
+At the SKY130 ss -40 C crossing S3's dummy alone leaves -4.1 mV, and the held error comes to 6.1 mV, so cm_error no longer misses there. At the SG13G2 ff 85 C crossing the hand design's held error reaches 9.9 mV, with 5.8 mV per 10 mV of input common mode, because Go reaches -0.76 there, against -0.21 to -0.26 at the other corners.
+
+Simulated crossings
+~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs the ac, hold and kick benches on the schematic at four crossings of each kit, outside CI, with this command per kit (``JOBS`` sets the number after ``-j``)::
+
+    signoff sim signoff/crossings/scamp_KIT.toml ac hold kick --schematic --samples 0 \
+        --corner ss_cold,ff_hot,ff_cold_slow_rc,ss_hot_fast_rc -j 2
+
+ss_cold and ff_hot are the two crossings above. ff_cold_slow_rc is ff at -40 C and nominal supply with slow passives (resistors and capacitors high on SKY130, wcs on SG13G2), and ss_hot_fast_rc is ss at 85 C and minimum supply with fast passives (low, bcs). Each kit's output goes to ``build/crossings/KIT.txt``, and the command exits 1 while a row misses. The figures below are from ``make crossings`` on 2026-12-24 with ``JOBS=6`` on the committed design and benches, which took about a minute for both kits.
+
+.. list-table:: SKY130 crossings, make crossings
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain (ac)
+     - Phase-1 output CM (ac)
+     - cm_error (hold)
+     - cm_shift per 10 mV (hold)
+     - Kick growth
+     - Late ripple
+   * - ss_cold
+     - 129.4 dB
+     - +0.99 mV
+     - 0.67 mV
+     - -0.14 mV
+     - 9.4e-6
+     - 0.2 nV
+   * - ff_hot
+     - 144.7 dB
+     - -0.16 mV
+     - 4.06 mV
+     - -0.27 mV
+     - 1.1e-6
+     - 0.1 nV
+   * - ff_cold_slow_rc
+     - 146.2 dB
+     - -0.02 mV
+     - 0.41 mV
+     - -0.17 mV
+     - 1.4e-5
+     - 0.1 nV
+   * - ss_hot_fast_rc
+     - 141.9 dB
+     - +0.01 mV
+     - 4.22 mV
+     - -0.29 mV
+     - 1.8e-6
+     - 0.1 nV
+
+.. list-table:: SG13G2 crossings, make crossings
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain (ac)
+     - Phase-1 output CM (ac)
+     - cm_error (hold)
+     - cm_shift per 10 mV (hold)
+     - Kick growth
+     - Late ripple
+   * - ss_cold
+     - 94.0 dB
+     - +0.36 mV
+     - 0.78 mV
+     - -0.31 mV
+     - 3.7e-6
+     - 0.28 nV
+   * - ff_hot
+     - 86.2 dB
+     - -9.6 mV
+     - 18.8 mV, misses
+     - -3.45 mV
+     - 0.034
+     - 4.1 uV
+   * - ff_cold_slow_rc
+     - 124.2 dB
+     - -0.17 mV
+     - 1.57 mV
+     - -0.80 mV
+     - 1.1e-5
+     - 0.16 nV
+   * - ss_hot_fast_rc
+     - 107.4 dB
+     - +0.06 mV
+     - 2.71 mV
+     - -1.10 mV
+     - 4.5e-6
+     - 0.24 nV
+
+Every row is met on SKY130. On SG13G2 only the hold bench at ff 85 C misses. The kick there reads a growth of 0.034 and 0.004 mV late, both met. Before the hold-phase change it read a growth of 2.12 with 0.37 mV late, a droop of the held loops over the long hold rather than a ring. At ss_cold the SG13G2 run prints yield_side 0. That row belongs to tt only, and ``--corner`` evaluates it at a corner where it has no meaning.
+
+The SG13G2 ff 85 C crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff 85 C and 1.08 V, X1 = Vgs6 + Vgs8 falls to 0.42 V, which puts N1 and N4 out of saturation (115 and 127 mV short in the hand design). CS2 at 0.105 V puts N9 and its replica diode in triode at unequal drain voltages (0.105 and 0.086 V). A3's fast DDA then pushes more current into the diode than N9's share needs, the phase-1 output common mode falls to -9.6 mV, and the held loops pass 3.4 mV per 10 mV of input common mode. Raising Vgs8 far enough to lift X1 breaks the DC gain at ss_hot and ss_cold.
+
+Each attempt below was read by the ac bench (phase-1 output common mode) and the hold bench at this crossing, on the schematic on 2026-12-24, in a scratch copy whose benches still set the levels of the three-point tables (VCMI 0.569 V, VREF 0.635 V). The adopted design reads -9.6 and 18.8 mV with the committed levels.
+
+.. list-table:: Attempts at the SG13G2 ff 85 C crossing
+   :header-rows: 1
+
+   * - Design
+     - Phase-1 output CM
+     - cm_error (hold)
+     - Outcome
+   * - first version, half of the diode's source steered by the integrator and half a fixed P5 replica (X1 0.427 V, CS2 0.105 V)
+     - -53.3 mV
+     - 70.7 mV
+     - replaced by attempt 2
+   * - 1: N8 at gm/Id 14 instead of 26, for a higher Vgs8 (X1 0.576 V, CS2 0.228 V)
+     - -65.5 mV
+     - 71.4 mV
+     - rejected, DC gain 58.1 dB at ss_hot and 36.5 dB at ss_cold
+   * - 2: the integrator steers all of the source
+     - -10.1 mV
+     - 19.3 mV
+     - adopted, the locked corners' cm_error fell to 1.9 to 2.5 mV on SG13G2 (with 0.9 of the source steered, -17.7 and 27.2 mV)
+   * - 3: attempt 2 with a 10 uA sink from G9A on VBN3
+     - -5.3 mV
+     - 14.2 mV
+     - not adopted, the phase-1 error at the locked corners rose to +0.3 to +1.0 mV, because the source then runs above its loads' density
+   * - attempt 3 with a 20 uA sink
+     - -3.3 mV
+     - 11.1 mV
+     - not adopted, +0.8 to +2.0 mV at the locked corners
+   * - N8 at gm/Id 20, 0.9 of the source steered
+     - -26.5 mV
+     - 31.5 mV
+     - not adopted, DC gain 54.4 dB at ss_cold
+   * - A3's fast pairs at L = 1 um, 0.9 of the source steered
+     - -40.1 mV
+     - 54.1 mV
+     - not adopted
+
+The row stays listed in ``signoff/pending`` (``bench:crossings:sg13g2_ff_hot``) at 18.8 mV, the figure of the adopted design. The lowest reading of any attempt, 11.1 mV with the 20 uA sink, still misses and costs the locked corners up to 2 mV of phase-1 error.
 
 Comparisons with simulation
 ---------------------------
 
-Each kind of hand figure is compared once with ngspice, in ``tests/test_sizing_devices.py`` and ``tests/test_sizing_loop.py``, at tt. The figures are from the run of 2026-12-24 that goes with this note.
+Each kind of hand figure is compared once with ngspice, in ``tests/test_sizing_devices.py`` and ``tests/test_sizing_loop.py``, at tt. The figures are from the run of 2026-12-24 before the hold-phase change, with the three-point tables and that design's hand figures (82.5 degrees and 70.2 MHz on SKY130 in the macromodel rows, for example). These tests were not re-run for this note.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +683,7 @@ Five cases stay in as listed misses: three single fingers of 4 to 8 um against t
 The schematic against the hand design
 -------------------------------------
 
-The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and the small-signal and supply benches run on their netlists through signoff. The figures below come from ``signoff run signoff/scamp_sky130.toml`` and ``signoff run signoff/scamp_sg13g2.toml`` on 2026-12-24, which simulate every bench on the schematic at the four locked corners. Each run's deck and printed figures are in ``build/signoff/scamp_KIT/spec/BENCH/CORNER/``, and ``signoff sim signoff/scamp_KIT.toml BENCH --schematic`` repeats one bench. The hand figures are those of ``make sizing``.
+The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and the small-signal and supply benches run on their netlists through signoff. The figures below come from ``signoff run signoff/scamp_sky130.toml`` and ``signoff run signoff/scamp_sg13g2.toml`` on 2026-12-24, after the hold-phase common-mode change, which simulate every bench on the schematic at the four locked corners. Each run's deck and printed figures are in ``build/signoff/scamp_KIT/spec/BENCH/CORNER/``, and ``signoff sim signoff/scamp_KIT.toml BENCH --schematic`` repeats one bench. The hand figures are those of ``make sizing``. Only the rows' figures of these runs were read for this note. The cells marked "not read" hold figures that the runs printed but that were not taken over from them, and the previous design's figures in those cells no longer apply. The single-ended PSRR is left out for the same reason.
 
 .. list-table:: SKY130, tt / ss_hot / ff_cold / tt_low
    :header-rows: 1
@@ -404,47 +692,47 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - Schematic
      - Hand
    * - DC gain (ac)
-     - 145.9 / 141.3 / 149.0 / 143.1 dB
-     - 138.7 / 122.3 / 147.6 / 133.0 dB
+     - 145.9 / 140.7 / 149.0 / 142.3 dB
+     - 154.2 / 141.5 / 157.6 / 146.8 dB
    * - open-loop unity gain (ac)
-     - 156 / 124 / 193 / 150 MHz
-     - 150 / 133 / 175 / 150 MHz (gm1 / C1)
+     - not read
+     - 152 / 137 / 176 / 152 MHz (gm1 / C1)
    * - phase margin, gain of 2 (loopgain)
-     - 75.8 / 78.4 / 71.0 / 74.6 deg
-     - 82.5 / 82.1 / 82.0 / 81.7 deg
+     - 69.0 / 71.7 / 64.4 / 67.8 deg
+     - 76.3 / 75.8 / 75.9 / 75.5 deg
    * - crossover, gain of 2
-     - 73 / 57 / 93 / 71 MHz
-     - 70 / 62 / 81 / 70 MHz
+     - not read
+     - 69 / 62 / 80 / 69 MHz
    * - phase margin, -6 dB code
-     - 73.0 / 76.3 / 67.3 / 71.7 deg
-     - 81.8 / 81.3 / 81.2 / 80.8 deg
+     - 59.7 deg at ff_cold, the least, the other corners not read
+     - 74.1 / 73.5 / 73.7 / 73.2 deg
    * - crossover, -6 dB code
-     - 96 / 76 / 121 / 94 MHz
-     - 93 / 82 / 108 / 92 MHz
+     - not read
+     - 91 / 81 / 104 / 90 MHz
    * - first CM loop, probe at D (cmprobe)
-     - 68.7 / 69.9 / 64.2 / 66.6 deg
+     - 61.7 / 62.6 / 58.0 / 60.1 deg
      - none
    * - second CM loop, probe at G9 (cmprobe)
-     - 51.4 / 55.2 / 49.5 / 53.2 deg
+     - 66.8 / 65.3 / 64.6 / 65.1 deg
      - none
    * - second CM loop, VREF step (cmloop)
-     - 45.4 / 49.4 / 42.9 / 47.0 deg
+     - 55.3 / 51.4 / 54.8 / 52.0 deg
      - none
    * - X1 common mode, CS2 (ac)
-     - 1.257, 0.545 / 1.213, 0.513 / 1.321, 0.590 / 1.256, 0.546 V
-     - 1.270, 0.555 / 1.236, 0.528 / 1.325, 0.592 / 1.270, 0.555 V
+     - not read
+     - 1.270, 0.555 / 1.236, 0.527 / 1.325, 0.592 / 1.270, 0.555 V
    * - output CM against VREF, phase 1 (ac)
-     - -2.7 / -2.1 / -0.8 / -0.1 mV
-     - none
-   * - PSRR at 1 MHz, differential and single-ended (psrr)
-     - 102.6, 75.6 / 100.4, 71.4 / 104.6, 77.1 / 102.0, 71.4 dB
+     - not read
+     - see Hold-phase common mode
+   * - PSRR at 1 MHz, differential (psrr)
+     - 102.6 / 100.4 / 104.6 / 102.0 dB
      - none
    * - input noise at 1 MHz (noise)
-     - 23.9 / 25.4 / 22.5 / 23.9 nV/rtHz
+     - 23.9 / 25.5 / 22.6 / 24.0 nV/rtHz
      - none
    * - supply current at tt (supply)
+     - 1.003 mA
      - 1.073 mA
-     - 1.068 mA
 
 .. list-table:: SG13G2, tt / ss_hot / ff_cold / tt_low
    :header-rows: 1
@@ -453,65 +741,62 @@ The schematics of ``xschem/`` carry the sizes tables (Schematic of scamp), and t
      - Schematic
      - Hand
    * - DC gain (ac)
-     - 119.6 / 107.6 / 124.2 / 118.0 dB
-     - 112.4 / 103.9 / 119.7 / 110.2 dB
+     - 119.6 / 107.4 / 124.2 / 118.0 dB
+     - 117.5 / 113.0 / 121.3 / 117.2 dB
    * - open-loop unity gain (ac)
-     - 149 / 118 / 192 / 147 MHz
-     - 189 / 163 / 227 / 189 MHz (gm1 / C1)
+     - not read
+     - 192 / 165 / 228 / 192 MHz (gm1 / C1)
    * - phase margin, gain of 2 (loopgain)
-     - 78.9 / 82.2 / 74.2 / 78.9 deg
-     - 83.3 / 87.6 / 79.6 / 84.8 deg
+     - 75.6 / 79.0 / 70.7 / 75.5 deg
+     - 78.7 / 83.3 / 74.9 / 80.1 deg
    * - crossover, gain of 2
-     - 73 / 56 / 96 / 71 MHz
-     - 78 / 69 / 93 / 78 MHz
+     - not read
+     - 77 / 68 / 90 / 77 MHz
    * - phase margin, -6 dB code
-     - 76.9 / 81.0 / 71.1 / 76.9 deg
-     - 82.4 / 87.7 / 78.0 / 84.3 deg
+     - 66.7 deg at ff_cold, the least, the other corners not read
+     - 76.6 / 82.1 / 72.2 / 78.3 deg
    * - crossover, -6 dB code
-     - 94 / 74 / 124 / 93 MHz
-     - 103 / 92 / 122 / 104 MHz
+     - not read
+     - 101 / 90 / 117 / 102 MHz
    * - first CM loop, probe at D (cmprobe)
-     - 75.4 / 74.1 / 73.5 / 73.7 deg, read one turn down
+     - 70.1 / 68.9 / 68.8 / 68.8 deg
      - none
    * - second CM loop, probe at G9 (cmprobe)
-     - 84.5 / 86.9 / 80.0 / 84.9 deg
+     - 77.9 / 69.1 / 80.0 / 75.0 deg
      - none
    * - second CM loop, VREF step (cmloop)
-     - 66.0 / 67.1 / 63.2 / 66.3 deg
+     - 62.5 / 56.5 / 64.9 / 61.0 deg
      - none
    * - X1 common mode, CS2 (ac)
-     - 0.674, 0.229 / 0.693, 0.232 / 0.667, 0.232 / 0.671, 0.229 V
-     - 0.644, 0.213 / 0.660, 0.210 / 0.642, 0.221 / 0.644, 0.213 V
+     - not read
+     - 0.644, 0.213 / 0.659, 0.209 / 0.642, 0.221 / 0.644, 0.213 V
    * - output CM against VREF, phase 1 (ac)
-     - -4.2 / +7.2 / -7.7 / +1.0 mV
-     - none
-   * - PSRR at 1 MHz, differential and single-ended (psrr)
-     - 107.2, 65.2 / 104.4, 60.7 / 109.9, 69.9 / 106.8, 64.4 dB
+     - -0.14 mV at tt, the other corners not read
+     - see Hold-phase common mode
+   * - PSRR at 1 MHz, differential (psrr)
+     - 107.1 / 104.3 / 109.8 / 106.7 dB
      - none
    * - input noise at 1 MHz (noise)
-     - 11.5 / 13.8 / 9.1 / 11.5 nV/rtHz
+     - 11.4 / 13.7 / 9.1 / 11.5 nV/rtHz
      - none
    * - supply current at tt (supply)
-     - 1.311 mA
-     - 1.140 mA
+     - 1.238 mA
+     - 1.145 mA
 
-Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 67 degrees. These runs carry the booster output capacitors, which moved the gain-of-2 margins by at most 0.2 degrees and the -6 dB code's by up to 1.7 degrees, and lowered the ac bench's unity gain by 3 to 8 %.
+Every binding row that these benches carry is met on the schematic at every locked corner: DC gain, phase margin and supply current, and our own rows of both common-mode margins at 45 degrees. They stay open in ``signoff/pending`` until the layout exists. The -6 dB code, which the PGA needs, keeps at least 59.7 degrees on SKY130 and 66.7 degrees on SG13G2, both at ff_cold. C3 and C4 on X1 and C5 and C6 on the outputs lowered the least gain-of-2 margin from 71.0 to 64.4 degrees on SKY130 and from 74.2 to 70.7 degrees on SG13G2, both at ff_cold, and the first common-mode loop's from 64.2 to 58.0 and from 73.5 to 68.8 degrees. The second loop's least margin rose from 49.5 to 64.6 degrees on SKY130 and fell from 80.0 to 69.1 degrees on SG13G2, where ss_hot is now the least.
 
-These differences exceed 20 % and have a reason.
+The DC gain in dB agrees within 6 %, but above 100 dB that is still up to 8.6 dB, a factor of 2.7 in gain (SKY130, ff_cold). Both figures depend on the output conductances of boosted cascodes. The row holds with more than 37 dB to spare either way. With three drain voltages in the tables the two agreed only within 16 %.
 
-- The DC gain in dB agrees within 16 %, but above 100 dB that is a factor of 10 or more in gain. Both figures depend on the output conductances of boosted cascodes, which the tables give at three drain voltages only. The row holds with more than 37 dB to spare either way.
-- The open-loop unity gain of SG13G2 at ss_hot reads 28 % below gm1 / C1. The second pole lies close above it there, and the ac bench reads the 0 dB point of the whole two-pole response, while the hand figure ignores the second pole. The crossover of the gain-of-2 loop, which the hand design computes with both poles, is 19 % low at that corner.
+The phase margins read 3 to 12 degrees below the hand figures, most at SKY130 ff_cold. The hand loop holds two nodes, while the schematic adds the boosters' doublets, A3's load on the outputs and the nulling device's own capacitance. The supply bench now takes X1 from ``.ic`` as well. Before, it read the start-up over its two cycles (1.073 mA on SKY130 and 1.311 mA on SG13G2, against 0.998 and 1.232 mA in an operating point). It now reads 1.003 mA on SKY130, 7 % under the hand figure, and 1.238 mA on SG13G2, 8 % over it, where the bias branches carry more than 10 uA, as the long reference devices leave them.
 
-The phase margins read 4 to 15 degrees below the hand figures, most at ff_cold. The hand loop holds two nodes, while the schematic adds the boosters' doublets, A3's and the CM loops' load on the outputs, and the nulling device's own capacitance. The supply current of SG13G2 is 15 % above the hand figure, because its bias branches carry 5 to 15 % more than 10 uA (N9 668 uA at tt against 600 uA), as the long reference devices leave them.
+The common-mode margins come from a Tian probe that the cmprobe bench inserts at S2's (S3's) held node in a copy of the netlist, in the gain-of-2 hold network of the cmloop bench. Before the hold-phase change the SG13G2 first loop's phase, followed from DC, rose through +180 degrees before the crossover, because with D held fixed the rest of the circuit was unstable in this network, and its margin was read one turn down. The recorded cmprobe runs after the change (``tests/cases/cmprobe/``, the output of ``signoff sim signoff/scamp_KIT.toml cmprobe --schematic``) print ``cm1_turns = 0`` at every locked corner on both kits. The plan's step methods, the peak decay after an IBIAS step and the overshoot after a VREF step, are printed as stretch rows beside the probes. The first loop rings too little for the peak decay on either kit (at most one peak above 0.2 % of the excursion), and the VREF step reads the second loop 10 to 14 degrees low on SKY130 and 13 to 15 degrees low on SG13G2. These are listed misses in the probe tests, and the rows read the probes.
 
-The common-mode margins come from a Tian probe that the cmprobe bench inserts at S2's (S3's) held node in a copy of the netlist, in the gain-of-2 hold network of the cmloop bench. On SG13G2 the first loop's phase, followed from DC, rises through +180 degrees before the crossover. With D held fixed, the rest of the circuit is unstable in this network, which adds a pair of right-half-plane poles to T. A scratch transient at tt with D held by a source at its operating level showed it, with X1's common mode drifting from 0.674 to 0.603 V in 100 us. The closed loop is stable, as every transient of the cmloop bench shows, and the margin is read one turn down at the crossover (the bench prints ``cm1_turns = 1``). A scratch run of the probe with the inputs held at VCMI instead of the hold network read 75.5 degrees at 23.1 MHz with no turn. Neither scratch run is kept as a bench. The plan's step methods, the peak decay after an IBIAS step and the overshoot after a VREF step, are printed as stretch rows beside the probes. The first loop rings too little for the peak decay on either kit (at most one peak above 0.2 % of the excursion), and the VREF step reads the second loop 6 degrees low on SKY130 and 18 degrees low on SG13G2. These are listed misses in the probe tests, and the rows read the probes.
-
-The ac bench also reads the output common mode in phase 1, with both loops running. On SG13G2 it spreads over 15 mV across the corners, around a trimmed centre (Schematic of scamp), before any charge from S3 adds to it in hold. The hold bench decides the cm_error row.
+The ac bench also reads the output common mode in phase 1, with both loops running. With A3's trimmed source it spread over nearly 15 mV across the corners on SG13G2 (-7.7 to +7.2 mV). With the integrator it reads -0.14 mV at tt on SG13G2. The hold bench decides the cm_error row.
 
 Switched-capacitor benches on the schematic
 -------------------------------------------
 
-The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or step the gain-of-2 stage with ideal bench switches around the schematic netlist. The figures below come from the same two ``signoff run`` commands on 2026-12-24, which run the hold bench with 40 mismatch samples at tt as well, and from ``signoff sim signoff/scamp_KIT.toml BENCH --schematic`` before them, which gave the same figures. The hold readings are named by input common mode (low, mid and high for VREF - 10 mV, VREF and VREF + 10 mV) and by the sign of the held output.
+The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or step the gain-of-2 stage with ideal bench switches around the schematic netlist. They take D, G9, X1 and A3's integrator output H from ``.ic`` values of an operating point in the sampling phase. The figures below come from the same two ``signoff run`` commands on 2026-12-24, which run the hold bench with 40 mismatch samples at tt as well. ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on the same day gave the same hold figures. The hold readings are named by input common mode (low, mid and high for VREF - 10 mV, VREF and VREF + 10 mV) and by the sign of the held output.
 
 .. list-table:: tt / ss_hot / ff_cold / tt_low
    :header-rows: 1
@@ -520,57 +805,57 @@ The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or ste
      - SKY130
      - SG13G2
    * - settle_ns (step), at most 40
-     - 12.5 / 17.6 / 13.8 / 12.4
-     - 17.6 / 17.6 / 15.5 / 18.0
+     - 16.8 / 20.4 / 14.4 / 17.4
+     - 18.3 / 16.8 / 15.7 / 18.9
    * - vpp_diff (swing), at least 1.6 and 1.0
-     - 2.469 / 1.921 / 2.505 / 1.921 V
-     - 2.001 / 1.450 / 2.044 / 1.490 V
+     - 2.178 / 1.921 / 2.045 / 1.938 V
+     - 1.847 / 1.516 / 1.929 / 1.588 V
    * - cm_error_mv (hold), at most 10
-     - 4.8 (high, zero) / 12.5 (high, neg) / 4.6 (low, neg) / 8.6 (high, neg)
-     - 15.4 (high, zero) / 13.5 (low, zero) / 23.3 (high, zero) / 8.7 (high, neg)
+     - 0.97 (high, zero) / 3.75 (high, neg) / 0.43 (high, zero) / 2.92 (high, neg)
+     - 1.88 (high, zero) / 2.28 (high, neg) / 1.89 (high, neg) / 2.45 (high, neg)
    * - cm_shift_mv per 10 mV of input common mode (hold)
-     - -2.0 / -1.4 / -2.5 / -1.7
-     - -7.7 / -6.0 / -9.9 / -7.2
+     - -0.24 / -0.18 / -0.27 / -0.21
+     - -0.93 / -0.83 / -1.07 / -0.90
    * - cm_yield, 40 samples at tt, at least 0.95
-     - 0.975
-     - 0.075
+     - 1.0
+     - 1.0
    * - sfdr_db (fft), stretch, at least 70
-     - 93.6 / 89.0 / 91.6 / 90.3
-     - 93.0 / 90.9 / 93.7 / 91.6
+     - 91.9 / 91.2 / 89.8 / 90.8
+     - 91.7 / 93.3 / 90.0 / 93.6
 
-Both kits meet settling, swing and SFDR at every locked corner. SG13G2's hold-phase common mode misses at three corners, because the held loops pass 0.6 to 1.0 of the input common mode's offset from VREF to the output, and the yield misses with it (3 of 40 samples). These are the cases R23, R24, R28 and R30 of the design review of the built schematic. SKY130's hold misses at ss_hot, where both swing extremes read 8 mV below zero output (R15), and its yield of 0.975 is met with one sample to spare. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
+Both kits meet every row of these benches at every locked corner. All 40 samples hold within 10 mV on both kits, at most 3.97 mV on SKY130 and 4.78 mV on SG13G2, with means of 1.65 and 1.83 mV. Before the hold-phase change the hold bench read 12.5 mV at worst on SKY130 (ss_hot) and 23.3 mV on SG13G2 (ff_cold), the output moved by 2.0 and 7.7 mV per 10 mV of input common mode at tt, and 39 and 3 of 40 samples held within 10 mV (Design review of the plan, R23, R24, R28 and R30). On SKY130 the held extremes still read 0.7 to 1.1 mV below zero level at ss_hot and tt_low (R15). The step settles in at most 20.4 ns (SKY130, ss_hot) and 18.9 ns (SG13G2, tt_low), against 17.6 and 18.0 ns before the change, and the swing is at least 1.92 and 1.52 Vpp. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
 
-The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. ff_cold on SKY130 and ss_hot on SG13G2 read worse at VREF - 10 mV. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
+The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. In this run VREF + 10 mV reads worse at every locked corner on both kits. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
 
-Compared with the hand design at the same corner, the settling reads 0.89 to 1.14 times the hand figure on SKY130 (12.4 to 17.6 ns against 12.2 to 15.4 ns) and 1.07 to 1.46 times on SG13G2 (15.5 to 18.0 ns against 10.6 to 16.4 ns). The hand figure leaves out the boosters' doublets and the CM loops' load on the outputs. The swing reads 1.1 to 1.7 times the hand figure, which counts the output from VREF to the first device leaving saturation by its Vdsat, while the bench reads where the gain error reaches 0.1 %.
+Compared with the hand design at the same corner, the settling reads 1.39 to 1.65 times the hand figure on SKY130 (14.4 to 20.4 ns against 10.4 to 12.4 ns) and 1.06 to 1.64 times on SG13G2 (15.7 to 18.9 ns against 9.6 to 15.9 ns). The hand figure leaves out the boosters' doublets, which now lie under the window at every corner (see Compensation and settling), and A3's load on the outputs. The swing reads 1.1 to 1.6 times the hand figure, which counts the output from VREF to the first device leaving saturation by its Vdsat, while the bench reads where the gain error reaches 0.1 %.
 
 Widened dummy
 ~~~~~~~~~~~~~
 
-The planted fault ``tests/faults/dummy_width.patch`` makes N11 of S2 and S3 as wide as N10 in the sizes generator, and its build regenerates the sizes tables, the schematics and the netlists. Run through the hold bench at every locked corner (``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` in a patched copy, 2026-12-24), it gives these figures, against those of the design above.
+The planted fault ``tests/faults/dummy_width.patch`` makes N11 of S2 and S3 as wide as N10 in the sizes generator, and its build regenerates the sizes tables, the schematics and the netlists. Run through the hold bench at every locked corner (``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` in a patched copy, 2026-12-24, after the hold-phase change), it gives these figures, against those of the design above.
 
 .. list-table:: cm_error_mv, tt / ss_hot / ff_cold / tt_low
    :header-rows: 1
 
    * - Kit
      - With the fault
-     - Margin over 10 mV, least
+     - Largest reading against 10 mV
      - Without the fault
    * - SKY130
-     - 38.8 / 33.6 / 41.4 / 32.7
-     - 22.7 mV at tt_low
-     - 4.8 / 12.5 / 4.6 / 8.6
+     - 6.69 / 7.78 / 6.98 / 7.43
+     - 2.2 mV short at ss_hot
+     - 0.97 / 3.75 / 0.43 / 2.92
    * - SG13G2
-     - 36.7 / 14.7 / 49.1 / 26.4
-     - 4.7 mV at ss_hot
-     - 15.4 / 13.5 / 23.3 / 8.7
+     - 5.60 / 5.22 / 6.65 / 5.84
+     - 3.4 mV short at ff_cold
+     - 1.88 / 2.28 / 1.89 / 2.45
 
-The hand design predicted 34.8 mV (SKY130, tt_low) and 45.0 mV (SG13G2, ss_hot) for the least. SKY130 agrees within 7 %. At SG13G2 ss_hot the fault moves every reading down by about 14.6 mV, a third of the hand figure, and the design without it already reads up to +13.5 mV there, so the worst magnitude goes only from 13.5 to 14.7 mV. The fault fails cm_error at every corner, but the row already fails without it on both kits, so signoff cannot count it as caught. The ``dummy_width`` entry of both configurations runs it on every ``signoff run`` and is listed in ``signoff/pending`` until the row passes without it. Nothing in the design was changed for the fault. The figures are those of a second run in a patched copy on 2026-12-24, after the booster output capacitors were added, and moved by at most 0.1 mV from the first.
+The fault no longer fails cm_error at any corner. C5 and C6 at 400 fF spread the full-width dummy's extra charge over eight times the capacitance of the earlier 50 fF, so signoff cannot catch it with this row. The hand design gives 5.9 mV (SKY130) and 9.2 mV (SG13G2) at its least corner, ff_cold on both, where the bench reads 6.98 and 6.65 mV. The fault stays a listed miss in ``signoff/pending`` (Design review of the plan, R7), and signoff skips the ``dummy_width`` entry while the cm_error row waits for the layout. Nothing in the design was changed for the fault.
 
 Run times
 ~~~~~~~~~
 
-Each run was timed alone on one pinned core, at tt and ss_hot, by ``signoff sim signoff/scamp_KIT.toml BENCH --schematic --corner CORNER --samples 0`` on 2026-12-24. The times include signoff's own start of about 1 s. The mismatch sample of the hold bench is the difference between a run with two samples and one without, halved. The ceilings are the plan's, set for the extracted netlists.
+Each run was timed alone on one pinned core, at tt and ss_hot, by ``signoff sim signoff/scamp_KIT.toml BENCH --schematic --corner CORNER --samples 0`` on 2026-12-24. The times include signoff's own start of about 1 s. The mismatch sample of the hold bench is the difference between a run with two samples and one without, halved. The ceilings are the plan's, set for the extracted netlists. These times were taken on the design before the hold-phase change and were not repeated for this note. ``signoff/pending`` (``budget:bench:hold_sg13g2``) holds a later timing of the SG13G2 benches on the changed design, lower than this table's (hold 11.6 s at tt and 5.3 s per mismatch sample, swing 14.5 s, kick 22.2 s, loops 4.5 s), and the two have not been reconciled.
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +893,7 @@ Each run was timed alone on one pinned core, at tt and ss_hot, by ``signoff sim 
      - 8.1
      - 5
 
-The SG13G2 hold and loops benches are already over their ceilings on the schematic, and the SG13G2 swing and kick are near their own, so all four must be shortened before they run on the extracted netlist. This is listed in ``signoff/pending``. The swing and fft benches take a 0.2 ns time step. Against 0.1 ns it moved the swing by at most 0.8 % (SKY130 tt) and the SFDR by 0.2 to 2.4 dB, and neither changed a verdict. The hold bench gave the same nine readings to the printed digit with either step at SG13G2 tt and was no faster, so it keeps 0.1 ns. The first reading of each hold transient, which follows the start, differs by 0.3 mV from the same level read a cycle later (SG13G2 tt, a scratch run with one more cycle), and later readings by 0.02 mV.
+By this table the SG13G2 hold and loops benches were already over their ceilings on the schematic, and the SG13G2 swing and kick near their own, so all four must be shortened before they run on the extracted netlist. This is listed in ``signoff/pending``. The swing and fft benches take a 0.2 ns time step. Against 0.1 ns it moved the swing by at most 0.8 % (SKY130 tt) and the SFDR by 0.2 to 2.4 dB, and neither changed a verdict. The hold bench gave the same nine readings to the printed digit with either step at SG13G2 tt and was no faster, so it keeps 0.1 ns. The first reading of each hold transient, which follows the start, differs by 0.3 mV from the same level read a cycle later (SG13G2 tt, a scratch run with one more cycle), and later readings by 0.02 mV.
 
 Commands
 --------
@@ -624,5 +909,7 @@ Commands
      - regenerates the gm/Id tables by ngspice, then the sizes tables and the schematics
    * - ``make schematics``
      - regenerates the schematics from the sizes tables
+   * - ``make crossings``
+     - runs the ac, hold and kick benches on the schematic at the four crossings of both kits, outside CI, into ``build/crossings/KIT.txt`` (``JOBS`` sets the parallel runs, 2 by default), and exits 1 while a row misses
    * - ``python -m sagprim.blocks.scamp.sizing --kit sky130``
      - one kit

@@ -1,10 +1,9 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from cases.scripts import true_margin
+from cases.scripts import printed_figures, true_margin
 from sagprim.analysis.loop import LoopError, booster_loop
 from sagprim.blocks.scamp import corners
 
@@ -66,13 +65,7 @@ def test_a_loop_below_one_at_its_start_fails():
 # AGAINST THE PROBES
 def probe_figures(kit):
     """Figures per corner from the recorded output of the loops bench."""
-    found = {}
-    for line in (CASES / f"probe_{kit}.txt").read_text().splitlines():
-        match = re.match(r"loops (\w+): (.*)", line)
-        if match:
-            found[match.group(1)] = {name: float(value) for name, value in
-                                     (item.split("=") for item in match.group(2).split(", "))}
-    return found
+    return printed_figures(CASES / f"probe_{kit}.txt", "loops")
 
 
 def test_the_records_hold_every_locked_corner():

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.scripts import printed_figures
 from sagprim.blocks.scamp import corners
 from sagprim.blocks.scamp.design import design_of
 from sagprim.sizing import gmid
@@ -28,13 +29,7 @@ def miss(reason):
 # RECORDS
 def bench_figures(kit):
     """Figures per corner from the recorded output of the hold bench."""
-    found = {}
-    for line in (CASES / f"bench_{kit}.txt").read_text().splitlines():
-        match = re.match(r"hold (\w+): (.*)", line)
-        if match:
-            found[match.group(1)] = {name: float(value) for name, value in
-                                     (item.split("=") for item in match.group(2).split(", "))}
-    return found
+    return printed_figures(CASES / f"bench_{kit}.txt", "hold")
 
 
 def worst_reading(figures):

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -58,3 +59,15 @@ def changed(source, folder, old, new):
     path = folder / "changed.spice"
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+# RECORDED RUNS
+def printed_figures(path, bench):
+    """Figures per corner from a recorded signoff sim output, its lines 'BENCH CORNER: name=value, ...'."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"{bench} (\w+): (.*)", line)
+        if match:
+            found[match.group(1)] = {name: float(value) for name, value in
+                                     (item.split("=") for item in match.group(2).split(", "))}
+    return found

@@ -13,7 +13,7 @@ make        # every layout and netlist of both kits, from source, into build/
 make test   # pytest, make check-layout, make sizing, then signoff run on every configuration in signoff/
 ```
 
-`make check-layout` alone runs the layout checks of our own on the built layouts. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone.
+`make check-layout` alone runs the layout checks of our own on the built layouts. `make crossings` runs the amplifier's shortest benches (ac, hold, kick) on the schematic at the crossings of `signoff/crossings/`, outside CI, and writes `build/crossings/KIT.txt`; it exits 1 while a crossing misses a row. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone.
 
 `.ci/run` installs the project with its test dependencies (`pip install ".[test]"`) and then calls these two.
 
@@ -63,7 +63,7 @@ The library, the sizing code and the benches' post scripts import klayout and nu
 | `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
 | `benches/KIT` | ngspice decks of the amplifier's benches |
 | `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `loops.py`, `kick.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
-| `signoff` | configurations, locked limits, `pending`; `crossings/` adds the two crossings to each kit's configuration, for `signoff sim` outside CI |
+| `signoff` | configurations, locked limits, `pending`; `crossings/` adds the crossings to each kit's configuration, for `make crossings` outside CI |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 
