@@ -5,7 +5,6 @@ import pytest
 
 from cases.scripts import printed_figures
 from sagprim.blocks.scamp import corners
-from sagprim.blocks.scamp.design import design_of
 from sagprim.sizing import gmid
 
 CASES = Path(__file__).resolve().parent / "cases" / "hold"
@@ -116,12 +115,9 @@ def test_larger_hold_capacitors_lower_the_sensitivity():
 
 
 def test_drain_current_runs_straight_past_the_table():
-    design = design_of("sg13g2")
     table = gmid.table("sg13g2", "sg13_lv_pmos", "tt")
-    part = corners.Corner("sg13g2", "tt")
-    corners.size(design)
-    load = design.devices["P5"]
-    vgs = part.op(load, 0.3)["vgs"]
+    load = corners.build("sg13g2").devices["P5"]
+    vgs = corners.Corner("sg13g2", "tt").op(load, 0.3)["vgs"]
     grid = table.vds_grid
     end = corners.drain_current(table, load, vgs, grid[-1])
     before = corners.drain_current(table, load, vgs, grid[-2])

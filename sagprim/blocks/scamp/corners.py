@@ -399,11 +399,9 @@ def hold_error(design, corner, ops, charge_result, swing, x1_common_cap):
     # 3: P5 and P6 at the held levels; the output with more headroom gains less than the other loses
     quarter = swing / 4
     base = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref)
-    lost = {level: 0.0 for level in LEVELS}
-    for level in ("neg", "pos"):
-        lost[level] = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref - quarter) \
-            + drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref + quarter) - 2 * base
-    levels = {level: value / output_conductance for level, value in lost.items()}
+    extremes = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref - quarter) \
+        + drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref + quarter) - 2 * base
+    levels = {"neg": extremes / output_conductance, "zero": 0.0, "pos": extremes / output_conductance}
 
     # 4: the input common mode, through the summing nodes and the held first loop
     per_volt = second * first * gamma
@@ -415,8 +413,7 @@ def hold_error(design, corner, ops, charge_result, swing, x1_common_cap):
     readings, faulted = nine(switch), nine(fault)
     worst = max(readings, key=lambda key: abs(readings[key]))
     return dict(phase1_v=phase1 / feedback, switch_v=switch / feedback, load_v=levels["pos"] / feedback,
-                fault_error_v=max(abs(value) for value in faulted.values()),
-                input_v_per_v=per_volt / feedback, feedback=feedback, k1=k1, k2=k2, x1_tau_s=x1_tau,
+                fault_error_v=max(abs(value) for value in faulted.values()), k1=k1, k2=k2, x1_tau_s=x1_tau,
                 x1_per_tail=first, output_per_x1=second, readings=readings, worst=worst,
                 error_v=abs(readings[worst]), shift_per_10mv=per_volt / feedback * 10e-3)
 

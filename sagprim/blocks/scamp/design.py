@@ -263,7 +263,8 @@ def bias_design(design):
     diode_current = a3_diode_current(design)
     parts.append(replica(design, "A3_diode", "N9", diode_current, "A3 output diode, N9 replica"))
     parts.append(replica(design, "A3_level", "N6", diode_current / 2, "A3 diode's drain at CS2, N6 replicas", count=2))
-    parts += integrator_devices(design, ptable, parts[0], diode_current)
+    reference = next(part for part in parts if part.name == "B_REF")
+    parts += integrator_devices(ptable, reference, diode_current)
     design.bias = {part.name: part for part in parts}
     return design
 
@@ -278,7 +279,7 @@ INTEGRATOR_GM_ID = 12  # /V, steered source and loads at one current density
 INTEGRATOR_INPUT = (8.0, 2.0)  # um, W and L of each input device, sized for matching
 
 
-def integrator_devices(design, ptable, reference, steered):
+def integrator_devices(ptable, reference, steered):
     """Tails, pairs and mirror of the integrating DDA, and the diode's source it sets."""
     point = ptable.at_gm_id(INTEGRATOR_LENGTH, ptable.vds_grid[-1] / 2, 0.0, INTEGRATOR_GM_ID)
     source = steered / point["id"]

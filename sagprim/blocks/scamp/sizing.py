@@ -8,7 +8,7 @@ from sagprim.kits import KitError
 from sagprim.sizing import gmid
 from sagprim.sizing.gmid import TableError
 
-from .corners import build, evaluate
+from .corners import HOLD_READ, build, evaluate
 from .design import CLOCK_EDGE, FEEDBACK, PHASE, SizingError
 from .sizes import write_sizes
 
@@ -167,7 +167,7 @@ def print_report(kit, design, results, out=None):
     say(f"A3 output time constant {results['tt']['charge']['a3_time_constant_s'] * 1e12:.0f} ps at tt, "
         f"against a {CLOCK_EDGE * 1e12:.0f} ps clock edge")
     say()
-    say("hold-phase output common mode against VREF, mV, read 47.5 ns into the hold phase")
+    say(f"hold-phase output common mode against VREF, mV, read {HOLD_READ * 1e9:g} ns into the hold phase")
     row("A3 in phase 1", lambda r: r["hold"]["phase1_v"] * 1e3)
     row("S2 and S3 charge", lambda r: r["hold"]["switch_v"] * 1e3)
     row("held at the swing extremes", lambda r: r["hold"]["load_v"] * 1e3)
