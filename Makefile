@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SOURCES := $(shell find sagprim -name '*.py')
 LAYOUTS := $(foreach k,$(KITS),build/$(k)/gds/.built)
 NETLISTS := $(foreach k,$(KITS),$(foreach c,$(SCHEMATICS),build/$(k)/netlist/$(c).spice))
+STANDINS := $(foreach k,$(KITS),build/$(k)/netlist/scamp_split.spice)
 
 # xschem wants a writable ~/.xschem; keep it inside build/
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
@@ -17,13 +18,15 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists schematics test pytest check-layout sizing sizing-tables signoff crossings clean
+.PHONY: all layouts netlists standins schematics test pytest check-layout sizing sizing-tables signoff crossings \
+	standin-times clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists
+all: layouts netlists standins
 
 layouts: $(LAYOUTS)
 netlists: $(NETLISTS)
+standins: $(STANDINS)
 
 # LAYOUTS
 # one generator run per kit draws every cell
@@ -42,6 +45,11 @@ build/$(1)/netlist/%.spice: xschem/$(1)/%.sch xschem/$(1)/%.sym $(wildcard xsche
 	@test -s $$@ || { cat $$@.log; echo "xschem wrote no $$@"; exit 1; }
 endef
 $(foreach k,$(KITS),$(eval $(call netlist_rule,$(k))))
+
+# FINGER-SPLIT STAND-IN
+# the amplifier with one transistor per finger, as signoff extracts it, to cost the benches before the layout
+build/%/netlist/scamp_split.spice: build/%/netlist/scamp.spice $(SOURCES)
+	$(PYTHON) -m sagprim.blocks.scamp.standin --kit $* $< $@
 
 # LAYOUT CHECKS
 # every check runs, so that one failure does not hide another
@@ -82,6 +90,17 @@ crossings: netlists
 			--corner $(CROSSING_CORNERS) -j $(or $(JOBS),2) > build/crossings/$$kit.txt 2>&1 || status=1; \
 		cat build/crossings/$$kit.txt; \
 	done; exit $$status
+
+# STAND-IN TIMES
+# every bench at tt on the schematic, the stand-in and the stand-in with KLU, one run at a time on one core per
+# kit (CORES); tables in build/standin/KIT.txt, outside CI
+CORES ?= 2 3
+standin-times: netlists standins
+	@mkdir -p build/standin
+	@set -- $(CORES); status=0; for kit in $(KITS); do \
+		$(PYTHON) -m sagprim.blocks.scamp.standin_times --kit $$kit --core $$1 > build/standin/$$kit.txt & \
+		shift; done; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat build/standin/*.txt; exit $$status
 
 # TESTS
 test: pytest check-layout sizing signoff

@@ -28,7 +28,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - Vgs8 peaks at -40 C, not at ss_hot. Sized at ss_hot, N8 gives 0.54 V at ff_cold and the SKY130 swing falls to about 1.50 Vpp. At the ss -40 C crossing X1cm reaches 1.43 to 1.45 V against a 1.40 V ceiling.
      - serious
      - The sizing code covers every locked corner and the crossings. N8 is long and sized cold. VREF sits at the middle of the shared output range. A crossing that still misses is kept as a row and listed.
-     - sizing at every locked corner and both crossings, run in CI (``make sizing``, ``tests/test_sizing.py``). N8 is 110/2 um on SKY130, Vgs8 is highest at ff_cold and the hand swing is 1.646 Vpp at its worst locked corner. Both kits miss at the ss -40 C crossing (X1 ceiling by 14 and 30 mV), and SG13G2 also at ff 85 C, each listed in the pending list. The crossing runs of the benches are not written yet.
+     - sizing at every locked corner and both crossings, run in CI (``make sizing``, ``tests/test_sizing.py``). After the resize to layout fingers (2026-12-25) N8 is 93/2 um on SKY130, Vgs8 is highest at ff_cold and the hand swing is 1.648 Vpp at its worst locked corner. Both kits miss headroom rows at the ss -40 C crossing, and SG13G2 also at ff 85 C, each listed in the pending list. ``make crossings`` runs the benches there (Hand sizing of scamp, Simulated crossings).
    * - R4
      - An nfet_01v8 zero-nulling device with its gate at VDD measures 0.16 to 8 GOhm at X1 = 1.2 to 1.45 V on SKY130, so C1 is open and the phase margin fails. NMOS reset switches fail the same way.
      - serious
@@ -165,6 +165,26 @@ The last column names the test or run that covers each finding. Most of them bel
      - serious
      - Hold capacitors large against the gates they drive, and a phase-1 loop whose error is small from A3's gain at every corner.
      - C3 and C4 are 200 fF and C5 and C6 400 fF on both kits, which puts 0.27 to 0.37 of D and about 0.5 of G9 on them by the hand design, and A3 has its integrator (R24). The hold bench, in CI at every locked corner with 40 mismatch samples, meets cm_error and cm_yield on the schematic on both kits. The differential loop's margin fell to 64.4 degrees on SKY130 and 70.7 on SG13G2 at ff_cold (71.0 and 74.2 before), and the widened-dummy fault lost its margin (R7).
+   * - R31
+     - signoff extracts one transistor per finger. In 2 um fingers the amplifier was 1,623 transistors on SKY130 and 2,194 on SG13G2, and the split netlist ran the step bench 16 and 27 times slower than the schematic.
+     - serious
+     - Fingers of at most 8 um in saturation, gm/Id tables at those widths, and short forms of the benches costed on a finger-split stand-in before the layout.
+     - ``tests/test_sizing_fingers.py`` and ``tests/test_standin.py``, in CI. The stand-in holds 581 transistors on SKY130 and 748 on SG13G2. ``make standin-times``, outside CI, timed every bench on it (Hand sizing of scamp, Finger-split stand-in and the extracted budget), and the hold, swing, FFT, step and supply benches run in CI with 0.5 ns steps.
+   * - R32
+     - SG13G2's N1 and N2 in 13 fingers each cannot share one centroid in ABBA or ABBA/BAAB rows.
+     - serious
+     - An even finger count at one width for every device that the centroid check covers and every matched mirror or pair.
+     - ``tests/test_sizing_fingers.py``, in CI: every matched device of both kits has an even count, N3 and P3 share a finger with their bias diodes at whole ratios, and an odd count is refused. N1 and N2 are 4 fingers each on both kits.
+   * - R33
+     - The kit's KLayout LVS, which the specification names, never runs on SG13G2.
+     - serious
+     - A make target of ours runs the kit's deck on every SG13G2 cell in CI, with a planted case.
+     - Not built yet (the issue on KLayout LVS). ``signoff/pending`` holds ``unbuilt:lvs:sg13g2_klayout``.
+   * - R34
+     - With R extracted, a cut by net name misses the devices on the other pieces of D, G9 and the booster outputs.
+     - minor
+     - The probes gather the devices on every piece of a net and move each finger's terminal.
+     - Not built yet (the extracted benches of build step 5). ``signoff/pending`` holds ``unbuilt:bench:cmprobe_rc``.
 
 The review also checked that xschem's commented-out top ``.subckt`` line is no fault. signoff restores it, and ``sagprim.netlist`` does the same when our tests read a schematic netlist (``tests/test_netlist.py``).
 

@@ -483,24 +483,24 @@ def miss(reason):
 COMPARISONS = [
     pytest.param("sky130", "cm1", "tt", marks=miss(
         "SKY130 first loop at tt: the step method prints no figure (1 ringing peak above 0.2 %), "
-        "the probe at D gives 61.7 deg")),
+        "the probe at D gives 63.1 deg")),
     pytest.param("sky130", "cm1", "ff_cold", marks=miss(
         "SKY130 first loop at ff_cold: the step method prints no figure (1 ringing peak above 0.2 %), "
-        "the probe at D gives 58.0 deg")),
+        "the probe at D gives 60.0 deg")),
     pytest.param("sky130", "cm2", "tt", marks=miss(
-        "SKY130 second loop at tt: the VREF step reads 55.3 deg, the probe at G9 66.8 deg")),
+        "SKY130 second loop at tt: the VREF step reads 59.6 deg, the probe at G9 70.1 deg")),
     pytest.param("sky130", "cm2", "ff_cold", marks=miss(
-        "SKY130 second loop at ff_cold: the VREF step reads 54.8 deg, the probe at G9 64.6 deg")),
+        "SKY130 second loop at ff_cold: the VREF step reads 60.0 deg, the probe at G9 68.0 deg")),
     pytest.param("sg13g2", "cm1", "tt", marks=miss(
         "SG13G2 first loop at tt: the step method prints no figure (no ringing peak above 0.2 %), the probe "
-        "at D gives 70.1 deg")),
+        "at D gives 70.7 deg")),
     pytest.param("sg13g2", "cm1", "ff_cold", marks=miss(
         "SG13G2 first loop at ff_cold: the step method prints no figure (no ringing peak above 0.2 %), the "
-        "probe at D gives 68.8 deg")),
+        "probe at D gives 69.3 deg")),
     pytest.param("sg13g2", "cm2", "tt", marks=miss(
-        "SG13G2 second loop at tt: the VREF step reads 62.5 deg, the probe at G9 77.9 deg")),
+        "SG13G2 second loop at tt: the VREF step reads 66.1 deg, the probe at G9 81.1 deg")),
     pytest.param("sg13g2", "cm2", "ss_hot", marks=miss(
-        "SG13G2 second loop at ss_hot: the VREF step reads 56.5 deg, the probe at G9 69.1 deg")),
+        "SG13G2 second loop at ss_hot: the VREF step reads 61.7 deg, the probe at G9 74.6 deg")),
 ]
 
 

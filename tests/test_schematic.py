@@ -36,20 +36,24 @@ def altered(tmp_path, kit, pattern, replacement):
     return path
 
 
-@pytest.mark.parametrize("kit, pattern, replacement", [
-    ("sky130", r"^(XN1 .*? W=)20 ", r"\g<1>20.01 "),
-    ("sg13g2", r"^(XN1 .*? w=)26u ", r"\g<1>26.01u "),
-])
-def test_width_just_past_the_table_is_found(tmp_path, kit, pattern, replacement):
-    differences = schematic.compare_netlist(kit, altered(tmp_path, kit, pattern, replacement), sizing.read_sizes(kit))
+def row(kit, name):
+    return sizing.read_sizes(kit)[name]
+
+
+@pytest.mark.parametrize("kit, key, unit", [("sky130", "W", ""), ("sg13g2", "w", "u")])
+def test_width_just_past_the_table_is_found(tmp_path, kit, key, unit):
+    width = row(kit, "N1")["w"]
+    path = altered(tmp_path, kit, rf"^(XN1 .*? {key}=){width:g}{unit} ", rf"\g<1>{width + 0.01:g}{unit} ")
+    differences = schematic.compare_netlist(kit, path, sizing.read_sizes(kit))
     assert len(differences) == 1
-    assert "XN1: w 20.01, row N1 says 20" in differences[0] or "XN1: w 26.01, row N1 says 26" in differences[0]
+    assert f"XN1: w {width + 0.01:g}, row N1 says {width:g}" in differences[0]
 
 
 def test_finger_count_is_compared(tmp_path):
-    path = altered(tmp_path, "sky130", r"^(XN3 .*? nf=)13 ", r"\g<1>12 ")
+    fingers = row("sky130", "N3")["fingers"]
+    path = altered(tmp_path, "sky130", rf"^(XN3 .*? nf=){fingers} ", rf"\g<1>{fingers - 1} ")
     differences = schematic.compare_netlist("sky130", path, sizing.read_sizes("sky130"))
-    assert any("XN3: nf 12, row N3 says 13" in line for line in differences)
+    assert any(f"XN3: nf {fingers - 1}, row N3 says {fingers}" in line for line in differences)
 
 
 def test_length_is_compared(tmp_path):
@@ -82,7 +86,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 
 def test_a_width_that_is_no_number_fails(tmp_path):
-    path = altered(tmp_path, "sky130", r"^(XN1 .*? W=)20 ", r"\g<1>wide ")
+    path = altered(tmp_path, "sky130", r"^(XN1 .*? W=)[0-9.]+ ", r"\g<1>wide ")
     with pytest.raises(NetlistError, match="XN1 parameter W: 'wide'"):
         schematic.compare_netlist("sky130", path, sizing.read_sizes("sky130"))
 
@@ -147,7 +151,8 @@ def test_short_sizes_row_fails(tmp_path):
 
 def test_sizes_field_that_is_no_number_fails(tmp_path):
     path = copy_sizes(tmp_path)
-    path.write_text(path.read_text().replace("N1,nfet_01v8,20,", "N1,nfet_01v8,twenty,"))
+    width = row("sky130", "N1")["w"]
+    path.write_text(path.read_text().replace(f"N1,nfet_01v8,{width:g},", "N1,nfet_01v8,twenty,"))
     with pytest.raises(SizingError, match="not a number"):
         sizing.read_sizes("sky130", tmp_path)
 

@@ -42,18 +42,19 @@ def test_tables_say_their_generator():
 def test_tables_regenerate_unchanged(tmp_path, pdk_root, kit, device):
     folder = tmp_path / "tables"
     gmid.run(kits.load(kit), device, "tt", tmp_path / "runs", folder)
-    fresh = (folder / kit / f"{device}_tt.csv").read_text()
-    assert fresh == (COMMITTED / kit / f"{device}_tt.csv").read_text()
+    for width in gmid.WIDTHS:
+        name = gmid.table_name(device, width, "tt")
+        assert (folder / kit / name).read_text() == (COMMITTED / kit / name).read_text(), name
 
 
 def test_missing_table_fails(tables):
-    (tables / "sky130" / "nfet_01v8_tt.csv").unlink()
+    (tables / "sky130" / gmid.table_name("nfet_01v8", 2, "tt")).unlink()
     with pytest.raises(TableError, match="no gm/Id table"):
         gmid.table("sky130", "nfet_01v8", "tt")
 
 
 def test_garbled_row_fails(tables):
-    path = tables / "sg13g2" / "sg13_lv_nmos_tt.csv"
+    path = tables / "sg13g2" / gmid.table_name("sg13_lv_nmos", 2, "tt")
     lines = path.read_text().splitlines()
     lines[10] = lines[10].replace(",", ";", 2)
     path.write_text("\n".join(lines) + "\n")
@@ -62,14 +63,14 @@ def test_garbled_row_fails(tables):
 
 
 def test_wrong_header_fails(tables):
-    path = tables / "sky130" / "pfet_01v8_ss_hot.csv"
+    path = tables / "sky130" / gmid.table_name("pfet_01v8", 2, "ss_hot")
     path.write_text(path.read_text().replace("l,vds,vsb,vgs", "l,vsb,vds,vgs"))
     with pytest.raises(TableError, match="header"):
         gmid.table("sky130", "pfet_01v8", "ss_hot")
 
 
 def test_short_table_fails(tables):
-    path = tables / "sky130" / "nfet_01v8_ff_cold.csv"
+    path = tables / "sky130" / gmid.table_name("nfet_01v8", 2, "ff_cold")
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(TableError, match="no (triode )?sweep"):
@@ -77,7 +78,7 @@ def test_short_table_fails(tables):
 
 
 def test_not_a_number_fails(tables):
-    path = tables / "sky130" / "nfet_01v8_tt.csv"
+    path = tables / "sky130" / gmid.table_name("nfet_01v8", 2, "tt")
     lines = path.read_text().splitlines()
     fields = lines[20].split(",")
     fields[5] = "nan"
@@ -281,8 +282,8 @@ def test_switch_that_never_conducts_leaves_no_channel_charge():
 
 
 # DESIGN
-SG13G2_HEADROOM = ("listed miss: with VX and VSD3 from the bias block's diodes, ss_hot misses the A2 output ceiling "
-                   "by 6 mV and P1's saturation by 4 mV (signoff/pending sizing:sg13g2:ss_hot)")
+SG13G2_HEADROOM = ("listed miss: with VX and VSD3 from the bias block's diodes, ss_hot misses N4's saturation by "
+                   "36 mV (signoff/pending sizing:sg13g2:ss_hot)")
 
 
 @pytest.mark.parametrize("kit", ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(strict=True,
@@ -339,7 +340,7 @@ def test_nokit_fails(capsys):
 
 
 def test_garbled_table_stops_the_report(tables, capsys):
-    path = tables / "sg13g2" / "sg13_lv_pmos_ss_hot.csv"
+    path = tables / "sg13g2" / gmid.table_name("sg13_lv_pmos", 2, "ss_hot")
     path.write_text(path.read_text().replace("0.5,0.3,0,", "0.5,0.3,x,", 1))
     assert sizing.main(["--kit", "sg13g2"]) == 2
     assert "garbled row" in capsys.readouterr().err

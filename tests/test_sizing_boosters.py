@@ -13,8 +13,8 @@ CASES = ROOT / "tests" / "cases" / "loops"
 # hand crossover against the probe's, either way; a factor of 2 in the hand design falls outside
 CROSSOVER_FACTOR = 1.41
 MARGIN_TOLERANCE = 20.0  # degrees, a coarse guard only
-SKY130_A2 = ("the hand design puts SKY130's A2 loop at 119 MHz at tt against the probe's 70 MHz, a factor "
-             "of 1.70; its output node carries more than the table's capacitance (signoff/pending "
+SKY130_A2 = ("the hand design puts SKY130's A2 loop at 120 MHz at tt against the probe's 74 MHz, a factor "
+             "of 1.63; its output node carries more than the table's capacitance (signoff/pending "
              "sizing:sky130:a2_loop)")
 
 

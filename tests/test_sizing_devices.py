@@ -72,8 +72,8 @@ def design(kit):
     return corners.build(kit)
 
 
-def table(kit, polarity):
-    return gmid.table(kit, kits.facts(kit).devices[polarity], POINT)
+def table(kit, polarity, width=gmid.WIDTH):
+    return gmid.table(kit, kits.facts(kit).devices[polarity], POINT, width)
 
 
 def ratio_line(label, measured, hand):
@@ -94,12 +94,12 @@ TABLE_VDS = {"sky130": 0.4, "sg13g2": 0.3}
 @pytest.mark.parametrize("kit", KITS)
 def test_table_point_matches_direct_operating_point(tmp_path, kit, part_name):
     part = design(kit).devices[part_name]
-    device_table = table(kit, part.polarity)
+    own = table(kit, part.polarity, part.finger_width)
+    two = table(kit, part.polarity)
     vds, vsb = TABLE_VDS[kit], 0.0
     # the tabulated vgs nearest the design's gm/Id, so no interpolation in vgs
-    target = device_table.at_gm_id(part.length, vds, vsb, part.gm_id)["vgs"]
+    target = own.at_gm_id(part.length, vds, vsb, part.gm_id)["vgs"]
     vgs = min(gmid.grid(*kits.facts(kit).sweep.vgs), key=lambda value: abs(value - target))
-    hand = device_table.at_vgs(part.length, vds, vsb, vgs)
 
     sign = 1 if part.polarity == "n" else -1
     single = dict(width=gmid.WIDTH, length=part.length, fingers=1)
@@ -115,17 +115,57 @@ def test_table_point_matches_direct_operating_point(tmp_path, kit, part_name):
     )
     # the drain source's current is minus the NMOS drain current and plus the PMOS one;
     # the small-signal currents are minus gm and gds for either polarity
+    # one 2 um finger against the 2 um table; the sized device against the table of its own finger
     checks = [
-        ("one", gmid.WIDTH, dict(id=0.03, gm=0.03, gds=0.10)),
-        ("wide", part.width, dict(id=0.10, gm=0.10)),
+        ("one", gmid.WIDTH, two.at_vgs(part.length, vds, vsb, vgs), dict(id=0.03, gm=0.03, gds=0.10)),
+        ("wide", part.width, own.at_vgs(part.length, vds, vsb, vgs), dict(id=0.05, gm=0.05)),
     ]
-    for label, width, tolerances in checks:
+    for label, width, hand, tolerances in checks:
         measured = dict(id=-sign * figures[f"{label}_drain"], gm=-figures[f"{label}_gm"],
                         gds=-figures[f"{label}_gds"])
         for key in measured:
             print(ratio_line(f"{kit} {part_name} {label} {key}", measured[key], hand[key] * width))
         for key, tolerance in tolerances.items():
             assert measured[key] == pytest.approx(hand[key] * width, rel=tolerance), (label, key)
+
+
+# FINGER WIDTH: THE 2 AND 8 UM TABLES AGAINST WHAT THE HAND DESIGN READS
+# one device per kit whose finger lies between two swept widths; drain current per um at its design point
+FINGER_CASES = {"sky130": "N1", "sg13g2": "N6"}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_own_finger_table_against_2_and_8_um(tmp_path, kit):
+    part = design(kit).devices[FINGER_CASES[kit]]
+    assert part.finger_width not in gmid.WIDTHS
+    vds, vsb = TABLE_VDS[kit], 0.0
+    own = table(kit, part.polarity, part.finger_width)
+    # the tabulated vgs nearest the design's gm/Id, so no interpolation in vgs
+    target = own.at_gm_id(part.length, vds, vsb, part.gm_id)["vgs"]
+    vgs = min(gmid.grid(*kits.facts(kit).sweep.vgs), key=lambda value: abs(value - target))
+    hand = {label: table(kit, part.polarity, width).at_vgs(part.length, vds, vsb, vgs)["id"]
+            for label, width in (("two", 2.0), ("eight", 8.0), ("sized", part.finger_width))}
+    sign = 1 if part.polarity == "n" else -1
+    figures = simulate(
+        tmp_path, kit, "finger_widths.sp", ["two", "eight", "sized"],
+        gate=number(sign * vgs), drain=number(sign * vds), bulk=number(-sign * vsb),
+        two=instance(kit, part.polarity, "two", "two_drain", "gate", "0", "bulk", 2.0, part.length),
+        eight=instance(kit, part.polarity, "eight", "eight_drain", "gate", "0", "bulk", 8.0, part.length),
+        sized=instance(kit, part.polarity, "sized", "sized_drain", "gate", "0", "bulk", part.width, part.length,
+                       part.fingers),
+    )
+    widths = {"two": 2.0, "eight": 8.0, "sized": part.width}
+    measured = {label: -sign * figures[label] / widths[label] for label in widths}
+    print(f"{kit} {part.name}, {part.fingers} fingers of {part.finger_width:.2f} um, vgs {vgs:.3f} V, "
+          f"vds {vds} V; uA per um")
+    for label in widths:
+        print(f"  {label:6} table {hand[label] * 1e6:.4f}, simulated {measured[label] * 1e6:.4f}, "
+              f"ratio {measured[label] / hand[label]:.3f}")
+    # each swept table reads its own finger, and the own-finger reading is nearer the device than the 2 um one
+    assert measured["two"] == pytest.approx(hand["two"], rel=0.01)
+    assert measured["eight"] == pytest.approx(hand["eight"], rel=0.01)
+    assert measured["sized"] == pytest.approx(hand["sized"], rel=0.03)
+    assert abs(measured["sized"] / hand["two"] - 1) > abs(measured["sized"] / hand["sized"] - 1)
 
 
 # G2 OF ONE COMMON-SOURCE STAGE
@@ -149,8 +189,8 @@ def test_common_source_gain_matches_hand_g2(tmp_path, kit):
     )
     # the loop holds the output within 1 mV of mid-supply, so both tables are read there
     assert figures["output"] == pytest.approx(middle, abs=1e-3)
-    n6 = table(kit, "n").at_vgs(amplifier.length, middle, 0.0, figures["gate"])
-    p5 = table(kit, "p").at_vgs(load.length, middle, 0.0, load_vsg)
+    n6 = corner.table(amplifier).at_vgs(amplifier.length, middle, 0.0, figures["gate"])
+    p5 = corner.table(load).at_vgs(load.length, middle, 0.0, load_vsg)
     hand = n6["gm"] * amplifier.width / (n6["gds"] * amplifier.width + p5["gds"] * load.width)
     measured = -figures["gain_real"]
     print(ratio_line(f"{kit} G2", measured, hand))

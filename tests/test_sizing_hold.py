@@ -14,11 +14,11 @@ SHIFTS = {"low": -10e-3, "mid": 0.0, "high": 10e-3}
 
 # hand against bench, either way; a factor of 2 in the hand design falls outside
 FACTOR = 1.41
-SG13G2_WORST = ("the hand design holds -4.15 mV at tt_low (+10 mV, negative level) against the bench's -2.45 mV, "
-                "a factor of 1.69: it puts 1.7 mV per 10 mV of input common mode where the bench reads 0.9 "
+SG13G2_WORST = ("the hand design holds -4.10 mV at tt_low (+10 mV, negative level) against the bench's -2.24 mV, "
+                "a factor of 1.83: it puts 1.8 mV per 10 mV of input common mode where the bench reads 0.9 "
                 "(signoff/pending sizing:sg13g2:hold_model)")
-SG13G2_SHIFT = ("the hand design moves the output 1.67 mV per 10 mV of input common mode at tt, the bench 0.93 mV, "
-                "a factor of 1.8 (signoff/pending sizing:sg13g2:hold_model)")
+SG13G2_SHIFT = ("the hand design moves the output 1.79 mV per 10 mV of input common mode at tt, the bench 0.90 mV, "
+                "a factor of 2.0 (signoff/pending sizing:sg13g2:hold_model)")
 
 
 def miss(reason):
@@ -115,13 +115,16 @@ def test_larger_hold_capacitors_lower_the_sensitivity():
 
 
 def test_drain_current_runs_straight_past_the_table():
-    table = gmid.table("sg13g2", "sg13_lv_pmos", "tt")
     load = corners.build("sg13g2").devices["P5"]
-    vgs = corners.Corner("sg13g2", "tt").op(load, 0.3)["vgs"]
-    grid = table.vds_grid
-    end = corners.drain_current(table, load, vgs, grid[-1])
-    before = corners.drain_current(table, load, vgs, grid[-2])
-    beyond = corners.drain_current(table, load, vgs, grid[-1] + 0.1)
+    corner = corners.Corner("sg13g2", "tt")
+    vgs = corner.op(load, 0.3)["vgs"]
+    grid = corner.table(load).vds_grid
+    end = corners.drain_current(corner, load, vgs, grid[-1])
+    before = corners.drain_current(corner, load, vgs, grid[-2])
+    beyond = corners.drain_current(corner, load, vgs, grid[-1] + 0.1)
     slope = (end - before) / (grid[-1] - grid[-2])
     assert beyond == pytest.approx(end + 0.1 * slope, rel=1e-9)
-    assert corners.drain_current(table, load, vgs, grid[0]) < end
+    assert corners.drain_current(corner, load, vgs, grid[0]) < end
+    # the table of P5's own finger, not the switches' 2 um one
+    two = gmid.table("sg13g2", "sg13_lv_pmos", "tt").at_vgs(load.length, grid[-1], 0.0, vgs)["id"] * load.width
+    assert abs(end / two - 1) > 0.01

@@ -1,7 +1,7 @@
 scamp open-loop gain and unity-gain frequency, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634
+.param vcmi=0.552 vref=0.622
 
 * SUPPLY, BIAS AND CLOCKS
 * PHI1 high and RST low keep both common-mode loops running

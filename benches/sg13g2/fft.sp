@@ -1,7 +1,7 @@
 scamp SFDR of the gain-of-2 stage, 32 coherent samples at 10 MHz, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634 vpeak=0.5 fin={7/32*10meg}
+.param vcmi=0.552 vref=0.622 vpeak=0.5 fin={7/32*10meg}
 .param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
@@ -80,7 +80,8 @@ reset
 
 * 32 SAMPLES
 save outp outn vref sigp sign hold sample
-tran 0.2n 3250n
+* 0.5 ns steps in CI; 0.2 ns moved the SFDR by up to 2.2 dB on the stand-in, as much as 0.1 ns against 0.2 ns does
+tran 0.5n 3250n
 wrdata fft.txt v(outp) v(outn) v(vref) v(sigp) v(sign) v(hold) v(sample)
 .endc
 

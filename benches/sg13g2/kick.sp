@@ -1,7 +1,7 @@
 scamp ringing after small kicks, continuous hold network and clocked stage, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634
+.param vcmi=0.552 vref=0.622
 .param kdiff=0 kcm=0 clocked=0
 
 * SUPPLY AND BIAS

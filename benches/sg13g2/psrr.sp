@@ -1,7 +1,7 @@
 scamp supply rejection at 1 MHz, open loop, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634
+.param vcmi=0.552 vref=0.622
 
 * SUPPLY, BIAS AND CLOCKS
 * PHI1 high and RST low keep both common-mode loops running

@@ -1,7 +1,7 @@
 scamp settling of a 1 V differential step in the gain-of-2 hold network, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634 vstep=1
+.param vcmi=0.552 vref=0.622 vstep=1
 .param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
@@ -73,7 +73,8 @@ reset
 
 * STEP
 save outp outn platep platen
-tran 0.1n 270n
+* 0.5 ns steps in CI; 0.1 ns moved settle_ns by less than 0.05 ns on the stand-in
+tran 0.5n 270n
 wrdata step.txt v(outp) v(outn) v(platep) v(platen)
 .endc
 

@@ -1,7 +1,7 @@
 scamp differential swing of the gain-of-2 stage at 10 MHz, SG13G2
 
 * LEVELS
-.param vcmi=0.568 vref=0.634
+.param vcmi=0.552 vref=0.622
 .param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
@@ -104,7 +104,8 @@ reset
 
 * 22 READINGS
 save outp outn vref sigp sign hold sample
-tran 0.2n 2250n
+* 0.5 ns steps in CI; 0.2 ns moved vpp_diff by less than 0.2 % on the stand-in
+tran 0.5n 2250n
 wrdata swing.txt v(outp) v(outn) v(vref) v(sigp) v(sign) v(hold) v(sample)
 .endc
 

@@ -1,7 +1,7 @@
 scamp common-mode loops from an IBIAS step and a VREF step, SKY130
 
 * LEVELS
-.param vcmi=1.057 vref=1.085
+.param vcmi=1.049 vref=1.084
 
 * SUPPLY, BIAS AND CLOCKS
 * PHI1 high and RST low keep both common-mode loops running. The first run steps IBIAS by 0.5 uA and

@@ -3,7 +3,7 @@ scamp hold-phase output common mode of the gain-of-2 stage, SKY130
 * LEVELS
 * Held outputs at the swing row's extremes (+-0.8 V differential) and at zero, each with the input
 * common mode at vref - 10 mV, vref and vref + 10 mV
-.param vcmi=1.057 vref=1.085 vin=0.4
+.param vcmi=1.049 vref=1.084 vin=0.4
 * mismatch samples run at one input common mode, the side that reads worse at tt
 .param yield_shift=10
 .param common=0 prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
@@ -89,7 +89,8 @@ save outp outn vref sigp sign hold sample
 foreach shift -10 0 10
   alterparam common=$shift
   reset
-  tran 0.1n 350n
+  * 0.5 ns steps in CI; 0.1 ns moved no reading by more than 0.05 mV on the stand-in
+  tran 0.5n 350n
   wrdata hold_{$shift}.txt v(outp) v(outn) v(vref) v(sigp) v(sign) v(hold) v(sample)
 end
 .endc

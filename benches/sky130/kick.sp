@@ -1,7 +1,7 @@
 scamp ringing after small kicks, continuous hold network and clocked stage, SKY130
 
 * LEVELS
-.param vcmi=1.057 vref=1.085
+.param vcmi=1.049 vref=1.084
 .param kdiff=0 kcm=0 clocked=0
 
 * SUPPLY AND BIAS

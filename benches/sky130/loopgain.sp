@@ -1,7 +1,7 @@
 scamp loop gain of the gain-of-2 hold configuration, SKY130
 
 * LEVELS
-.param vcmi=1.057 vref=1.085
+.param vcmi=1.049 vref=1.084
 
 * SUPPLY, BIAS AND CLOCKS
 * PHI1 high and RST low keep both common-mode loops running

@@ -2,7 +2,7 @@ scamp supply current of the gain-of-2 stage at 10 MHz, SKY130
 
 * LEVELS
 * 0.2 V differential input, so the held output is -0.4 V differential
-.param vcmi=1.057 vref=1.085 vd=0.2
+.param vcmi=1.049 vref=1.084 vd=0.2
 .param prepare=0 dstart=0 g9start=0 hstart=0 x1pstart=0 x1nstart=0
 
 * SUPPLY AND BIAS
@@ -75,7 +75,8 @@ alterparam x1nstart=$&x1nlevel
 reset
 
 * TWO CYCLES
-tran 0.1n 200n
+* 0.5 ns steps in CI; 0.1 ns moved the current by less than 0.1 % on the stand-in
+tran 0.5n 200n
 meas tran idd_a avg i(vsupply) from=100n to=200n
 let idd_ma = -idd_a*1e3
 print idd_ma

@@ -14,7 +14,8 @@ from sagprim.simulation import SimulationError, run_deck
 
 TABLES = pathlib.Path(__file__).resolve().parent / "tables"
 RUNS = pathlib.Path("build") / "gmid"
-WIDTH = 2.0  # um, one finger, as the primitives draw them
+WIDTH = 2.0  # um, finger of the switches, and the triode sweep's
+WIDTHS = (1.0, 2.0, 4.0, 8.0)  # um, finger widths swept; a finger between two is read between their tables
 TRIODE_VDS = 0.01
 
 HEADER = "l,vds,vsb,vgs,id,gm,gds,vth,vdsat,cgg,cgd,cdb"
@@ -64,9 +65,11 @@ def deck(kit, device, process, temperature):
     lines = [f"gm/Id sweep, {kit.name} {device}, {process} at {temperature} C"]
     lines += kit.model_lines(process)
     lines += [f".temp {temperature}", "vd d 0 0", "vg g 0 0", "vb b 0 0"]
-    names = [f"l{index}" for index in range(len(sweep.lengths))]
-    for name, length in zip(names, sweep.lengths):
-        lines.append(kit.subckt_line(name, "d", "g", "0", "b", kit.polarity(device), WIDTH, length, 1))
+    names = {(length, width): instance(index, column) for index, length in enumerate(sweep.lengths)
+             for column, width in enumerate(WIDTHS)}
+    for (length, width), name in names.items():
+        lines.append(kit.subckt_line(name, "d", "g", "0", "b", kit.polarity(device), width, length, 1))
+    names = list(names.values())
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6"]
     saves = []
     for name in names:
@@ -86,14 +89,23 @@ def deck(kit, device, process, temperature):
 
     start, stop, step = sweep.triode_vgs
     lines.append(f"alter vd dc={sign * TRIODE_VDS}")
+    triode = instance(0, WIDTHS.index(WIDTH))
     for vsb in grid(*sweep.triode_vsb):
         lines.append(f"alter vb dc={-sign * vsb}")
         lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
-        vectors = " ".join(kit.probes(device, names[0]).values())
-        lines.append(f"wrdata triode_{names[0]}_{vsb}.txt {vectors}")
+        vectors = " ".join(kit.probes(device, triode).values())
+        lines.append(f"wrdata triode_{triode}_{vsb}.txt {vectors}")
         lines.append("destroy all")
     lines += ["echo sweeps done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def instance(length_index, width_index):
+    return f"l{length_index}w{width_index}"
+
+
+def table_name(device, width, point):
+    return f"{device}_w{width:g}_{point}.csv"
 
 
 # RUN
@@ -119,9 +131,12 @@ def run(kit, device, point, runs, out):
         raise TableError(str(error)) from None
     if "sweeps done" not in output:
         raise TableError(f"ngspice stopped before the end of its sweeps in {folder}")
-    rows = collect(kit, device, folder)
-    write(out / kit.name / f"{device}_{point}.csv", kit.name, device, process, temperature, rows)
-    return len(rows)
+    count = 0
+    for width in WIDTHS:
+        rows = collect(kit, device, folder, width)
+        write(out / kit.name / table_name(device, width, point), kit.name, device, process, temperature, width, rows)
+        count += len(rows)
+    return count
 
 
 def read_wrdata(path, names):
@@ -132,41 +147,44 @@ def read_wrdata(path, names):
     return data
 
 
-def collect(kit, device, folder):
+def collect(kit, device, folder, width):
+    """Rows of one finger width; the triode sweep belongs to the switches' width alone."""
     sweep = kit.sweep
-    keys = list(kit.probes(device, "l0"))
+    column = WIDTHS.index(width)
+    keys = list(kit.probes(device, instance(0, column)))
     rows = []
 
     def convert(length, vds, vsb, line):
         values = dict(zip(keys, line[1:]))
         return [
             length, vds, vsb, round(abs(line[0]), 6),
-            abs(values["id"]) / WIDTH,
-            values["gm"] / WIDTH,
-            values["gds"] / WIDTH,
+            abs(values["id"]) / width,
+            values["gm"] / width,
+            values["gds"] / width,
             abs(values["vth"]),
             abs(values["vdsat"]),
-            (values["cgg"] + values["cgso"] + values["cgdo"]) / WIDTH,
-            (abs(values["cgd"]) + values["cgdo"]) / WIDTH,
-            values["cdb"] / WIDTH,
+            (values["cgg"] + values["cgso"] + values["cgdo"]) / width,
+            (abs(values["cgd"]) + values["cgdo"]) / width,
+            values["cdb"] / width,
         ]
 
     for vsb in sweep.vsb:
         for vds in sweep.vds:
             for index, length in enumerate(sweep.lengths):
-                data = read_wrdata(folder / f"sat_l{index}_{vds}_{vsb}.txt", keys)
+                data = read_wrdata(folder / f"sat_{instance(index, column)}_{vds}_{vsb}.txt", keys)
                 rows += [convert(length, vds, vsb, line) for line in data]
-    for vsb in grid(*sweep.triode_vsb):
-        data = read_wrdata(folder / f"triode_l0_{vsb}.txt", keys)
-        rows += [convert(sweep.lengths[0], TRIODE_VDS, vsb, line) for line in data]
+    if width == WIDTH:
+        for vsb in grid(*sweep.triode_vsb):
+            data = read_wrdata(folder / f"triode_{instance(0, column)}_{vsb}.txt", keys)
+            rows += [convert(sweep.lengths[0], TRIODE_VDS, vsb, line) for line in data]
     return rows
 
 
-def write(path, kit, device, process, temperature, rows):
+def write(path, kit, device, process, temperature, width, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
         "# generated by python -m sagprim.sizing.gmid from ngspice sweeps; do not edit",
-        f"# {kit} {device}, {process} at {temperature} C, one finger W = {WIDTH} um; id, gm, gds, cgg, cgd, cdb per um of W",
+        f"# {kit} {device}, {process} at {temperature} C, one finger W = {width:g} um; id, gm, gds, cgg, cgd, cdb per um of W",
         HEADER,
     ]
     for row in rows:
@@ -213,38 +231,8 @@ class Curve:
         return float(numpy.interp(value, values, vgs_values))
 
 
-class Table:
-    def __init__(self, kit, device, point, folder=None):
-        facts = kits.facts(kit)
-        self.kit = facts.name
-        try:
-            self.polarity = facts.polarity(device)
-        except KitError as error:
-            raise TableError(str(error)) from None
-        known = points(self.kit)
-        if point not in known:
-            raise TableError(f"no table point {point!r}; known: {', '.join(known)}")
-        self.device = device
-        self.point = point
-        self.path = pathlib.Path(folder or TABLES) / self.kit / f"{device}_{point}.csv"
-        self.rows = load(self.path)
-        self.sweep = sweep = facts.sweep
-        self.lengths = sweep.lengths
-        self.vds_grid = sweep.vds
-        self.vsb_grid = sweep.vsb
-        self.curves = {}
-        for row in self.rows:
-            key = (row["l"], row["vds"], row["vsb"])
-            self.curves.setdefault(key, []).append(row)
-        self.curves = {key: Curve(columns_of(rows)) for key, rows in self.curves.items()}
-        for length in self.lengths:
-            for vds in self.vds_grid:
-                for vsb in self.vsb_grid:
-                    if (length, vds, vsb) not in self.curves:
-                        raise TableError(f"{self.path}: no sweep at l {length}, vds {vds}, vsb {vsb}")
-        for vsb in grid(*sweep.triode_vsb):
-            if (self.lengths[0], TRIODE_VDS, vsb) not in self.curves:
-                raise TableError(f"{self.path}: no triode sweep at vsb {vsb}")
+class Lookup:
+    """Operating points from a blend of curves; a subclass says how curves are blended."""
 
     # neighbours on the vds and vsb grid, with weights
     def _weights(self, grid_values, value, name):
@@ -261,16 +249,6 @@ class Table:
             if abs(known - length) < 1e-9:
                 return known
         raise TableError(f"l {length} um is not a tabulated length ({', '.join(map(str, self.lengths))} um)")
-
-    def _blend(self, length, vds, vsb, function):
-        length = self._length(length)
-        total = 0.0
-        for vds_node, vds_weight in self._weights(self.vds_grid, vds, "vds"):
-            for vsb_node, vsb_weight in self._weights(self.vsb_grid, vsb, "vsb"):
-                weight = vds_weight * vsb_weight
-                if weight:
-                    total += weight * function(self.curves[(length, vds_node, vsb_node)])
-        return total
 
     def at_vgs(self, length, vds, vsb, vgs):
         """Every column at a gate voltage (magnitudes for a PMOS)."""
@@ -314,8 +292,60 @@ class Table:
                 high = middle
         return self.at_vgs(length, vds, vsb, 0.5 * (low + high))
 
+
+class Table(Lookup):
+    """One finger width's table, as swept."""
+
+    def __init__(self, kit, device, point, folder=None, width=WIDTH):
+        facts = kits.facts(kit)
+        self.kit = facts.name
+        try:
+            self.polarity = facts.polarity(device)
+        except KitError as error:
+            raise TableError(str(error)) from None
+        known = points(self.kit)
+        if point not in known:
+            raise TableError(f"no table point {point!r}; known: {', '.join(known)}")
+        if width not in WIDTHS:
+            swept = ", ".join(f"{known:g}" for known in WIDTHS)
+            raise TableError(f"no table at a finger width of {width:g} um; swept: {swept} um")
+        self.device = device
+        self.point = point
+        self.width = width
+        self.path = pathlib.Path(folder or TABLES) / self.kit / table_name(device, width, point)
+        self.rows = load(self.path)
+        self.sweep = sweep = facts.sweep
+        self.lengths = sweep.lengths
+        self.vds_grid = sweep.vds
+        self.vsb_grid = sweep.vsb
+        self.curves = {}
+        for row in self.rows:
+            key = (row["l"], row["vds"], row["vsb"])
+            self.curves.setdefault(key, []).append(row)
+        self.curves = {key: Curve(columns_of(rows)) for key, rows in self.curves.items()}
+        for length in self.lengths:
+            for vds in self.vds_grid:
+                for vsb in self.vsb_grid:
+                    if (length, vds, vsb) not in self.curves:
+                        raise TableError(f"{self.path}: no sweep at l {length}, vds {vds}, vsb {vsb}")
+        for vsb in grid(*sweep.triode_vsb) if width == WIDTH else ():
+            if (self.lengths[0], TRIODE_VDS, vsb) not in self.curves:
+                raise TableError(f"{self.path}: no triode sweep at vsb {vsb}")
+
+    def _blend(self, length, vds, vsb, function):
+        length = self._length(length)
+        total = 0.0
+        for vds_node, vds_weight in self._weights(self.vds_grid, vds, "vds"):
+            for vsb_node, vsb_weight in self._weights(self.vsb_grid, vsb, "vsb"):
+                weight = vds_weight * vsb_weight
+                if weight:
+                    total += weight * function(self.curves[(length, vds_node, vsb_node)])
+        return total
+
     def triode(self, key, vgs, vsb):
         """A column of the deep-triode sweep at the shortest length."""
+        if self.width != WIDTH:
+            raise TableError(f"{self.path}: no triode sweep; the switches' {WIDTH:g} um table holds it")
         sweep = self.sweep
         total = 0.0
         for vsb_node, weight in self._weights(grid(*sweep.triode_vsb), vsb, "vsb"):
@@ -357,14 +387,42 @@ def load(path):
     return rows
 
 
+class Between(Lookup):
+    """A finger width between two swept ones, read linearly in width between their tables."""
+
+    def __init__(self, narrow, wide, width):
+        self.narrow, self.wide, self.width = narrow, wide, width
+        self.fraction = (width - narrow.width) / (wide.width - narrow.width)
+        for key in ("kit", "polarity", "device", "point", "sweep", "lengths", "vds_grid", "vsb_grid"):
+            setattr(self, key, getattr(narrow, key))
+
+    def _blend(self, length, vds, vsb, function):
+        return (1 - self.fraction) * self.narrow._blend(length, vds, vsb, function) \
+            + self.fraction * self.wide._blend(length, vds, vsb, function)
+
+
 _CACHE = {}
 
 
-def table(kit, device, point):
-    key = (canonical(kit), device, point)
+def swept(kit, device, point, width):
+    key = (canonical(kit), device, point, width)
     if key not in _CACHE:
-        _CACHE[key] = Table(*key)
+        _CACHE[key] = Table(*key[:3], width=width)
     return _CACHE[key]
+
+
+def table(kit, device, point, width=WIDTH):
+    """The table of one finger width; a finger narrower than the narrowest swept is read at that one."""
+    if not width > 0 or width > WIDTHS[-1] + 1e-9:
+        raise TableError(f"a finger of {width:g} um is outside the swept widths ({WIDTHS[0]:g} to {WIDTHS[-1]:g} um)")
+    if width <= WIDTHS[0] + 1e-9:
+        return swept(kit, device, point, WIDTHS[0])
+    for narrow, wide in zip(WIDTHS, WIDTHS[1:]):
+        if abs(width - narrow) < 1e-9:
+            return swept(kit, device, point, narrow)
+        if narrow < width < wide - 1e-9:
+            return Between(swept(kit, device, point, narrow), swept(kit, device, point, wide), width)
+    return swept(kit, device, point, WIDTHS[-1])
 
 
 # MAIN

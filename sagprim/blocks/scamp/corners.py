@@ -23,8 +23,12 @@ class Corner:
         self.point, self.vdd = known[name]
         self.clamped = []
 
+    def table(self, part):
+        """The table of a device's own finger width."""
+        return device_table(self.kit, part.polarity, self.point, part.finger_width)
+
     def op(self, part, vds, vsb=0.0):
-        table = device_table(self.kit, part.polarity, self.point)
+        table = self.table(part)
         low, high = table.vds_grid[0], table.vds_grid[-1]
         if not low <= vds <= high:
             # a device out of saturation shows in the headroom rows; its small-signal figures use the table's end
@@ -329,8 +333,9 @@ LEVELS = ("neg", "zero", "pos")
 HOLD_READ = 47.5e-9  # s into the hold phase, where the hold bench reads
 
 
-def drain_current(table, part, vgs, vds, vsb=0.0):
+def drain_current(corner, part, vgs, vds, vsb=0.0):
     """Drain current of a whole device at a gate and drain voltage, straight beyond the table's drain range."""
+    table = corner.table(part)
     grid = table.vds_grid
     inside = min(max(vds, grid[0]), grid[-1])
     density = table.at_vgs(part.length, inside, vsb, vgs)["id"]
@@ -344,7 +349,7 @@ def drain_current(table, part, vgs, vds, vsb=0.0):
 
 def follower_gain(corner, part, vds):
     """Source follower's gain with its body on VSS, from the threshold's rise with source-body voltage."""
-    table = device_table(corner.kit, part.polarity, corner.point)
+    table = corner.table(part)
     low, high = table.vsb_grid[0], table.vsb_grid[-1]
     slope = (corner.op(part, vds, high)["vth"] - corner.op(part, vds, low)["vth"]) / (high - low)
     return 1 / (1 + slope)
@@ -378,12 +383,11 @@ def hold_error(design, corner, ops, charge_result, swing, x1_common_cap):
     feedback = 1 + second * first * beta
 
     # 1: A3 in phase 1, after its integrator, which takes up what A3's pairs and mirror push into the diode
-    ptable = device_table(design.kit, "p", corner.point)
     g9a = n9["vgs"]  # the output diode is an N9 replica with its drain at CS2
     load = corner.op(parts["A3_load"], 0.3)
     load_vsg = load["vgs"]
-    mirror = drain_current(ptable, parts["A3_load"], load_vsg, vdd - g9a) \
-        - drain_current(ptable, parts["A3_load"], load_vsg, load_vsg)
+    mirror = drain_current(corner, parts["A3_load"], load_vsg, vdd - g9a) \
+        - drain_current(corner, parts["A3_load"], load_vsg, load_vsg)
     entry = corner.op(parts["A3_in"], 0.3, 0.2)
     pushed = mirror + 2 * entry["gds"] * (vdd - load_vsg - g9a)
     source = corner.op(bias["A3_source"], 0.3)
@@ -398,9 +402,9 @@ def hold_error(design, corner, ops, charge_result, swing, x1_common_cap):
 
     # 3: P5 and P6 at the held levels; the output with more headroom gains less than the other loses
     quarter = swing / 4
-    base = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref)
-    extremes = drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref - quarter) \
-        + drain_current(ptable, parts["P5"], p5["vgs"], vdd - vref + quarter) - 2 * base
+    base = drain_current(corner, parts["P5"], p5["vgs"], vdd - vref)
+    extremes = drain_current(corner, parts["P5"], p5["vgs"], vdd - vref - quarter) \
+        + drain_current(corner, parts["P5"], p5["vgs"], vdd - vref + quarter) - 2 * base
     levels = {"neg": extremes / output_conductance, "zero": 0.0, "pos": extremes / output_conductance}
 
     # 4: the input common mode, through the summing nodes and the held first loop

@@ -34,6 +34,11 @@ class Device:
     fingers: int = 1
     role: str = ""
     count: int = 1  # identical devices in the amplifier
+    matched: bool = False  # drawn common-centroid with its twin, so an even finger count
+
+    @property
+    def finger_width(self):
+        return self.width / self.fingers
 
 
 @dataclasses.dataclass
@@ -58,22 +63,22 @@ class Design:
     logic: dict = dataclasses.field(default_factory=dict)  # inverters: (nmos W, pmos W), shortest length
 
 
-def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=1):
-    return Device(name, polarity, length, current, gm_id, vds, vsb, role=role, count=count)
+def device(name, polarity, length, current, gm_id, vds, vsb=0.0, role="", count=1, matched=False):
+    return Device(name, polarity, length, current, gm_id, vds, vsb, role=role, count=count, matched=matched)
 
 
 def design_sky130():
     i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
     f8 = 0.125
     parts = [
-        device("N1", "n", 0.5, i1, 15, 0.4, 0.25, "input pair (and N2)", 2),
+        device("N1", "n", 0.5, i1, 15, 0.4, 0.25, "input pair (and N2)", 2, matched=True),
         device("N3", "n", 1.0, 2 * i1 * (1 - f8), 12, 0.4, 0, "first-stage tail"),
         device("N8", "n", 2.0, 2 * i1 * f8, 22, 0.4, 0, "first-stage CMFB tail"),
-        device("N4", "n", 0.5, i1, 15, 0.4, 0.5, "NMOS cascode (and N5)", 2),
-        device("P1", "p", 0.5, i1, 14, 0.4, 0.2, "PMOS cascode (and P2)", 2),
-        device("P3", "p", 1.0, i1, 14, 0.15, 0, "PMOS source (and P4)", 2),
-        device("N6", "n", 0.5, i6, 15, 0.4, 0, "second-stage pair (and N7)", 2),
-        device("P5", "p", 0.5, i6, 14, 0.4, 0, "second-stage load (and P6)", 2),
+        device("N4", "n", 0.5, i1, 15, 0.4, 0.5, "NMOS cascode (and N5)", 2, matched=True),
+        device("P1", "p", 0.5, i1, 14, 0.4, 0.2, "PMOS cascode (and P2)", 2, matched=True),
+        device("P3", "p", 1.0, i1, 14, 0.15, 0, "PMOS source (and P4)", 2, matched=True),
+        device("N6", "n", 0.5, i6, 15, 0.4, 0, "second-stage pair (and N7)", 2, matched=True),
+        device("P5", "p", 0.5, i6, 14, 0.4, 0, "second-stage load (and P6)", 2, matched=True),
         device("N9", "n", 0.5, 2 * i6, 15, 0.4, 0, "second-stage tail"),
     ]
     # A1 drives P1's wide gate and A2 N4's narrow one; the output capacitors of booster_caps set the unity gain
@@ -97,14 +102,14 @@ def design_sg13g2():
     i1, i6, ib, ia = 40e-6, 300e-6, 10e-6, 20e-6
     f8 = 0.125
     parts = [
-        device("N1", "n", 0.5, i1, 18, 0.2, 0.2, "input pair (and N2)", 2),
+        device("N1", "n", 0.5, i1, 18, 0.2, 0.2, "input pair (and N2)", 2, matched=True),
         device("N3", "n", 1.0, 2 * i1 * (1 - f8), 20, 0.3, 0, "first-stage tail"),
         device("N8", "n", 2.0, 2 * i1 * f8, 26, 0.3, 0, "first-stage CMFB tail"),
-        device("N4", "n", 0.5, i1, 24, 0.3, 0.4, "NMOS cascode (and N5)", 2),
-        device("P1", "p", 0.5, i1, 18, 0.3, 0.2, "PMOS cascode (and P2)", 2),
-        device("P3", "p", 2.0, i1, 20, 0.2, 0, "PMOS source (and P4)", 2),
-        device("N6", "n", 0.13, i6, 22, 0.3, 0.3, "second-stage pair (and N7)", 2),
-        device("P5", "p", 0.5, i6, 16, 0.3, 0, "second-stage load (and P6)", 2),
+        device("N4", "n", 0.5, i1, 24, 0.3, 0.4, "NMOS cascode (and N5)", 2, matched=True),
+        device("P1", "p", 0.5, i1, 18, 0.3, 0.2, "PMOS cascode (and P2)", 2, matched=True),
+        device("P3", "p", 2.0, i1, 20, 0.2, 0, "PMOS source (and P4)", 2, matched=True),
+        device("N6", "n", 0.13, i6, 22, 0.3, 0.3, "second-stage pair (and N7)", 2, matched=True),
+        device("P5", "p", 0.5, i6, 16, 0.3, 0, "second-stage load (and P6)", 2, matched=True),
         device("N9", "n", 0.5, 2 * i6, 15, 0.3, 0, "second-stage tail"),
     ]
     # A1 drives P1's wide gate and A2 N4's narrow one; the output capacitors of booster_caps set the unity gain
@@ -128,7 +133,7 @@ def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_leng
     parts = [
         device(f"{name}_tail", input_polarity, length, ib, 18, vds, 0, f"{name} tail", 2),
         device(f"{name}_in", input_polarity, input_length or length, ib / 2, input_gm_id, vds, 0,
-               f"{name} input pair", 4),
+               f"{name} input pair", 4, matched=True),
         device(f"{name}_fold", other, length, ib, 12, vds, 0, f"{name} folding sources", 4),
         device(f"{name}_foldcasc", other, length, ib / 2, 15, vds, 0.2, f"{name} folded cascodes", 4),
         device(f"{name}_mirrorcasc", input_polarity, length, ib / 2, 20, vds, 0.2, f"{name} mirror cascodes", 4),
@@ -144,9 +149,9 @@ def booster_devices(name, input_polarity, ib, length, input_gm_id=15, input_leng
 def a3_devices(ia, length):
     """Two NMOS pairs on PMOS loads, output into a diode that N9 mirrors."""
     return [
-        device("A3_in", "n", length, ia / 2, 20, 0.3, 0.2, "A3 input pairs", 4),
+        device("A3_in", "n", length, ia / 2, 20, 0.3, 0.2, "A3 input pairs", 4, matched=True),
         device("A3_tail", "n", length, ia, 12, 0.3, 0, "A3 tails", 2),
-        device("A3_load", "p", length, ia, 12, 0.3, 0, "A3 loads", 2),
+        device("A3_load", "p", length, ia, 12, 0.3, 0, "A3 loads", 2, matched=True),
     ]
 
 
@@ -154,28 +159,72 @@ DESIGNS = {"sky130": design_sky130, "sg13g2": design_sg13g2}
 
 
 # SIZING AT tt
-def device_table(kit, polarity, point):
-    return gmid.table(kit, kits.facts(kit).devices[polarity], point)
+SATURATION_FINGER = 8.0  # um, widest finger of a device in saturation
+FINGER_GRID = 0.01  # um
+# drawn as one mirror with its bias diode, at one finger width and an even count each: output, diode
+MIRRORS = {"N3": "B_N3", "P3": "B_P3"}
 
 
-def round_width(width, smallest):
-    # fingers of 2 um, as the tables are drawn; narrow devices keep one finger
-    if width <= 2.0:
-        return max(round(width, 2), smallest), 1
-    fingers = max(1, round(width / gmid.WIDTH))
-    return fingers * gmid.WIDTH, fingers
+def device_table(kit, polarity, point, width=gmid.WIDTH):
+    """The gm/Id table of one finger width."""
+    return gmid.table(kit, kits.facts(kit).devices[polarity], point, width)
 
 
 def fingers(width):
-    """Fingers of at most 2 um, the tables' own width: a wider single finger conducts differently per um."""
+    """Fingers of a switch, reset, nulling or logic device: at most 2 um, as a wide finger in triode departs
+    from the tables (sizing:model:wide_finger)."""
     return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
 
 
+def split(width, matched=False, step=1, name="device", widest=SATURATION_FINGER):
+    """Finger count and width of a device in saturation: fingers of at most 8 um, the count a multiple of step,
+    and even where the device is matched."""
+    if not width > 0:
+        raise SizingError(f"{name}: width {width} um cannot be drawn")
+    unit = 2 * step if matched else step
+    count = max(1, math.ceil(width / widest - 1e-9))
+    count = math.ceil(count / unit) * unit
+    finger = round(round(width / count / FINGER_GRID) * FINGER_GRID, 2)
+    return count, finger
+
+
+def check_split(part):
+    """Refuse an odd count on a matched device, or a finger wider than 8 um."""
+    if part.matched and part.fingers % 2:
+        raise SizingError(f"{part.name}: {part.fingers} fingers; a matched device needs an even count")
+    if part.finger_width > SATURATION_FINGER + 1e-9:
+        raise SizingError(f"{part.name}: fingers of {part.finger_width:.2f} um, wider than {SATURATION_FINGER:g} um")
+
+
+def mirror_step(part):
+    """Finger step of a mirror's output, so that its diode at BRANCH gets a whole, even count."""
+    if part.name not in MIRRORS:
+        return 1
+    ratio = part.current / BRANCH
+    if abs(ratio - round(ratio)) > 1e-6:
+        raise SizingError(f"{part.name}: {part.current * 1e6:g} uA is not a whole multiple of its diode's "
+                          f"{BRANCH * 1e6:g} uA")
+    return round(ratio)
+
+
 def size(design):
+    """Every main device at its gm/Id, read from the table of its own finger width."""
     smallest = kits.facts(design.kit).min_width
     for part in design.devices.values():
-        point = device_table(design.kit, part.polarity, "tt").at_gm_id(part.length, part.vds, part.vsb, part.gm_id)
-        part.width, part.fingers = round_width(part.current / point["id"], smallest)
+        step = mirror_step(part)
+        part.matched = part.matched or part.name in MIRRORS
+        finger = gmid.WIDTH
+        # halfway steps: under 2 um the density moves fast with the finger, and full steps swing
+        for _ in range(30):
+            table = device_table(design.kit, part.polarity, "tt", finger)
+            point = table.at_gm_id(part.length, part.vds, part.vsb, part.gm_id)
+            width = max(part.current / point["id"], smallest)
+            part.fingers, settled = split(width, part.matched, step, part.name)
+            if abs(settled - finger) < FINGER_GRID / 2:
+                break
+            finger = (finger + settled) / 2
+        part.width = round(part.fingers * settled, 2)
+        check_split(part)
     return bias_design(design)
 
 
@@ -186,14 +235,45 @@ DIODE_LENGTH = 2.0  # um, gate-bias diodes that are no replica
 REFERENCE_GM_ID = 10  # /V, reference and branch mirrors
 
 
-def sized(name, polarity, length, width, current, role, count=1):
-    width = round(width, 2)
-    return Device(name, polarity, length, current, role=role, count=count, width=width, fingers=fingers(width))
+def sized(name, polarity, length, width, current, role, count=1, matched=False, widest=SATURATION_FINGER):
+    number, finger = split(width, matched, name=name, widest=widest)
+    return Device(name, polarity, length, current, role=role, count=count, width=round(number * finger, 2),
+                  fingers=number, matched=matched)
 
 
 def replica(design, name, of, current, role, count=1):
+    """A copy of a device at another current; a mirror's diode at its output's finger and a whole count."""
     part = design.devices[of]
-    return sized(name, part.polarity, part.length, part.width * current / part.current, current, role, count)
+    width = part.width * current / part.current
+    if of in MIRRORS:
+        number = part.fingers * current / part.current
+        if abs(number - round(number)) > 1e-6 or round(number) % 2:
+            raise SizingError(f"{name}: {number:g} fingers of {of}'s {part.finger_width:g} um; "
+                              f"the mirror needs a whole, even count")
+        number = round(number)
+        return Device(name, part.polarity, part.length, current, role=role, count=count,
+                      width=round(number * part.finger_width, 2), fingers=number, matched=True)
+    # other copies keep near their original's finger width
+    number = max(1, round(width / part.finger_width), math.ceil(width / SATURATION_FINGER - 1e-9))
+    finger = round(round(width / number / FINGER_GRID) * FINGER_GRID, 2)
+    return Device(name, part.polarity, part.length, current, role=role, count=count,
+                  width=round(number * finger, 2), fingers=number)
+
+
+def own_split(kit, polarity, width_at, matched=False, step=1, widest=SATURATION_FINGER):
+    """Finger count and width found from the table of its own finger width: width_at(table) -> um."""
+    finger = gmid.WIDTH
+    for _ in range(30):
+        number, settled = split(width_at(device_table(kit, polarity, "tt", finger)), matched, step, widest=widest)
+        if abs(settled - finger) < FINGER_GRID / 2:
+            break
+        finger = (finger + settled) / 2
+    return number, settled
+
+
+def own_width(kit, polarity, width_at):
+    number, finger = own_split(kit, polarity, width_at)
+    return number * finger
 
 
 def diode_vgs(table, length, density):
@@ -213,19 +293,18 @@ def diode_width(table, length, vgs, current):
 def cascode_gate(design, name, step):
     """Gate-source voltage of a booster cascode at tt, plus the step under its source."""
     part = design.devices[name]
-    table = device_table(design.kit, part.polarity, "tt")
+    table = device_table(design.kit, part.polarity, "tt", part.finger_width)
     return step + table.at_current(part.length, 0.3, step, part.current / part.width)["vgs"]
 
 
 def bias_design(design):
     """IBIAS into a long reference diode; every bias voltage from a diode on a branch of its own."""
     kit = design.kit
-    ntable, ptable = device_table(kit, "n", "tt"), device_table(kit, "p", "tt")
     # long reference and mirror devices: their drains sit far from their diodes' gate voltage
     reference = {}
-    for polarity, table in (("n", ntable), ("p", ptable)):
-        point = table.at_gm_id(DIODE_LENGTH, table.vds_grid[1], 0.0, REFERENCE_GM_ID)
-        reference[polarity] = BRANCH / point["id"]
+    for polarity in "np":
+        reference[polarity] = own_width(kit, polarity, lambda table: BRANCH / table.at_gm_id(
+            DIODE_LENGTH, table.vds_grid[1], 0.0, REFERENCE_GM_ID)["id"])
     parts = [
         sized("B_REF", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias reference diode (IBIAS)"),
         sized("B_SINK", "n", DIODE_LENGTH, reference["n"], BRANCH, "bias branch sinks", count=8),
@@ -243,28 +322,28 @@ def bias_design(design):
     for name, cascode in (("B_A2NC", "A2_foldcasc"), ("B_A2PC", "A2_mirrorcasc"),
                           ("B_A1PC", "A1_foldcasc"), ("B_A1NC", "A1_mirrorcasc")):
         polarity = design.devices[cascode].polarity
-        table = ntable if polarity == "n" else ptable
         vgs = cascode_gate(design, cascode, CASCODE_STEP)
-        width = diode_width(table, DIODE_LENGTH, vgs, BRANCH)
+        width = own_width(kit, polarity, lambda table: diode_width(table, DIODE_LENGTH, vgs, BRANCH))
         parts.append(sized(name, polarity, DIODE_LENGTH, width, BRANCH, f"{cascode.replace('_', ' ')} gate diode"))
 
     # VX: a diode at the A2 reference level
-    parts.append(sized("B_VX", "n", DIODE_LENGTH, diode_width(ntable, DIODE_LENGTH, design.vx, BRANCH), BRANCH,
-                       "A2 reference diode (VX)"))
+    width = own_width(kit, "n", lambda table: diode_width(table, DIODE_LENGTH, design.vx, BRANCH))
+    parts.append(sized("B_VX", "n", DIODE_LENGTH, width, BRANCH, "A2 reference diode (VX)"))
 
     # VY = VDD - VSD3: a P1 replica under a diode whose source-gate voltage is VSD3 larger
     follower = replica(design, "B_VYR", "P1", BRANCH, "A1 reference follower (VY), P1 replica")
+    ptable = device_table(kit, "p", "tt", follower.finger_width)
     vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], design.vsd3, BRANCH / follower.width)["vgs"]
     parts.append(follower)
-    parts.append(sized("B_VYC", "p", DIODE_LENGTH, diode_width(ptable, DIODE_LENGTH, vsg + design.vsd3, BRANCH),
-                       BRANCH, "A1 reference diode (VY)"))
+    width = own_width(kit, "p", lambda table: diode_width(table, DIODE_LENGTH, vsg + design.vsd3, BRANCH))
+    parts.append(sized("B_VYC", "p", DIODE_LENGTH, width, BRANCH, "A1 reference diode (VY)"))
 
     # A3's output diode and its source
     diode_current = a3_diode_current(design)
     parts.append(replica(design, "A3_diode", "N9", diode_current, "A3 output diode, N9 replica"))
     parts.append(replica(design, "A3_level", "N6", diode_current / 2, "A3 diode's drain at CS2, N6 replicas", count=2))
     reference = next(part for part in parts if part.name == "B_REF")
-    parts += integrator_devices(ptable, reference, diode_current)
+    parts += integrator_devices(kit, reference, diode_current)
     design.bias = {part.name: part for part in parts}
     return design
 
@@ -277,32 +356,47 @@ INTEGRATOR_TAIL = 2.5e-6  # A, each pair
 INTEGRATOR_LENGTH = 2.0  # um, loads and the steered source
 INTEGRATOR_GM_ID = 12  # /V, steered source and loads at one current density
 INTEGRATOR_INPUT = (8.0, 2.0)  # um, W and L of each input device, sized for matching
+# At the SKY130 ss -40 C crossing the integrator's pairs sit within tens of mV of triode under H. A 2 um finger
+# of the pfet needs less gate voltage than a wider one near threshold, and a 2 um nfet finger more, so the
+# source, its loads and the pairs keep fingers of 2 um.
+INTEGRATOR_FINGER = 2.0  # um
 
 
-def integrator_devices(ptable, reference, steered):
+def integrator_devices(kit, reference, steered):
     """Tails, pairs and mirror of the integrating DDA, and the diode's source it sets."""
-    point = ptable.at_gm_id(INTEGRATOR_LENGTH, ptable.vds_grid[-1] / 2, 0.0, INTEGRATOR_GM_ID)
-    source = steered / point["id"]
-    # loads at the source's current density, so that its gate sits at the mirror's diode level
-    load = source * INTEGRATOR_TAIL / steered
+    # loads at the source's finger and current density, so that its gate sits at the mirror's diode level:
+    # the source is drawn as a mirror of the loads, with an even count in each
+    ratio = steered / INTEGRATOR_TAIL
+    if abs(ratio - round(ratio)) > 1e-6:
+        raise SizingError(f"A3_source: {steered * 1e6:g} uA is not a whole multiple of the integrator's "
+                          f"{INTEGRATOR_TAIL * 1e6:g} uA")
+    number, finger = own_split(kit, "p", lambda table: steered / table.at_gm_id(
+        INTEGRATOR_LENGTH, table.vds_grid[-1] / 2, 0.0, INTEGRATOR_GM_ID)["id"], matched=True, step=round(ratio),
+        widest=INTEGRATOR_FINGER)
+    loads = number // round(ratio)
     width, length = INTEGRATOR_INPUT
     return [
-        sized("A3_source", "p", INTEGRATOR_LENGTH, source, steered, "A3 output diode source, set by the integrator"),
+        Device("A3_source", "p", INTEGRATOR_LENGTH, steered, role="A3 output diode source, set by the integrator",
+               width=round(number * finger, 2), fingers=number, matched=True),
         sized("A3I_tail", "n", reference.length, reference.width * INTEGRATOR_TAIL / BRANCH, INTEGRATOR_TAIL,
               "A3 integrator tails, IBIAS diode replicas", count=2),
-        sized("A3I_in", "n", length, width, INTEGRATOR_TAIL / 2, "A3 integrator input pairs", count=4),
-        sized("A3I_load", "p", INTEGRATOR_LENGTH, load, INTEGRATOR_TAIL, "A3 integrator loads", count=2),
+        sized("A3I_in", "n", length, width, INTEGRATOR_TAIL / 2, "A3 integrator input pairs", count=4, matched=True,
+              widest=INTEGRATOR_FINGER),
+        Device("A3I_load", "p", INTEGRATOR_LENGTH, INTEGRATOR_TAIL, role="A3 integrator loads", count=2,
+               width=round(loads * finger, 2), fingers=loads, matched=True),
     ]
 
 
 def references(design, corner):
     """VX and VSD3 as the bias block makes them at a corner."""
-    ntable = device_table(design.kit, "n", corner.point)
-    ptable = device_table(design.kit, "p", corner.point)
+    def own(part):
+        return device_table(design.kit, part.polarity, corner.point, part.finger_width)
+
     vx_diode = design.bias["B_VX"]
-    vx = diode_vgs(ntable, vx_diode.length, vx_diode.current / vx_diode.width)
+    vx = diode_vgs(own(vx_diode), vx_diode.length, vx_diode.current / vx_diode.width)
     diode, follower = design.bias["B_VYC"], design.bias["B_VYR"]
-    vsg_diode = diode_vgs(ptable, diode.length, diode.current / diode.width)
+    vsg_diode = diode_vgs(own(diode), diode.length, diode.current / diode.width)
+    ptable = own(follower)
     vsd3 = design.vsd3
     for _ in range(4):
         vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], vsd3,

@@ -9,11 +9,11 @@ So far the library holds the kit layer, device generation and the input pair (`d
 On a fresh machine with the tools below, two commands do everything:
 
 ```
-make        # every layout and netlist of both kits, from source, into build/
+make        # every layout and netlist of both kits, and the amplifier's finger-split stand-in, into build/
 make test   # pytest, make check-layout, make sizing, then signoff run on every configuration in signoff/
 ```
 
-`make check-layout` alone runs the layout checks of our own on the built layouts. `make crossings` runs the amplifier's shortest benches (ac, hold, kick) on the schematic at the crossings of `signoff/crossings/`, outside CI, and writes `build/crossings/KIT.txt`; it exits 1 while a crossing misses a row. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone.
+`make check-layout` alone runs the layout checks of our own on the built layouts. `make crossings` runs the amplifier's shortest benches (ac, hold, kick) on the schematic at the crossings of `signoff/crossings/`, outside CI, and writes `build/crossings/KIT.txt`; it exits 1 while a crossing misses a row. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone. `make standin-times` times every bench at tt on the schematic and on the finger-split stand-in of the extracted netlist, with and without KLU, each run alone on one core (`CORES`, one per kit), outside CI, into `build/standin/KIT.txt`.
 
 `.ci/run` installs the project with its test dependencies (`pip install ".[test]"`) and then calls these two.
 
@@ -58,12 +58,12 @@ The library, the sizing code and the benches' post scripts import klayout and nu
 | `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
 | `sagprim/analysis` | loop gain, settling and switch charge from node equations |
 | `sagprim/sizing` | gm/Id tables and their generator (`gmid`) |
-| `sagprim/blocks/scamp` | the amplifier: its hand design (`design`, `corners`), the sizing report (`sizing`), its sizes tables (`sizes`) and the generator of its xschem schematics (`schematic`) |
+| `sagprim/blocks/scamp` | the amplifier: its hand design (`design`, `corners`), the sizing report (`sizing`), its sizes tables (`sizes`), the generator of its xschem schematics (`schematic`), the finger-split stand-in of its extracted netlist (`standin`) and the bench timing on it (`standin_times`) |
 | `sagprim/schematic` | the xschem writer the blocks share |
 | `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
 | `benches/KIT` | ngspice decks of the amplifier's benches |
 | `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `loops.py`, `kick.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
-| `signoff` | configurations, locked limits, `pending`; `crossings/` adds the crossings to each kit's configuration, for `make crossings` outside CI |
+| `signoff` | configurations, locked limits, `pending`; `crossings/` adds the crossings to each kit's configuration, for `make crossings` outside CI, and `standin/` adds KLU, for `make standin-times` |
 | `doc` | design notes and the design review table |
 | `tests` | pytest; `cases/` holds inputs written here (scripts that write small test layouts), `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 
