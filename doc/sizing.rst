@@ -851,6 +851,8 @@ The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or ste
      - 93.1 / 89.7 / 91.6 / 91.6
      - 94.5 / 92.1 / 91.7 / 92.3
 
+These figures come from the decks before their 0.5 ns short forms (see Finger-split stand-in and the extracted budget). With the short forms, in ``.ci/run`` on the same day, the SFDR read at least 88.9 dB on SKY130 (ss_hot) and 90.4 dB on SG13G2 (tt), and settle_ns moved by at most 0.03 ns.
+
 Both kits meet every row of these benches at every locked corner. All 40 samples hold within 10 mV on both kits, at most 5.05 mV on SKY130 and 4.35 mV on SG13G2. On the design before the resize the means were 1.65 and 1.83 mV. Before the hold-phase change the hold bench read 12.5 mV at worst on SKY130 (ss_hot) and 23.3 mV on SG13G2 (ff_cold), the output moved by 2.0 and 7.7 mV per 10 mV of input common mode at tt, and 39 and 3 of 40 samples held within 10 mV (Design review of the plan, R23, R24, R28 and R30). On SKY130 the held extremes still read 0.9 to 1.3 mV below zero level at ss_hot and tt_low (R15). The step settles in at most 19.9 ns (SKY130, ss_hot) and 19.8 ns (SG13G2, ss_hot), against 17.6 and 18.0 ns before the change, and the swing is at least 1.91 and 1.59 Vpp. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
 
 The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. In this run VREF + 10 mV reads worse at every locked corner on both kits. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
@@ -992,7 +994,7 @@ The SFDR near 90 dB sits at the simulator's floor. The 0.1 and 0.2 ns steps of t
      - 53.9
      - 36.7 min
 
-CI also builds the project, runs pytest and the checks of the cells that exist, about 3 min in the last landing (the difference between ``.ci/run``'s wall time and the two spec checks). On the extracted netlists CI would therefore take about 65 min with the long forms and about 40 min with the short forms, against 60 min and the 48 min that leaves 25 % to spare. The amplifier's own DRC, LVS and extraction and the build of its layout faults are not in these figures, because the layout does not exist yet. The plan allows them 6 CPU minutes per kit, which would bring the estimate to about 46 min. Run by run, the plan's ceilings do not all hold on SG13G2. The hold bench takes 37.1 s against 15 s, a sample 12.2 s against 5 s, the kick 215 s and the swing and FFT 63 and 69 s against 40 s, and the small-signal benches 10 to 36 s against 5 s. Only their total fits, so the pending row ``budget:bench:extracted`` stays until the extracted runs are measured.
+CI also builds the project, runs pytest, the checks of the cells that exist and the faults, about 4 min in this landing (545 s of ``.ci/run`` on two cores less the two spec checks' 307 s). On the extracted netlists CI would therefore take about 66 min with the long forms and about 41 min with the short forms, against 60 min and the 48 min that leaves 25 % to spare. The amplifier's own DRC, LVS and extraction and the build of its layout faults are not in these figures, because the layout does not exist yet. The plan allows them 6 CPU minutes per kit, which would bring the estimate to about 47 min. Run by run, the plan's ceilings do not all hold on SG13G2. The hold bench takes 37.1 s against 15 s, a sample 12.2 s against 5 s, the kick 215 s and the swing and FFT 63 and 69 s against 40 s, and the small-signal benches 10 to 36 s against 5 s. Only their total fits, so the pending row ``budget:bench:extracted`` stays until the extracted runs are measured.
 
 Commands
 --------
