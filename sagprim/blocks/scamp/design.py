@@ -176,6 +176,11 @@ def fingers(width):
     return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
 
 
+def on_grid(width, count):
+    """Finger width of `count` fingers sharing `width`, on the drawing grid."""
+    return round(round(width / count / FINGER_GRID) * FINGER_GRID, 2)
+
+
 def split(width, matched=False, step=1, name="device", widest=SATURATION_FINGER):
     """Finger count and width of a device in saturation: fingers of at most 8 um, the count a multiple of step,
     and even where the device is matched."""
@@ -184,8 +189,24 @@ def split(width, matched=False, step=1, name="device", widest=SATURATION_FINGER)
     unit = 2 * step if matched else step
     count = max(1, math.ceil(width / widest - 1e-9))
     count = math.ceil(count / unit) * unit
-    finger = round(round(width / count / FINGER_GRID) * FINGER_GRID, 2)
-    return count, finger
+    return count, on_grid(width, count)
+
+
+def own_split(kit, polarity, width_at, matched=False, step=1, widest=SATURATION_FINGER, name="device"):
+    """Finger count and width found from the table of its own finger width: width_at(table) -> um."""
+    finger = gmid.WIDTH
+    # halfway steps: under 2 um the density moves fast with the finger, and full steps swing
+    for _ in range(30):
+        number, settled = split(width_at(device_table(kit, polarity, "tt", finger)), matched, step, name, widest)
+        if abs(settled - finger) < FINGER_GRID / 2:
+            break
+        finger = (finger + settled) / 2
+    return number, settled
+
+
+def own_width(kit, polarity, width_at):
+    number, finger = own_split(kit, polarity, width_at)
+    return number * finger
 
 
 def check_split(part):
@@ -211,21 +232,18 @@ def size(design):
     """Every main device at its gm/Id, read from the table of its own finger width."""
     smallest = kits.facts(design.kit).min_width
     for part in design.devices.values():
-        step = mirror_step(part)
         part.matched = part.matched or part.name in MIRRORS
-        finger = gmid.WIDTH
-        # halfway steps: under 2 um the density moves fast with the finger, and full steps swing
-        for _ in range(30):
-            table = device_table(design.kit, part.polarity, "tt", finger)
-            point = table.at_gm_id(part.length, part.vds, part.vsb, part.gm_id)
-            width = max(part.current / point["id"], smallest)
-            part.fingers, settled = split(width, part.matched, step, part.name)
-            if abs(settled - finger) < FINGER_GRID / 2:
-                break
-            finger = (finger + settled) / 2
-        part.width = round(part.fingers * settled, 2)
+
+        def width_at(table, part=part):
+            return max(part.current / table.at_gm_id(part.length, part.vds, part.vsb, part.gm_id)["id"], smallest)
+
+        part.fingers, finger = own_split(design.kit, part.polarity, width_at, part.matched, mirror_step(part),
+                                         name=part.name)
+        part.width = round(part.fingers * finger, 2)
+    bias_design(design)
+    for part in list(design.devices.values()) + list(design.bias.values()):
         check_split(part)
-    return bias_design(design)
+    return design
 
 
 # BIAS BLOCK
@@ -255,25 +273,8 @@ def replica(design, name, of, current, role, count=1):
                       width=round(number * part.finger_width, 2), fingers=number, matched=True)
     # other copies keep near their original's finger width
     number = max(1, round(width / part.finger_width), math.ceil(width / SATURATION_FINGER - 1e-9))
-    finger = round(round(width / number / FINGER_GRID) * FINGER_GRID, 2)
     return Device(name, part.polarity, part.length, current, role=role, count=count,
-                  width=round(number * finger, 2), fingers=number)
-
-
-def own_split(kit, polarity, width_at, matched=False, step=1, widest=SATURATION_FINGER):
-    """Finger count and width found from the table of its own finger width: width_at(table) -> um."""
-    finger = gmid.WIDTH
-    for _ in range(30):
-        number, settled = split(width_at(device_table(kit, polarity, "tt", finger)), matched, step, widest=widest)
-        if abs(settled - finger) < FINGER_GRID / 2:
-            break
-        finger = (finger + settled) / 2
-    return number, settled
-
-
-def own_width(kit, polarity, width_at):
-    number, finger = own_split(kit, polarity, width_at)
-    return number * finger
+                  width=round(number * on_grid(width, number), 2), fingers=number)
 
 
 def diode_vgs(table, length, density):
@@ -389,14 +390,11 @@ def integrator_devices(kit, reference, steered):
 
 def references(design, corner):
     """VX and VSD3 as the bias block makes them at a corner."""
-    def own(part):
-        return device_table(design.kit, part.polarity, corner.point, part.finger_width)
-
     vx_diode = design.bias["B_VX"]
-    vx = diode_vgs(own(vx_diode), vx_diode.length, vx_diode.current / vx_diode.width)
+    vx = diode_vgs(corner.table(vx_diode), vx_diode.length, vx_diode.current / vx_diode.width)
     diode, follower = design.bias["B_VYC"], design.bias["B_VYR"]
-    vsg_diode = diode_vgs(own(diode), diode.length, diode.current / diode.width)
-    ptable = own(follower)
+    vsg_diode = diode_vgs(corner.table(diode), diode.length, diode.current / diode.width)
+    ptable = corner.table(follower)
     vsd3 = design.vsd3
     for _ in range(4):
         vsg = ptable.at_current(follower.length, ptable.vds_grid[-1], vsd3,
