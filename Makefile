@@ -1,8 +1,9 @@
 PYTHON ?= python3
 KITS := sky130 sg13g2
-CELLS := diffpair
-SCHEMATICS := diffpair scamp
-MATCHED := diffpair     # cells with matched devices, a guard ring and end dummies
+CELLS := diffpair mirror_p3 mirror_n3 caparray_c1 caparray_pga
+SCHEMATICS := $(CELLS) scamp
+MATCHED := diffpair mirror_p3 mirror_n3     # cells with matched devices, a guard ring and end dummies
+ARRAYS := caparray_c1 caparray_pga          # capacitor arrays, common-centroid by terminal
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -18,8 +19,8 @@ XSCHEM_RC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PDK_sky130 := sky130A
 PDK_sg13g2 := ihp-sg13g2
 
-.PHONY: all layouts netlists standins schematics test pytest check-layout sizing sizing-tables signoff crossings \
-	standin-times clean
+.PHONY: all layouts netlists standins schematics test pytest check-layout sizing sizing-tables signoff capratio \
+	crossings standin-times clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists standins
@@ -30,7 +31,7 @@ standins: $(STANDINS)
 
 # LAYOUTS
 # one generator run per kit draws every cell
-build/%/gds/.built: $(SOURCES)
+build/%/gds/.built: $(SOURCES) $(wildcard sagprim/blocks/scamp/sizes/*.csv)
 	$(PYTHON) -m sagprim.build --kit $* --out build $(CELLS)
 	@touch $@
 
@@ -58,6 +59,8 @@ check-layout: layouts
 	for kit in $(KITS); do for cell in $(MATCHED); do \
 		$(PYTHON) -m sagprim.checks.centroid --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || status=1; \
 		$(PYTHON) -m sagprim.checks.rings --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || status=1; \
+	done; for cell in $(ARRAYS); do \
+		$(PYTHON) -m sagprim.checks.centroid --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || status=1; \
 	done; done; \
 	$(PYTHON) -m sagprim.checks.ihp_rules --kit sg13g2 $(foreach c,$(CELLS),build/sg13g2/gds/$(c).gds) || status=1; \
 	if [ $$status -ne 0 ]; then echo "check-layout: FAIL"; fi; exit $$status
@@ -72,11 +75,13 @@ sizing-tables:
 	$(PYTHON) -m sagprim.sizing.gmid --out sagprim/sizing/tables
 	$(PYTHON) -m sagprim.blocks.scamp.sizing --write sagprim/blocks/scamp/sizes > /dev/null
 	$(PYTHON) -m sagprim.blocks.scamp.schematic --out xschem > /dev/null
+	$(PYTHON) -m sagprim.cells --out xschem > /dev/null
 
 # SCHEMATICS
-# the amplifier's xschem cells from the sizes tables; committed, so run it after a resize
+# the amplifier's xschem cells and the test cells from the sizes tables; committed, so run it after a resize
 schematics:
 	$(PYTHON) -m sagprim.blocks.scamp.schematic --out xschem
+	$(PYTHON) -m sagprim.cells --out xschem
 
 # CROSSINGS
 # the shortest benches at the crossings, on the schematic, outside CI; figures in build/crossings/KIT.txt
@@ -102,8 +107,17 @@ standin-times: netlists standins
 		shift; done; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat build/standin/*.txt; exit $$status
 
+# CAPACITOR RATIOS
+# each array terminal's extracted capacitance in units, from the netlists of the last signoff run
+capratio:
+	@status=0; for kit in $(KITS); do for cell in $(ARRAYS); do \
+		$(PYTHON) -m sagprim.checks.capratio --kit $$kit --cell $$cell \
+			build/signoff/scamp_$$kit/netlists/$$cell.spice || status=1; \
+	done; done; exit $$status
+
 # TESTS
 test: pytest check-layout sizing signoff
+	$(MAKE) capratio
 
 pytest: all
 	$(PYTHON) -m pytest -q

@@ -8,7 +8,9 @@ How fingers are found
 
 The cell is flattened and its connectivity is extracted with KLayout, from poly and diffusion through the contacts and metals to the port labels. A finger is poly over diffusion. Each finger gets its gate net and the nets of the diffusion on either side. Both kits' generators draw vertical gates, and the checks refuse any other orientation rather than misread it.
 
-A primitive names its matched devices by their nets. For ``diffpair`` a finger of N1 has gate GA and DA on one side, a finger of N2 has gate GB and DB, and the ring and dummies are on B. A finger that fits two devices is an error.
+A primitive names its matched devices by their nets. For ``diffpair`` a finger of N1 has gate GA and DA on one side, a finger of N2 has gate GB and DB, and the ring and dummies are on B. For ``mirror_p3`` a finger of P3 has gate VBP3 and YN on one side, a finger of the bias diode B_P3 has VBP3 on its gate and on a side, and a pair may name the finger ratio that it must show (4 for P3 against B_P3). A finger that fits two devices is an error. Each finger's diffusion island is the polygon that holds its gate, not the first one whose box does, because on SG13G2 the ring is drawn in the same layer and its box holds every finger.
+
+For a capacitor array the centroid check reads MIM units instead. Each unit is a polygon of the MIM layer (capm, MIM), with the nets of its top and bottom plates found through the cell's labels. A terminal is a pair of plate nets, and its centroid is the plate-area weighted mean of its units, which must lie on the array's centre, the middle of the units' extent.
 
 What is checked
 ---------------
@@ -22,9 +24,12 @@ What is checked
      - Limit
    * - ``centroid``
      - distance between the gate-area weighted centroids of each matched pair, and the worst pair
-     - 0.010 um (two steps of the 5 nm grid); equal finger count and gate area
+     - 0.010 um (two steps of the 5 nm grid); equal finger count and gate area, or the pair's declared ratio
+   * - ``centroid``, arrays
+     - distance from each terminal's plate-area weighted centroid to the array's centre, and the worst terminal
+     - 0.010 um; every declared terminal has its count of units
    * - ``rings``, ring
-     - a tap polygon whose hole holds every finger, with its implant (psdm, psd) over all of it
+     - a tap polygon whose hole holds every finger, with the primitive's implant over all of it (psdm or psd on a substrate ring, nsdm on SKY130's n-well ring, and no psd on SG13G2's)
      - closed
    * - ``rings``, contacts
      - farthest distance (square measure) from any part of the ring to a contact, per contact layer (licon and mcon on SKY130, cont on SG13G2)
@@ -104,3 +109,5 @@ Limitations
 - The contact reach uses the square measure, not the Euclidean one.
 - The wide-metal run is the projection of whole straight edges. A 5 nm jog splits a run in two, so a jogged neighbour can be missed, and a notch inside one polygon counts as a space.
 - LU.b ignores PWell blocks and buried layers, which our layouts do not draw.
+
+On the layouts built by ``make`` on 2026-12-25 the same checks passed on the mirror and array test cells of both kits. Every pair of ``mirror_p3`` and ``mirror_n3`` and every terminal of ``caparray_c1`` and ``caparray_pga`` read 0.000 um, both mirrors have a closed ring on their rail and a dummy at both ends of every row, and ``ihp_rules`` passed on every SG13G2 cell. The nearest Metal5 beside a wide line is 0.600 um in ``caparray_c1``, exactly at M5.f, and 0.910 um in ``caparray_pga``. ``doc/mirror.rst`` and ``doc/caparray.rst`` give the figures.

@@ -6,15 +6,17 @@ from pathlib import Path
 import klayout.db as db
 
 from . import devices, kits
-from .primitives import DiffPair
-
-CELLS = {"diffpair": DiffPair}
+from .cells import NAMES, test_cells
 
 
 def build_kit(kit_name, out, cells=None):
     kit = kits.load(kit_name)
     out = Path(out) / kit.name
-    primitives = [CELLS[name](kit) for name in (cells or CELLS)]
+    known = test_cells(kit)
+    unknown = [name for name in cells or () if name not in known]
+    if unknown:
+        raise ValueError(f"no test cell {', '.join(unknown)}; known: {', '.join(known)}")
+    primitives = [known[name] for name in (cells or NAMES)]
     device_list = [d for p in primitives for d in p.device_list()]
     started = time.time()
     gds = devices.generate(kit, device_list, out / "devices")

@@ -27,15 +27,20 @@ def box_of(region, dbu):
     return (bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu)
 
 
-def cut_positions(start, stop, cut, space, margin):
-    """Centres of as many cuts as fit in [start, stop], each `margin` in from the ends."""
-    length = stop - start - 2 * margin
-    count = max(0, int(math.floor((length + space) / (cut + space) + 1e-9)))
-    if count == 0:
-        return []
-    used = count * cut + (count - 1) * space
-    first = start + margin + (length - used) / 2 + cut / 2
-    return [first + i * (cut + space) for i in range(count)]
+def cut_positions(start, stop, cut, space, margin, grid=0.005):
+    """Centres of as many cuts as fit in [start, stop], each `margin` in from the ends, on the drawing grid."""
+    pitch = math.ceil((cut + space) / grid - 1e-9) * grid
+    low, high = start + margin + cut / 2, stop - margin - cut / 2
+    count = int(math.floor((high - low) / pitch + 1e-9)) + 1 if high >= low - 1e-9 else 0
+    while count:
+        span = (count - 1) * pitch
+        first = round((low + high - span) / 2 / grid) * grid
+        # an edge off the grid can push the rounded row out by half a step
+        for shift in (0, grid, -grid):
+            if first + shift >= low - 1e-9 and first + shift + span <= high + 1e-9:
+                return [round(first + shift + i * pitch, 6) for i in range(count)]
+        count -= 1
+    return []
 
 
 def cut_array(cell, kit, name, box, cut, space, margin):

@@ -2,8 +2,8 @@ import math
 import sys
 from dataclasses import dataclass
 
-from . import report
-from .gds import CheckError
+from . import mim, report
+from .gds import CheckError, read_top
 from .layout import assign, extract, primitive
 
 # Matched devices drawn in a common-centroid pattern share their centroid exactly,
@@ -32,24 +32,29 @@ def centroid(fingers):
 
 
 def compare(kit_name, cell, owned, pairs, bound=BOUND):
-    """One result a pair, then the worst pair."""
+    """One result a pair, then the worst pair; a third item in a pair is the first device's finger ratio."""
     results = []
     worst = None
-    for first, second in pairs:
+    for pair in pairs:
+        first, second = pair[:2]
+        ratio = pair[2] if len(pair) > 2 else 1
         for name in (first, second):
             if not owned.get(name):
                 raise CheckError(f"{cell}: no finger of {name} was found")
         a, b = centroid(owned[first]), centroid(owned[second])
         item = f"{first}/{second}"
-        if a.fingers != b.fingers or not math.isclose(a.area, b.area, rel_tol=1e-3):
+        if not (math.isclose(a.fingers, ratio * b.fingers, rel_tol=1e-9)
+                and math.isclose(a.area, ratio * b.area, rel_tol=1e-3)):
+            wanted = "as many" if ratio == 1 else f"{ratio:g} times as many"
             results.append(report.Result("centroid", cell, item, f"{first} has {a.fingers} fingers of "
-                                         f"{a.area:.3f} um2 in all, {second} has {b.fingers} of {b.area:.3f} um2",
-                                         False))
+                                         f"{a.area:.3f} um2 in all, {second} has {b.fingers} of {b.area:.3f} um2, "
+                                         f"not {wanted}", False))
             continue
         dx, dy = b.x - a.x, b.y - a.y
         offset = math.hypot(dx, dy)
         passed = offset <= bound
-        text = (f"{kit_name}, {a.fingers} fingers each, {first} at ({um(a.x)}, {um(a.y)}), {second} at "
+        counts = f"{a.fingers} fingers each" if a.fingers == b.fingers else f"{a.fingers} and {b.fingers} fingers"
+        text = (f"{kit_name}, {counts}, {first} at ({um(a.x)}, {um(a.y)}), {second} at "
                 f"({um(b.x)}, {um(b.y)}), centroids of {first} and {second} differ by {um(offset)} um "
                 f"(dx {um(dx)}, dy {um(dy)}), {'within' if passed else 'over'} the {um(bound)} um bound")
         results.append(report.Result("centroid", cell, item, text, passed))
@@ -68,9 +73,14 @@ def check(kit, gds, devices, pairs, cell=None, bound=BOUND):
 
 
 def measure(kit, gds, cell=None):
-    """The check of a built primitive, with the devices it declares matched."""
+    """The check of a built primitive: its matched devices, or its capacitor terminals against the array's centre."""
+    layout, top = read_top(gds, cell)
+    name = top.name
+    drawn = primitive(kit, name)
+    if hasattr(drawn, "centroids"):
+        return mim.check(kit, gds, BOUND, cell, expected=drawn.centroids())
     extraction = extract(kit, gds, cell)
-    devices, pairs = primitive(kit, extraction.cell).matched()
+    devices, pairs = drawn.matched()
     owned = assign(extraction.fingers, devices)
     return compare(kit.name, extraction.cell, owned, pairs)
 

@@ -139,7 +139,8 @@ def extract(kit, gds, cell=None):
         if None in (gate_net, left, right):
             raise CheckError(f"{cell.name}: the finger at x={x:.3f} y={y:.3f} has no net on its "
                              f"gate, left or right side ({gate_net}, {left}, {right})")
-        island = next(result.box(p.bbox()) for p in islands if p.bbox().contains(box.center()))
+        # on SG13G2 tap and diffusion share a layer, so the ring's box holds every finger too
+        island = next(result.box(p.bbox()) for p in islands if p.inside(box.center()))
         result.fingers.append(Finger(x, y, y1 - y0, x1 - x0, gate_net, left, right, island))
     if not result.fingers:
         raise CheckError(f"{gds}: cell {cell.name} holds no MOS finger")
@@ -149,10 +150,11 @@ def extract(kit, gds, cell=None):
 
 def primitive(kit, cell):
     """The library's primitive that draws `cell`, for its matched devices and body net."""
-    from ..build import CELLS
-    if cell not in CELLS:
-        raise CheckError(f"no primitive draws a cell named {cell}; known: {', '.join(sorted(CELLS))}")
-    return CELLS[cell](kit)
+    from ..cells import test_cells
+    known = test_cells(kit)
+    if cell not in known:
+        raise CheckError(f"no primitive draws a cell named {cell}; known: {', '.join(sorted(known))}")
+    return known[cell]
 
 
 def matches(finger, terminals):

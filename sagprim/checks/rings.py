@@ -43,17 +43,25 @@ def find_ring(extraction, fingers):
     return None
 
 
-def check_ring(extraction, fingers, body):
+def check_ring(extraction, fingers, body, stack=None):
     kit, cell = extraction.kit, extraction.cell
-    stack = kit.ring
+    stack = stack or kit.ring
     ring = find_ring(extraction, fingers)
     if ring is None:
         text = f"{kit.name}, no closed guard ring of tap around the {len(fingers)} fingers"
         return [report.Result("rings", cell, "guard ring", text, False)]
-    bare = ring - extraction.region(stack["implant"])
-    if not bare.is_empty():
-        box = extraction.box(bare.bbox())
-        text = (f"{kit.name}, the guard ring's tap lacks {stack['implant']} from ({um(box[0])}, {um(box[1])}) "
+    if stack["implant"]:
+        wrong = ring - extraction.region(stack["implant"])
+        problem = f"lacks {stack['implant']}"
+        implant = f"with {stack['implant']}"
+    else:
+        # an N+ tie where no P implant is drawn
+        wrong = ring & extraction.region(kit.ring["implant"])
+        problem = f"has {kit.ring['implant']}"
+        implant = f"without {kit.ring['implant']}"
+    if not wrong.is_empty():
+        box = extraction.box(wrong.bbox())
+        text = (f"{kit.name}, the guard ring's tap {problem} from ({um(box[0])}, {um(box[1])}) "
                 f"to ({um(box[2])}, {um(box[3])})")
         return [report.Result("rings", cell, "guard ring", text, False)]
 
@@ -61,7 +69,7 @@ def check_ring(extraction, fingers, body):
     bbox = ring.bbox()
     outer = (extraction.um(bbox.width()), extraction.um(bbox.height()))
     results.append(report.Result("rings", cell, "guard ring", f"{kit.name}, closed tap ring of "
-                                 f"{um(outer[0])} x {um(outer[1])} um with {stack['implant']} around "
+                                 f"{um(outer[0])} x {um(outer[1])} um {implant} around "
                                  f"{len(fingers)} fingers", True))
 
     # CONTACTS AND METAL
@@ -142,15 +150,15 @@ def check_dummies(extraction, owned):
     return results
 
 
-def judge(extraction, devices, body):
+def judge(extraction, devices, body, stack=None):
     owned = assign(extraction.fingers, devices)
     if not any(owned.values()):
         raise CheckError(f"{extraction.cell}: no finger of {', '.join(devices)} was found")
-    return check_ring(extraction, extraction.fingers, body) + check_dummies(extraction, owned)
+    return check_ring(extraction, extraction.fingers, body, stack) + check_dummies(extraction, owned)
 
 
-def check(kit, gds, devices, body, cell=None):
-    return judge(extract(kit, gds, cell), devices, body)
+def check(kit, gds, devices, body, cell=None, stack=None):
+    return judge(extract(kit, gds, cell), devices, body, stack)
 
 
 def measure(kit, gds, cell=None):
@@ -158,7 +166,7 @@ def measure(kit, gds, cell=None):
     extraction = extract(kit, gds, cell)
     drawn = primitive(kit, extraction.cell)
     devices, _ = drawn.matched()
-    return judge(extraction, devices, drawn.body)
+    return judge(extraction, devices, drawn.body, drawn.ring_stack())
 
 
 if __name__ == "__main__":

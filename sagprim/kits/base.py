@@ -67,10 +67,12 @@ class Kit:
     finger_key: str             # fingers parameter of a MOS instance
     isolated_pwell: bool        # a p-well of its own under an NMOS
     ring: dict                  # guard ring stack
+    well_ring: dict             # n-well tie ring around PMOS
     conductors: list            # bottom up from poly; the first cut also lands on diffusion
     mos_line: str               # MOS instance of our own netlists, as the kit's xschem symbols write it
     mos_properties: str         # xschem properties of a MOS
     mim_properties: str         # and of a MIM capacitor
+    mim_line: str               # MIM instance of our own netlists, top plate first
     probe_device: str           # operating-point name of the model device inside a MOS instance
     probe_vectors: dict         # column -> operating-point vector
     own_checks: tuple = ()
@@ -141,6 +143,10 @@ class Kit:
         model = self.nmos_model if polarity == "n" else self.pmos_model
         return self.mos_line.format(name=name, drain=drain, gate=gate, source=source, body=body, model=model,
                                     width=width, length=length, fingers=fingers)
+
+    def mim_subckt_line(self, name, top, bottom, width, length):
+        """A MIM line of our own subcircuits, top plate first, as the kit's xschem symbol netlists it."""
+        return self.mim_line.format(name=name, top=top, bottom=bottom, model=self.mim, width=width, length=length)
 
     def properties(self, name, size):
         """xschem instance properties of a sizes-table row."""

@@ -67,8 +67,13 @@ def make(root):
             "met2": (10, 0),
             "via2": (29, 0),
             "met3": (30, 0),
+            "via3": (49, 0),
             "met4": (50, 0),
+            "via4": (66, 0),
             "met5": (67, 0),
+            "mim": (36, 0),
+            "vmim": (129, 0),
+            "topvia1": (125, 0),
             "topmetal1": (126, 0),
             "topmetal2": (134, 0),
             "psd": (14, 0),
@@ -77,9 +82,12 @@ def make(root):
             "met1": ((8, 25), (8, 2)),
             "met2": ((10, 25), (10, 2)),
             "met3": ((30, 25), (30, 2)),
+            "met5": ((67, 25), (67, 2)),
+            "topmetal1": ((126, 25), (126, 2)),
         },
         rules={
             "grid": 0.005,
+            "pmos_implant": "psd",
             "min_w": 0.15,
             "min_l": 0.13,
             "fine_w_grid": (0.3, 0.01),    # narrower fingers off this grid get no contacts
@@ -100,12 +108,31 @@ def make(root):
             "met2_space": 0.21,
             "met3_width": 0.20,
             "met3_space": 0.21,
+            "met4_width": 0.20,
+            "met4_space": 0.21,
+            "met5_width": 0.20,
+            "met5_space": 0.21,
+            "topmetal1_width": 1.64,
+            "topmetal1_space": 1.64,
+            # MIM capacitor, MIM between Metal5 and TopMetal1 with Vmim on the MIM to the top plate
+            "mim_layer": "mim",
+            "mim_bottom": "met5",
+            "mim_top": "topmetal1",
+            "mim_contact": "vmim",      # top plate to its metal, on the MIM
+            "mim_via": "topvia1",       # bottom plate to the top metal, off the MIM
+            "mim_min": 1.145,           # MIM.a 1.14 um, and MIM.f 1.3 um2 for a square on the 5 nm grid
+            "mim_space": 0.6,           # MIM.b
+            "mim_plate_space": 0.6,     # Metal5 beside a plate over 10 um wide and long, M5.f
+            "mim_top_space": 0.6,       # TopMetal1 to MIM, MIM.e
         },
         vias={
             "via1": Via((19, 0), 0.19, 0.22, "met1", "met2", 0.05, 0.05),
             "via2": Via((29, 0), 0.19, 0.22, "met2", "met3", 0.05, 0.05),
+            "via3": Via((49, 0), 0.19, 0.22, "met3", "met4", 0.05, 0.05),
+            "via4": Via((66, 0), 0.19, 0.22, "met4", "met5", 0.05, 0.05),
+            "topvia1": Via((125, 0), 0.42, 0.42, "met5", "topmetal1", 0.10, 0.42),
         },
-        metals=["met1", "met2", "met3"],
+        metals=["met1", "met2", "met3", "met4", "met5", "topmetal1"],
         nmos_model="sg13_lv_nmos",
         pmos_model="sg13_lv_pmos",
         devices={"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"},
@@ -134,10 +161,21 @@ def make(root):
             "cuts": [("cont", 0.16, 0.18, 0.10)],
             "metals": ["met1"],
         },
+        well_ring={
+            "width": 0.36,
+            "diffusion": "tap",
+            "implant": None,        # N+ where pSD is absent
+            "implant_enclosure": 0.0,
+            "well": "nwell",
+            "well_enclosure": 0.24,
+            "cuts": [("cont", 0.16, 0.18, 0.10)],
+            "metals": ["met1"],
+        },
         conductors=["poly", "cont", "met1", "via1", "met2", "via2", "met3"],
         mos_line="X{name} {drain} {gate} {source} {body} {model} w={width:g}u l={length:g}u ng={fingers} m=1",
         mos_properties="name={name}\nl={length:g}u\nw={width:g}u\nng={fingers}\nm=1\nmodel={kind}\nspiceprefix=X",
         mim_properties="name={name}\nmodel={kind}\nw={width:g}u\nl={length:g}u\nm=1\nspiceprefix=X",
+        mim_line="X{name} {top} {bottom} {model} w={width:g}u l={length:g}u m=1",
         probe_device="@n.x{name}.n{device}",
         probe_vectors={"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss", "cgg": "cgg",
                        "cgso": "cgsol", "cgdo": "cgdol", "cgd": "cgd", "cdb": "cjd"},

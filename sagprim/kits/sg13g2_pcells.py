@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-PCELL = {"nmos": "nmos", "pmos": "pmos"}
+PCELL = {"nmos": "nmos", "pmos": "pmos", "mim": "cmim"}
 
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
@@ -20,11 +20,14 @@ for device in request["devices"]:
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     nf = int(device["nf"])
-    params = {
-        "w": f"{device['w'] * nf:.4f}u",
-        "l": f"{device['l']:.4f}u",
-        "ng": str(nf),
-    }
+    if device["kind"] == "mim":
+        params = {"w": f"{device['w']:.4f}u", "l": f"{device['l']:.4f}u"}
+    else:
+        params = {
+            "w": f"{device['w'] * nf:.4f}u",
+            "l": f"{device['l']:.4f}u",
+            "ng": str(nf),
+        }
     pcell = layout.create_cell(PCELL[device["kind"]], "SG13_dev", params)
     if pcell is None:
         print(f"error: SG13_dev has no PCell {PCELL[device['kind']]}")

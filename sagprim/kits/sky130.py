@@ -22,7 +22,8 @@ MODEL_FILES = [
 ]
 MODEL_SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
 
-MAGIC_PROC = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
+MAGIC_PROC = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8",
+              "mim": "sky130_fd_pr__cap_mim_m3_1"}
 AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
          "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
          "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0")
@@ -50,11 +51,14 @@ class Sky130(Kit):
                 f"set p [sky130::{proc}_defaults]",
                 f"dict set p w {device.w:g}",
                 f"dict set p l {device.l:g}",
-                f"dict set p nf {device.nf}",
-                "dict set p m 1",
-                "dict set p guard 0",
-                "dict set p topc 1",
-                "dict set p botc 0",
+            ]
+            if device.kind == "mim":
+                # one plate, whose bottom plate the generator brings up to met4 beside it
+                lines += ["dict set p nx 1", "dict set p ny 1"]
+            else:
+                lines += [f"dict set p nf {device.nf}", "dict set p m 1", "dict set p guard 0", "dict set p topc 1",
+                          "dict set p botc 0"]
+            lines += [
                 f"sky130::{proc}_draw $p",
                 f"save {device.name}",
                 f"gds write {device.name}.gds",
@@ -97,6 +101,9 @@ def make(root):
             "met2": (69, 20),
             "via2": (69, 44),
             "met3": (70, 20),
+            "via3": (70, 44),
+            "met4": (71, 20),
+            "capm": (89, 44),
             "nsdm": (93, 44),
             "psdm": (94, 20),
             "npc": (95, 20),
@@ -106,10 +113,12 @@ def make(root):
             "met1": ((68, 5), (68, 16)),
             "met2": ((69, 5), (69, 16)),
             "met3": ((70, 5), (70, 16)),
+            "met4": ((71, 5), (71, 16)),
         },
         rules={
             "grid": 0.005,
             "nmos_implant": "nsdm",
+            "pmos_implant": "psdm",
             "min_w": 0.42,
             "min_l": 0.15,
             "diff_space": 0.27,
@@ -129,12 +138,26 @@ def make(root):
             "met2_space": 0.14,
             "met3_width": 0.30,
             "met3_space": 0.30,
+            "met4_width": 0.30,
+            "met4_space": 0.30,
+            # MIM capacitor, capm between met3 and met4 with via3 on the capm to the top plate
+            "mim_layer": "capm",
+            "mim_bottom": "met3",
+            "mim_top": "met4",
+            "mim_contact": "via3",      # top plate to its metal, on the MIM
+            "mim_via": "via3",          # bottom plate to the top metal, off the MIM
+            "mim_min": 2.0,             # the generator's smallest w and l
+            "mim_space": 0.84,          # capm.2a
+            "mim_bottom_space": 1.34,   # capm to unrelated met3, capm.11 in Magic's rules
+            "mim_plate_space": 0.4,     # met3 beside a plate wider than 3 um, m3.3cd
+            "mim_top_space": 0.4,       # met4 beside a top plate wider than 3 um, m4.5ab
         },
         vias={
             "via1": Via((68, 44), 0.15, 0.17, "met1", "met2", 0.085, 0.085),
             "via2": Via((69, 44), 0.20, 0.20, "met2", "met3", 0.085, 0.085),
+            "via3": Via((70, 44), 0.20, 0.20, "met3", "met4", 0.09, 0.065),
         },
-        metals=["met1", "met2", "met3"],
+        metals=["met1", "met2", "met3", "met4"],
         nmos_model="sky130_fd_pr__nfet_01v8",
         pmos_model="sky130_fd_pr__pfet_01v8",
         devices={"n": "nfet_01v8", "p": "pfet_01v8"},
@@ -163,11 +186,22 @@ def make(root):
             "cuts": [("licon", 0.17, 0.17, 0.12), ("mcon", 0.17, 0.19, 0.12)],
             "metals": ["li", "met1"],
         },
+        well_ring={
+            "width": 0.41,
+            "diffusion": "tap",
+            "implant": "nsdm",
+            "implant_enclosure": 0.125,
+            "well": "nwell",
+            "well_enclosure": 0.18,
+            "cuts": [("licon", 0.17, 0.17, 0.12), ("mcon", 0.17, 0.19, 0.12)],
+            "metals": ["li", "met1"],
+        },
         conductors=["poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"],
         mos_line="X{name} {drain} {gate} {source} {body} {model} L={length:g} W={width:g} nf={fingers} m=1",
         mos_properties=("name={name}\nL={length:g}\nW={width:g}\nnf={fingers}\nmult=1\n" + AREAS
                         + "\nmodel={kind}\nspiceprefix=X"),
         mim_properties="name={name} model={kind} W={width:g} L={length:g} MF=1 spiceprefix=X",
+        mim_line="X{name} {top} {bottom} sky130_fd_pr__{model} W={width:g} L={length:g} MF=1 m=1",
         probe_device="@m.x{name}.msky130_fd_pr__{device}",
         probe_vectors={"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat", "cgg": "cgg",
                        "cgso": "cgso", "cgdo": "cgdo", "cgd": "cgd", "cdb": "capbd"},

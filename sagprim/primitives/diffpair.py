@@ -69,6 +69,9 @@ class DiffPair:
         devices = {"N1": {"gate": "GA", "sd": "DA"}, "N2": {"gate": "GB", "sd": "DB"}}
         return devices, [("N1", "N2")]
 
+    def ring_stack(self):
+        return self.kit.ring
+
     def device_list(self):
         return [
             devices.Device(f"{self.name}_unit", "nmos", self.w, self.l, self.unit_fingers),

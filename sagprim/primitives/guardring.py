@@ -5,14 +5,15 @@ from .. import draw
 
 @dataclass
 class GuardRing:
-    """Substrate ring of tap, contacts and first metal around `box` (um, inner edge)."""
+    """Substrate or n-well ring of tap, contacts and first metal around `box` (um, inner edge)."""
     kit: object
     box: tuple
     net: str = "B"
     name: str = "guardring"
+    well: bool = False          # n-well tie ring, with the well over the ring and everything inside
 
     def stack(self):
-        return self.kit.ring
+        return self.kit.well_ring if self.well else self.kit.ring
 
     def sides(self):
         width = self.stack()["width"]
@@ -32,9 +33,14 @@ class GuardRing:
     def draw_into(self, cell, label=True):
         kit, stack = self.kit, self.stack()
         grow = stack["implant_enclosure"]
+        if self.well:
+            edge = stack["well_enclosure"]
+            x0, y0, x1, y1 = self.outer()
+            draw.rect(cell, kit, stack["well"], (x0 - edge, y0 - edge, x1 + edge, y1 + edge))
         for side, box in self.sides().items():
             draw.rect(cell, kit, stack["diffusion"], box)
-            draw.rect(cell, kit, stack["implant"], (box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow))
+            if stack["implant"]:
+                draw.rect(cell, kit, stack["implant"], (box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow))
             for metal in stack["metals"]:
                 draw.rect(cell, kit, metal, box)
             for layer, cut, space, margin in stack["cuts"]:

@@ -2,7 +2,7 @@
 
 sagprim is a Python library of analog layout primitives for SKY130 and IHP SG13G2. Device cells come from each kit's own generators (Magic on SKY130, the SG13_dev PCells under KLayout on SG13G2), and placement, wiring, rings and labels are drawn with klayout.db. The first block is `scamp`, a two-stage fully differential switched-capacitor amplifier for a pipeline ADC stage, and a programmable-gain stage `pga` follows from the same parts.
 
-So far the library holds the kit layer, device generation and the input pair (`diffpair`, with its `guardring`) on both kits, with our own layout checks of the pair, the hand sizing of the amplifier at every corner and crossing, and the amplifier's schematic on both kits with its small-signal, supply and switched-capacitor benches (step, swing, hold with its mismatch samples, and FFT). What is still to be built is listed in `signoff/pending`.
+So far the library holds the kit layer, device generation, the input pair (`diffpair`, with its `guardring`), the cascoded mirror (`mirror`) and the MIM capacitor array (`caparray`) on both kits, with our own layout checks of them, the hand sizing of the amplifier at every corner and crossing, and the amplifier's schematic on both kits with its small-signal, supply and switched-capacitor benches (step, swing, hold with its mismatch samples, and FFT). What is still to be built is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make        # every layout and netlist of both kits, and the amplifier's finger-
 make test   # pytest, make check-layout, make sizing, then signoff run on every configuration in signoff/
 ```
 
-`make check-layout` alone runs the layout checks of our own on the built layouts. `make crossings` runs the amplifier's shortest benches (ac, hold, kick) on the schematic at the crossings of `signoff/crossings/`, outside CI, and writes `build/crossings/KIT.txt`; it exits 1 while a crossing misses a row. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the amplifier's xschem schematics from the sizes tables alone. `make standin-times` times every bench at tt on the schematic and on the finger-split stand-in of the extracted netlist, with and without KLU, each run alone on one core (`CORES`, one per kit), outside CI, into `build/standin/KIT.txt`.
+`make check-layout` alone runs the layout checks of our own on the built layouts, and `make capratio` prints each capacitor array terminal's extracted capacitance in units from the netlists of the last `signoff run` (`make test` runs it after sign-off). `make crossings` runs the amplifier's shortest benches (ac, hold, kick) on the schematic at the crossings of `signoff/crossings/`, outside CI, and writes `build/crossings/KIT.txt`; it exits 1 while a crossing misses a row. `make sizing` prints the hand design of both kits, and `make sizing-tables` regenerates its gm/Id tables by ngspice sweeps, then the sizes tables and the schematics. `make schematics` regenerates the xschem schematics of the amplifier and of the test cells from the sizes tables alone. `make standin-times` times every bench at tt on the schematic and on the finger-split stand-in of the extracted netlist, with and without KLU, each run alone on one core (`CORES`, one per kit), outside CI, into `build/standin/KIT.txt`.
 
 `.ci/run` installs the project with its test dependencies (`pip install ".[test]"`) and then calls these two.
 
@@ -54,13 +54,14 @@ The library, the sizing code and the benches' post scripts import klayout and nu
 | `sagprim/simulation.py` | the ngspice runner of our own runs, with one failure rule |
 | `sagprim/netlist.py` | the SPICE reader |
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
-| `sagprim/primitives` | `diffpair`, `guardring` |
-| `sagprim/checks` | layout checks of our own: `centroid`, `rings`, `ihp_rules` |
+| `sagprim/primitives` | `diffpair`, `guardring`, `mirror`, `caparray` |
+| `sagprim/cells.py` | the test cells that `make` lays out, at the amplifier's sizes, and the generator of their schematics |
+| `sagprim/checks` | layout checks of our own: `centroid` (with `mim` for capacitor units), `rings`, `ihp_rules`; and `capratio`, the capacitor ratios from signoff's extracted netlists |
 | `sagprim/analysis` | loop gain, settling and switch charge from node equations |
 | `sagprim/sizing` | gm/Id tables and their generator (`gmid`) |
 | `sagprim/blocks/scamp` | the amplifier: its hand design (`design`, `corners`), the sizing report (`sizing`), its sizes tables (`sizes`), the generator of its xschem schematics (`schematic`), the finger-split stand-in of its extracted netlist (`standin`) and the bench timing on it (`standin_times`) |
 | `sagprim/schematic` | the xschem writer the blocks share |
-| `xschem/KIT` | schematics and symbols of each cell; the amplifier's cells are generated |
+| `xschem/KIT` | schematics and symbols of each cell; all but the diffpair's are generated |
 | `benches/KIT` | ngspice decks of the amplifier's benches |
 | `benches` | post scripts and command benches: `cmloop.py`, `cmprobe.py`, `loops.py`, `kick.py`, `step.py`, `swing.py`, `hold.py`, `fft.py`, and `held.py`, which reads the held samples of the clocked decks |
 | `signoff` | configurations, locked limits, `pending`; `crossings/` adds the crossings to each kit's configuration, for `make crossings` outside CI, and `standin/` adds KLU, for `make standin-times` |
@@ -95,4 +96,4 @@ sizing.main(["--kit", "sky130"])
 
 ## Cells
 
-The input pair and its guard ring are described in `doc/diffpair.rst`, the layout checks in `doc/layout_checks.rst`, the hand sizing of the amplifier and its figures on the schematic in `doc/sizing.rst`, and the amplifier's schematic in `doc/scamp.rst`.
+The input pair and its guard ring are described in `doc/diffpair.rst`, the mirror in `doc/mirror.rst`, the capacitor array in `doc/caparray.rst`, the layout checks in `doc/layout_checks.rst`, the hand sizing of the amplifier and its figures on the schematic in `doc/sizing.rst`, and the amplifier's schematic in `doc/scamp.rst`.
