@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - With the first per-run ceilings one kit needs about 66 core-minutes of simulation, and both kits with fault builds exceed 140, which is over 70 minutes on two cores.
      - serious
      - A budget of about 90 core-minutes with ceilings per bench, ``.ic`` starts for the switched-capacitor benches, fault builds that remake only what they touch, and capacitance-only extraction of the primitives' test cells.
-     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. With the loops and kick benches and the booster output capacitors, one run took 952 s on two pinned cores (spec check 481 s on SG13G2 and 220 s on SKY130). After the hold-phase change of R30 (integrator, larger C3 to C6, six-point gm/Id tables), one run took 647 s on two pinned cores of a machine that runs the SG13G2 hold bench in 11.3 s where the earlier figures were taken at 16.9 s (spec check 342 s on SG13G2 and 141 s on SKY130). After the resize to layout fingers and with the 0.5 ns short forms (R31), one run on 2026-12-25 took 545 s on two pinned cores (spec check 205 s on SG13G2 and 102 s on SKY130). The layouts and the extracted netlists are not built yet. On the finger-split stand-in the benches' CI forms come to about 41 min of CI on two cores, and run by run several SG13G2 benches pass their ceilings (listed as ``budget:bench:extracted``).
+     - the CI wall time, measured at each landing. With the input pair, its layout checks and their three faults per configuration, 2026-12-24: ``.ci/run`` on a clean clone pinned to two cores took 61 to 68 s in three runs (35 s before the layout checks), 73 and 77 s in two runs once the hand sizing and its ngspice comparisons were added, and 111 s once the amplifier's schematic and its seven benches ran at every locked corner on both kits (``signoff run`` alone took 16 s on SKY130 and 21 s on SG13G2 on an unloaded machine). With the step, swing, hold and fft benches, the hold bench's 40 mismatch samples and the widened-dummy fault, one run took 804 s (22.7 core-minutes), of which the spec check took 395 s on SG13G2 and 193 s on SKY130. With the loops and kick benches and the booster output capacitors, one run took 952 s on two pinned cores (spec check 481 s on SG13G2 and 220 s on SKY130). After the hold-phase change of R30 (integrator, larger C3 to C6, six-point gm/Id tables), one run took 647 s on two pinned cores of a machine that runs the SG13G2 hold bench in 11.3 s where the earlier figures were taken at 16.9 s (spec check 342 s on SG13G2 and 141 s on SKY130). After the resize to layout fingers and with the 0.5 ns short forms (R31), one run on 2026-12-25 took 545 s on two pinned cores (spec check 205 s on SG13G2 and 102 s on SKY130). With the mirror and capacitor array test cells (four more cells per kit through DRC, LVS and extraction, their layout checks, the capacitor ratios and the cap_spacing fault), one run of commit 898f521 on 2026-12-25 took 633 s on two pinned cores (spec check 201 s on SG13G2 and 109 s on SKY130, faults check 64 s on SG13G2). The amplifier's layout and its extracted netlists are not built yet. On the finger-split stand-in the benches' CI forms come to about 41 min of CI on two cores, and run by run several SG13G2 benches pass their ceilings (listed as ``budget:bench:extracted``).
    * - R6
      - The loop from X1 through CS2 and D to N8 never reaches a port, so a probe at the outputs reports the second loop only.
      - serious

@@ -34,7 +34,7 @@ def centroid(fingers):
 def compare(kit_name, cell, owned, pairs, bound=BOUND):
     """One result a pair, then the worst pair; a third item in a pair is the first device's finger ratio."""
     results = []
-    worst = None
+    offsets = []
     for pair in pairs:
         first, second = pair[:2]
         ratio = pair[2] if len(pair) > 2 else 1
@@ -58,12 +58,8 @@ def compare(kit_name, cell, owned, pairs, bound=BOUND):
                 f"({um(b.x)}, {um(b.y)}), centroids of {first} and {second} differ by {um(offset)} um "
                 f"(dx {um(dx)}, dy {um(dy)}), {'within' if passed else 'over'} the {um(bound)} um bound")
         results.append(report.Result("centroid", cell, item, text, passed))
-        if worst is None or offset > worst[1]:
-            worst = (item, offset)
-    if worst is not None:
-        results.append(report.Result("centroid", cell, "worst", f"{worst[0]}, {um(worst[1])} um "
-                                     f"(bound {um(bound)} um)", worst[1] <= bound))
-    return results
+        offsets.append((item, offset))
+    return results + report.worst("centroid", cell, offsets, bound)
 
 
 def check(kit, gds, devices, pairs, cell=None, bound=BOUND):

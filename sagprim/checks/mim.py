@@ -124,7 +124,7 @@ def compare_terminals(kit_name, cell, centroids, bound, expected=None):
             raise CheckError(f"{cell}: no MIM unit runs from {pair[0]} to {pair[1]}")
     cx, cy = centroids.centre
     results = []
-    worst = None
+    offsets = []
     for (top, bottom), found in centroids.terminals.items():
         item = f"{top}/{bottom}"
         if expected is not None and expected.get((top, bottom)) != found.units:
@@ -138,12 +138,8 @@ def compare_terminals(kit_name, cell, centroids, bound, expected=None):
                 f"array centre ({um(cx)}, {um(cy)}), offset {um(offset)} um (dx {um(dx)}, dy {um(dy)}), "
                 f"{'within' if passed else 'over'} the {um(bound)} um bound")
         results.append(report.Result("centroid", cell, item, text, passed))
-        if worst is None or offset > worst[1]:
-            worst = (item, offset)
-    if worst is not None:
-        results.append(report.Result("centroid", cell, "worst", f"{worst[0]}, {um(worst[1])} um "
-                                     f"(bound {um(bound)} um)", worst[1] <= bound))
-    return results
+        offsets.append((item, offset))
+    return results + report.worst("centroid", cell, offsets, bound)
 
 
 def check(kit, gds, bound, cell=None, expected=None):

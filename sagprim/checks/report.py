@@ -19,6 +19,14 @@ class Result:
         return f"{self.check} {self.cell} {self.item}: {self.text}: {'pass' if self.passed else 'FAIL'}"
 
 
+def worst(check, cell, offsets, bound):
+    """One result for the largest (item, offset) against the bound; none where nothing was measured."""
+    if not offsets:
+        return []
+    item, offset = max(offsets, key=lambda pair: pair[1])
+    return [Result(check, cell, "worst", f"{item}, {offset:.3f} um (bound {bound:.3f} um)", offset <= bound)]
+
+
 def main(check, measure, argv=None):
     """Run `measure(kit, gds, cell)` on every GDS named; exit 1 on a failed item, 2 where it cannot run."""
     parser = argparse.ArgumentParser(prog=f"python -m sagprim.checks.{check}")
@@ -52,4 +60,4 @@ def main(check, measure, argv=None):
     return 0 if all(r.passed for r in results) else 1
 
 
-__all__ = ["Result", "main"]
+__all__ = ["Result", "main", "worst"]
