@@ -27,6 +27,12 @@ def box_of(region, dbu):
     return (bbox.left * dbu, bbox.bottom * dbu, bbox.right * dbu, bbox.top * dbu)
 
 
+def moved(trans, box):
+    """A box (x0, y0, x1, y1) in um under a cell's transformation."""
+    b = trans * db.DBox(*box)
+    return (b.left, b.bottom, b.right, b.top)
+
+
 def cut_positions(start, stop, cut, space, margin, grid=0.005):
     """Centres of as many cuts as fit in [start, stop], each `margin` in from the ends, on the drawing grid."""
     pitch = math.ceil((cut + space) / grid - 1e-9) * grid

@@ -26,13 +26,6 @@ class Mim:
     farads: float
 
 
-def unit_farads(kit, width, length):
-    """A plate's capacitance from the kit's area and perimeter terms, which are the models' own."""
-    physics = kit.physics
-    return (physics.mim * (width + physics.mim_grow) * (length + physics.mim_grow)
-            + physics.mim_edge * 2 * (width + length))
-
-
 def read_extracted(kit, path, cell, nets):
     """MIM devices and the wiring capacitance between each pair of nets, from an extracted netlist.
 
@@ -73,7 +66,7 @@ def read_extracted(kit, path, cell, nets):
                 if len(words) != 4 or "w" not in params or "l" not in params:
                     raise RatioError(f"{where} is no MIM with two plates, w and l")
                 width, length = params["w"] * kit.netlist_scale, params["l"] * kit.netlist_scale
-                farads = unit_farads(kit, width, length) * params.get("m", 1.0)
+                farads = kit.physics.mim_capacitance(width, length) * params.get("m", 1.0)
                 mims.append(Mim(words[0], words[1], words[2], farads))
         except NetlistError as error:
             raise RatioError(f"{where}: {error}") from None

@@ -74,19 +74,37 @@ def flatten(layout, top):
     return flat, cell
 
 
+class Connectivity:
+    """A cell flattened for KLayout's net extraction, with each kit layer made once."""
+
+    def __init__(self, kit, gds, cell=None):
+        layout, top = read_top(gds, cell)
+        self.kit = kit
+        self.flat, self.top = flatten(layout, top)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.flat, self.top, []))
+        self.layers = {}
+
+    def layer(self, name):
+        if name not in self.layers:
+            index = self.flat.find_layer(*self.kit.layer(name))
+            if index is None:
+                index = self.flat.layer(*self.kit.layer(name))
+            self.layers[name] = self.l2n.make_layer(index, name)
+        return self.layers[name]
+
+    def label(self, metal, layer):
+        """Name the nets of `layer` by the cell's port labels on `metal`, where it has any."""
+        text = self.kit.labels.get(metal)
+        index = self.flat.find_layer(*text[0]) if text else None
+        if index is not None:
+            self.l2n.connect(layer, self.l2n.make_text_layer(index, f"{metal}_text"))
+
+
 def extract(kit, gds, cell=None):
     """Every MOS finger of the cell with its gate and side nets, named by the cell's labels."""
-    layout, top = read_top(gds, cell)
-    flat, cell = flatten(layout, top)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
-    layers = {}
-
-    def polygons(name):
-        index = flat.find_layer(*kit.layer(name))
-        if index is None:
-            index = flat.layer(*kit.layer(name))
-        layers[name] = l2n.make_layer(index, name)
-        return layers[name]
+    nets = Connectivity(kit, gds, cell)
+    flat, cell, l2n, layers = nets.flat, nets.top, nets.l2n, nets.layers
+    polygons = nets.layer
 
     diffusion = polygons("diff")
     # the first cut also lands on source, drain and tap
@@ -106,11 +124,9 @@ def extract(kit, gds, cell=None):
         tap = polygons("tap")
         l2n.connect(tap)
         l2n.connect(cut, tap)
-    for metal, (text, _) in kit.labels.items():
+    for metal in kit.labels:
         if metal in layers:
-            index = flat.find_layer(*text)
-            if index is not None:
-                l2n.connect(layers[metal], l2n.make_text_layer(index, f"{metal}_text"))
+            nets.label(metal, layers[metal])
     l2n.extract_netlist()
 
     result = Extraction(kit, cell.name, flat, cell, l2n, layers)

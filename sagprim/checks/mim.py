@@ -1,11 +1,9 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from . import report
-from .gds import CheckError, read_top
-from .layout import flatten
+from .gds import CheckError
+from .layout import Connectivity
 
 
 @dataclass
@@ -37,18 +35,9 @@ def um(value):
 
 def units(kit, gds, cell=None):
     """Every MIM unit of the cell: centre, plate area and the nets of both plates."""
-    layout, top = read_top(gds, cell)
-    flat, top = flatten(layout, top)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
-    layers = {}
-
-    def polygons(name):
-        if name not in layers:
-            index = flat.find_layer(*kit.layer(name))
-            if index is None:
-                index = flat.layer(*kit.layer(name))
-            layers[name] = l2n.make_layer(index, name)
-        return layers[name]
+    nets = Connectivity(kit, gds, cell)
+    flat, top, l2n = nets.flat, nets.top, nets.l2n
+    polygons = nets.layer
 
     plate, metal, mim = (polygons(kit.rule(role)) for role in ("mim_bottom", "mim_top", "mim_layer"))
     if mim.is_empty():
@@ -68,10 +57,7 @@ def units(kit, gds, cell=None):
     l2n.connect(plate, off)
     l2n.connect(off, metal)
     for role, layer in (("mim_bottom", plate), ("mim_top", metal)):
-        text = kit.labels.get(kit.rule(role))
-        index = flat.find_layer(*text[0]) if text else None
-        if index is not None:
-            l2n.connect(layer, l2n.make_text_layer(index, f"{role}_text"))
+        nets.label(kit.rule(role), layer)
     l2n.extract_netlist()
 
     # UNITS

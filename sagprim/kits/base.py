@@ -42,6 +42,11 @@ class Physics:
     mim_grow: float = 0.0   # um the MIM model adds to each side
     mim_edge: float = 0.0   # F/um of perimeter
 
+    def mim_capacitance(self, width, length):
+        """F of one MIM plate from the model's area, grown edge and perimeter terms."""
+        return (self.mim * (width + self.mim_grow) * (length + self.mim_grow)
+                + self.mim_edge * 2 * (width + length))
+
 
 @dataclass
 class Kit:

@@ -5,7 +5,6 @@ from typing import NamedTuple
 import klayout.db as db
 
 from .. import devices, draw
-from ..blocks.scamp.sizes import mim_value
 from ..schematic.xschem import Cell, Part
 
 DUMMY = "DUMMY"         # instance and sizes-row prefix of the dummy units
@@ -263,10 +262,6 @@ class CapArray:
                 if plate.tab:
                     self.draw_tab(top, plate, trans)
 
-        def moved(trans, box):
-            b = trans * db.DBox(*box)
-            return (b.left, b.bottom, b.right, b.top)
-
         # STUBS
         # top plate and bottom contact each run down in top metal to their net's track below the row,
         # a dummy's to the first track of the dummy net
@@ -277,7 +272,7 @@ class CapArray:
         for (i, j), trans in places.items():
             nets = self.plates(pattern[i][j])
             for net, source in zip(nets, (plate.top, plate.contact)):
-                box = moved(trans, source)
+                box = draw.moved(trans, source)
                 x = draw.snap((box[0] + box[2]) / 2)
                 y = track_y(i, tracks[i].index(net))
                 draw.rect(top, kit, top_metal, (x - stub / 2, y - stub / 2, x + stub / 2, box[1] + stub / 2))
@@ -287,8 +282,8 @@ class CapArray:
         # TRUNKS
         # One per net left of the array, the nearest first in trunk order. Every strap runs from its trunk
         # to the last column, so that each stub crosses the same straps whatever its place in the row.
-        left = min(moved(places[(i, 0)], metal)[0] - top_space for i in range(len(pattern)))
-        left = min(left, min(moved(places[(i, 0)], mim)[0] - mim_top_space for i in range(len(pattern))))
+        left = min(draw.moved(places[(i, 0)], metal)[0] - top_space for i in range(len(pattern)))
+        left = min(left, min(draw.moved(places[(i, 0)], mim)[0] - mim_top_space for i in range(len(pattern))))
         trunk_x = {net: draw.snap(left - stub / 2 - k * (stub + top_space)) for k, net in
                    enumerate(self.trunk_order())}
         reach = {}
@@ -353,7 +348,7 @@ class CapArray:
         """xschem cell with one part per unit, and its sizes rows."""
         parts = [Part(name, name.rsplit("_", 1)[0], {"c0": top, "c1": bottom})
                  for name, top, bottom in self.instances()]
-        value = mim_value(self.kit.name, self.unit) * 1e15
+        value = self.kit.physics.mim_capacitance(self.unit, self.unit) * 1e15
         rows = {}
         for part in parts:
             row = rows.setdefault(part.row, {

@@ -115,19 +115,7 @@ class DiffPair:
         implant = kit.rules.get("nmos_implant")
         if implant:
             for row in range(2):
-                boxes = []
-                for _, r, trans, geometry in placed:
-                    shapes = draw.region(geometry.cell, kit, implant)
-                    if shapes.is_empty():
-                        raise ValueError(f"{self.name}: device cell {geometry.cell.name} has no {implant}")
-                    if r == row:
-                        boxes.append(trans * shapes.bbox().to_dtype(layout.dbu))
-                draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
-                                              max(b.right for b in boxes), max(b.top for b in boxes)))
-
-        def moved(trans, box):
-            b = trans * db.DBox(*box)
-            return (b.left, b.bottom, b.right, b.top)
+                cover_implant(top, kit, implant, [(t, g) for _, r, t, g in placed if r == row], self.name)
 
         # TRACKS
         # y of each metal 2 track; A takes the outer track above the rows and B the outer one below,
@@ -146,7 +134,7 @@ class DiffPair:
         for letter, row, trans, geometry in placed:
             if letter == "D":
                 continue
-            strips = [moved(trans, s) for s in geometry.strips]
+            strips = [draw.moved(trans, s) for s in geometry.strips]
             for index, strip in enumerate(strips):
                 centre = (strip[0] + strip[2]) / 2
                 target = track_y["S"] if index % 2 == 0 else track_y[("D", letter, row)]
@@ -163,7 +151,7 @@ class DiffPair:
             draw.via_stack(top, kit, centre, target, "met1", "met2")
 
         # CONTENT BOX
-        units_only = [moved(t, g.diff) for letter, _, t, g in placed if letter != "D"]
+        units_only = [draw.moved(t, g.diff) for letter, _, t, g in placed if letter != "D"]
         left = min(b[0] for b in units_only)
         right = max(b[2] for b in units_only)
         everything = top.dbbox()
@@ -192,20 +180,10 @@ class DiffPair:
         # gate, source and drain on the ring
         plates = []
         for letter, row, trans, geometry in placed:
-            if letter != "D":
-                continue
-            diff = moved(trans, geometry.diff)
-            bar = draw_gate(top, kit, gate_shapes[geometry.cell.name], trans)
-            outward_left = diff[0] < left
-            strips = [moved(trans, s) for s in geometry.strips]
-            y0 = min([s[1] for s in strips] + [bar[1]])
-            y1 = max([s[3] for s in strips] + [bar[3]])
-            if outward_left:
-                plate = (ring_box[0], y0, max(s[2] for s in strips), y1)
-            else:
-                plate = (min(s[0] for s in strips), y0, ring_box[2], y1)
-            draw.rect(top, kit, "met1", plate)
-            plates.append(plate)
+            if letter == "D":
+                outward_left = draw.moved(trans, geometry.diff)[0] < left
+                plates.append(tie_dummy(top, kit, gate_shapes[geometry.cell.name], trans, geometry, ring_box,
+                                        outward_left))
 
         # RING
         # without it the level above ties the dummies, through B on a dummy plate
@@ -228,6 +206,32 @@ class DiffPair:
         body = [self.kit.subckt_line(name, drain, gate, "S", "B", "n", total, self.l, self.fingers)
                 for name, drain, gate in (("N1", "DA", "GA"), ("N2", "DB", "GB"))]
         return "\n".join([f".subckt {self.name} {' '.join(PORTS)}", *body, f".ends {self.name}"]) + "\n"
+
+
+def cover_implant(top, kit, implant, units, owner):
+    """One implant box over a row of (trans, geometry) units, so that no narrow gaps are left between them."""
+    boxes = []
+    for trans, geometry in units:
+        shapes = draw.region(geometry.cell, kit, implant)
+        if shapes.is_empty():
+            raise ValueError(f"{owner}: device cell {geometry.cell.name} has no {implant}")
+        boxes.append(trans * shapes.bbox().to_dtype(top.layout().dbu))
+    draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
+                                  max(b.right for b in boxes), max(b.top for b in boxes)))
+
+
+def tie_dummy(top, kit, shapes, trans, geometry, ring_box, outward_left):
+    """Gate, source and drain of a dummy on one metal 1 plate out to the ring's inner edge; returns the plate."""
+    bar = draw_gate(top, kit, shapes, trans)
+    strips = [draw.moved(trans, s) for s in geometry.strips]
+    y0 = min([s[1] for s in strips] + [bar[1]])
+    y1 = max([s[3] for s in strips] + [bar[3]])
+    if outward_left:
+        plate = (ring_box[0], y0, max(s[2] for s in strips), y1)
+    else:
+        plate = (min(s[0] for s in strips), y0, ring_box[2], y1)
+    draw.rect(top, kit, "met1", plate)
+    return plate
 
 
 def draw_gate(top, kit, shapes, trans):

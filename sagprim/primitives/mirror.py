@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import devices, draw
 from ..schematic.xschem import Cell, Part
-from .diffpair import RING_MARGIN, TRACK_MARGIN, TRACK_PITCH, UNIT_GAP, Unit, draw_gate
+from .diffpair import RING_MARGIN, TRACK_MARGIN, TRACK_PITCH, UNIT_GAP, Unit, cover_implant, draw_gate, tie_dummy
 from .guardring import GuardRing
 
 SIDE_MARGIN = 1.0       # row ends to the first joining column, um
@@ -240,32 +240,21 @@ class Mirror:
                 for index, net in enumerate(group.side_nets):
                     tracks.append((net, base - TRACK_MARGIN - index * TRACK_PITCH, group))
                 if implant:
-                    boxes = []
-                    for _, _, trans, geometry in row:
-                        shapes = draw.region(geometry.cell, kit, implant)
-                        if shapes.is_empty():
-                            raise ValueError(f"{self.name}: device cell {geometry.cell.name} has no {implant}")
-                        boxes.append(trans * shapes.bbox().to_dtype(layout.dbu))
-                    draw.rect(top, kit, implant, (min(b.left for b in boxes), min(b.bottom for b in boxes),
-                                                  max(b.right for b in boxes), max(b.top for b in boxes)))
+                    cover_implant(top, kit, implant, [(t, g) for _, _, t, g in row], self.name)
                 cursor = base - depth
                 ties.append(cursor - TIE_BAND / 2)
                 cursor -= TIE_BAND
         ties.pop()
 
-        def moved(trans, box):
-            b = trans * db.DBox(*box)
-            return (b.left, b.bottom, b.right, b.top)
-
         # WIRING OF EACH UNIT
         for letter, group, trans, geometry in placed:
             if letter == "D":
                 continue
-            diff = moved(trans, geometry.diff)
+            diff = draw.moved(trans, geometry.diff)
             own = [t for t in tracks if t[2] is group]
             below = [t for t in own if t[1] < diff[1]]
             above = [t for t in own if t[1] > diff[3]]
-            for index, strip in enumerate(moved(trans, s) for s in geometry.strips):
+            for index, strip in enumerate(draw.moved(trans, s) for s in geometry.strips):
                 net = group.source[letter] if index % 2 == 0 else group.drain[letter]
                 y = nearest(below, net, diff[1])
                 draw.rect(top, kit, "met1", (strip[0], y, strip[2], strip[1]))
@@ -321,18 +310,9 @@ class Mirror:
         # DUMMIES
         # gate, source and drain on the rail, through a plate to the ring
         for letter, group, trans, geometry in placed:
-            if letter != "D":
-                continue
-            diff = moved(trans, geometry.diff)
-            bar = draw_gate(top, kit, group.shapes[geometry.cell.name], trans)
-            strips = [moved(trans, s) for s in geometry.strips]
-            y0 = min([s[1] for s in strips] + [bar[1]])
-            y1 = max([s[3] for s in strips] + [bar[3]])
-            if diff[0] < 0:
-                plate = (ring_box[0], y0, max(s[2] for s in strips), y1)
-            else:
-                plate = (min(s[0] for s in strips), y0, ring_box[2], y1)
-            draw.rect(top, kit, "met1", plate)
+            if letter == "D":
+                outward_left = draw.moved(trans, geometry.diff)[0] < 0
+                tie_dummy(top, kit, group.shapes[geometry.cell.name], trans, geometry, ring_box, outward_left)
 
         # RING AND PORTS
         # tap strips between the rows keep every device within the kit's latch-up distance of a tie

@@ -1,4 +1,3 @@
-import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -76,16 +75,3 @@ CASES = {
 
 def write_case(folder, kit, case):
     return write(Path(folder) / f"{kit}_{case}.gds", kit, **CASES[case])
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Write the MIM centroid cases of both kits into a folder.")
-    parser.add_argument("folder")
-    args = parser.parse_args()
-    for kit in KITS:
-        for case in CASES:
-            print(write_case(args.folder, kit, case))
-
-
-if __name__ == "__main__":
-    main()

@@ -1,4 +1,3 @@
-import argparse
 from pathlib import Path
 
 from sagprim import kits
@@ -85,16 +84,3 @@ def write_case(folder, kit, case):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return cell, path
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Write the ratio cases of both kits into a folder.")
-    parser.add_argument("folder")
-    args = parser.parse_args()
-    for kit in MIM_LINE:
-        for case in cases(kit):
-            print(write_case(args.folder, kit, case)[1])
-
-
-if __name__ == "__main__":
-    main()

@@ -18,8 +18,7 @@ def mim_side(kit, capacitance):
 
 
 def mim_value(kit, side):
-    physics = kits.facts(kit).physics
-    return physics.mim * (side + physics.mim_grow) ** 2 + 4 * physics.mim_edge * side
+    return kits.facts(kit).physics.mim_capacitance(side, side)
 
 
 def size_line(name, kind, part, role):
