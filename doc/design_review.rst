@@ -89,7 +89,7 @@ The last column names the test or run that covers each finding. Most of them bel
      - Held at +-0.8 V on SKY130 at 1.62 V, the load current pulls the output common mode down by some 7 mV at either sign while S3's residual charge pushes it up by some 12 mV, so both extremes read 5 mV and pass while zero output would read 12 mV.
      - serious
      - The hold bench also holds zero, and cm_error and cm_within take the worst of the three levels.
-     - hold bench, in CI on the schematic at every locked corner: three levels at each of three input common modes, the worst of the nine. Before R30, SKY130 at ss_hot read 12.5 mV at both extremes and 4.4 mV at zero, the case itself. After R30 the extremes read 3.4 to 3.8 mV and zero 2.4 to 2.9 mV there, and the row is met at every locked corner.
+     - hold bench, in CI on the schematic at every locked corner: three levels at each of three input common modes, the worst of the nine. Before R30, SKY130 at ss_hot read 12.5 mV at both extremes and 4.4 mV at zero, the case itself. After R30 and the resize to layout fingers the extremes read 2.8 to 3.4 mV and zero 1.7 to 2.0 mV there (``signoff sim`` of the hold bench, 2026-12-25), and the row is met at every locked corner. The bench reads each extreme after a hold at zero. An extreme held after the other extreme reads further from VREF on SKY130.
    * - R16
      - A3 and C5/C6 sense the outputs inside the cell, so a probe at the output pins opens neither the second common-mode loop nor, in the PGA, the loop through Co.
      - serious

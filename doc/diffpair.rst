@@ -1,7 +1,7 @@
 Input pair
 ==========
 
-``diffpair`` is the common-centroid NMOS pair N1/N2 of the amplifier's first stage, drawn on both kits from the same Python code. The device cells come from each kit's own generator (Magic's ``sky130::sky130_fd_pr__nfet_01v8_draw`` on SKY130, the SG13_dev ``nmos`` PCell on SG13G2). Everything else is drawn in klayout.db.
+``diffpair`` is a common-centroid NMOS pair, the primitive for N1/N2 of the amplifier's first stage, drawn on both kits from the same Python code. The device cells come from each kit's own generator (Magic's ``sky130::sky130_fd_pr__nfet_01v8_draw`` on SKY130, the SG13_dev ``nmos`` PCell on SG13G2). Everything else is drawn in klayout.db.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ Input pair
    * - B
      - substrate, on the guard ring
 
-Each device has 8 fingers of 2 um by 0.5 um. A unit is a two-finger device with its drain in the middle, and the units sit in two rows, ABBA above BAAB. One dummy finger of the same size closes each end of every row, with gate, source and drain on the ring. The units are spaced 0.6 um apart, diffusion to diffusion, and the dummies at the same spacing, so every finger sees the same neighbourhood.
+The test cell that ``make`` builds has 8 fingers of 2 um by 0.5 um per device, the primitive's default. That is not N1/N2's present size, which the amplifier's sizes tables give as 19.28/0.5 um in 4 fingers of 4.82 um on SKY130 and 24.6/0.5 um in 4 fingers of 6.15 um on SG13G2. A unit is a two-finger device with its drain in the middle, and the units sit in two rows, ABBA above BAAB. One dummy finger of the same size closes each end of every row, with gate, source and drain on the ring. The units are spaced 0.6 um apart, diffusion to diffusion, and the dummies at the same spacing, so every finger sees the same neighbourhood.
 
 Drains and source run on metal 2 between the rows, and the gates on metal 2 outside them. Net A has the outer drain and gate tracks of the top row and the inner ones of the bottom row, and net B the reverse. The A nets are joined in metal 3 on the left and the B nets on the right. The cell is therefore the same under a half turn with A and B exchanged, and the extracted wiring capacitance of each A net equals that of its B net.
 

@@ -468,7 +468,7 @@ In the hold phase D and G9 float on C3/C4 and C5/C6, so the tail, X1 and the out
 
 C3 to C6 were chosen for these shares. Larger capacitors would lower the input sensitivity further (``tests/test_sizing_hold.py`` checks that four times C3 to C6 at least halves it on SG13G2 at tt), but they load X1 and the outputs and cost the differential and first common-mode loops margin (see The schematic against the hand design).
 
-``tests/test_sizing_hold.py`` compares the hand design with the recorded hold bench (``tests/cases/hold/``, the output of ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on 2026-12-25, after the resize) at the bench's worst reading and in the input sensitivity at tt. Each comparison asks for the same sign and a factor of at most 1.41 either way, so that a factor of 2 falls outside.
+``tests/test_sizing_hold.py`` compares the hand design with the recorded hold bench (``tests/cases/hold/``, the output of ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on 2026-12-25, after the resize) at the bench's worst reading and in the input sensitivity at tt. The bench reads each extreme right after a hold at zero (Schematic of scamp, Benches). Each comparison asks for the same sign and a factor of at most 1.41 either way, so that a factor of 2 falls outside.
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +824,7 @@ The ac bench also reads the output common mode in phase 1, with both loops runni
 Switched-capacitor benches on the schematic
 -------------------------------------------
 
-The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or step the gain-of-2 stage with ideal bench switches around the schematic netlist. They take D, G9, X1 and A3's integrator output H from ``.ic`` values of an operating point in the sampling phase. The figures below come from the same two ``signoff run`` commands on 2026-12-25, which run the hold bench with 40 mismatch samples at tt as well. ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on the resized design gave the same hold figures. The hold readings are named by input common mode (low, mid and high for VREF - 10 mV, VREF and VREF + 10 mV) and by the sign of the held output.
+The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or step the gain-of-2 stage with ideal bench switches around the schematic netlist. They take D, G9, X1 and A3's integrator output H from ``.ic`` values of an operating point in the sampling phase. The figures below come from the same two ``signoff run`` commands on 2026-12-25, which run the hold bench with 40 mismatch samples at tt as well. ``signoff sim signoff/scamp_KIT.toml hold --schematic --samples 0`` on the resized design gave the same hold figures. The hold readings are named by input common mode (low, mid and high for VREF - 10 mV, VREF and VREF + 10 mV) and by the sign of the held output. Each extreme is held right after a hold at zero. An extreme held right after the other extreme reads further from VREF on SKY130, and the hold bench does not read that order (Schematic of scamp, Hold-phase common mode).
 
 .. list-table:: tt / ss_hot / ff_cold / tt_low
    :header-rows: 1
@@ -853,7 +853,7 @@ The step, swing, hold and fft benches (Schematic of scamp, Benches) clock or ste
 
 These figures come from the decks before their 0.5 ns short forms (see Finger-split stand-in and the extracted budget). With the short forms, in ``.ci/run`` on the same day, the SFDR read at least 88.9 dB on SKY130 (ss_hot) and 90.4 dB on SG13G2 (tt), and settle_ns moved by at most 0.03 ns.
 
-Both kits meet every row of these benches at every locked corner. All 40 samples hold within 10 mV on both kits, at most 5.05 mV on SKY130 and 4.35 mV on SG13G2. On the design before the resize the means were 1.65 and 1.83 mV. Before the hold-phase change the hold bench read 12.5 mV at worst on SKY130 (ss_hot) and 23.3 mV on SG13G2 (ff_cold), the output moved by 2.0 and 7.7 mV per 10 mV of input common mode at tt, and 39 and 3 of 40 samples held within 10 mV (Design review of the plan, R23, R24, R28 and R30). On SKY130 the held extremes still read 0.9 to 1.3 mV below zero level at ss_hot and tt_low (R15). The step settles in at most 19.9 ns (SKY130, ss_hot) and 19.8 ns (SG13G2, ss_hot), against 17.6 and 18.0 ns before the change, and the swing is at least 1.91 and 1.59 Vpp. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
+Both kits meet every row of these benches at every locked corner. All 40 samples hold within 10 mV on both kits, at most 5.05 mV on SKY130 and 4.35 mV on SG13G2, with each extreme read after a hold at zero, as at the corners. On the design before the resize the means were 1.65 and 1.83 mV. Before the hold-phase change the hold bench read 12.5 mV at worst on SKY130 (ss_hot) and 23.3 mV on SG13G2 (ff_cold), the output moved by 2.0 and 7.7 mV per 10 mV of input common mode at tt, and 39 and 3 of 40 samples held within 10 mV (Design review of the plan, R23, R24, R28 and R30). On SKY130 the held extremes still read 0.9 to 1.3 mV below zero level at ss_hot and tt_low (R15). The step settles in at most 19.9 ns (SKY130, ss_hot) and 19.8 ns (SG13G2, ss_hot), against 17.6 and 18.0 ns before the change, and the swing is at least 1.91 and 1.59 Vpp. Before the booster output capacitors SKY130 missed three rows at ff_cold, where the A1 booster loop oscillated (R21), and settled in 34.4 ns at tt on a slowly decaying ring (R22). Schematic of scamp, section Every loop, gives the loops' margins and the kicks.
 
 The mismatch samples run at VREF + 10 mV input common mode, the worse side at tt on both kits, which our row yield_side confirms in every run. In this run VREF + 10 mV reads worse at every locked corner on both kits. A sample whose own offset lies against the tt run's error can read worse on the other side, so the yield figure assumes that such samples pass.
 

@@ -55,7 +55,7 @@ The library, the sizing code and the benches' post scripts import klayout and nu
 | `sagprim/netlist.py` | the SPICE reader |
 | `sagprim/draw.py` | rectangles, vias, cut arrays and labels |
 | `sagprim/primitives` | `diffpair`, `guardring`, `mirror`, `caparray` |
-| `sagprim/cells.py` | the test cells that `make` lays out, at the amplifier's sizes, and the generator of their schematics |
+| `sagprim/cells.py` | the test cells that `make` lays out (the mirrors and capacitor arrays at the amplifier's sizes, the diffpair at 8 fingers of 2 um per device rather than N1/N2's size), and the generator of their schematics |
 | `sagprim/checks` | layout checks of our own: `centroid` (with `mim` for capacitor units), `rings`, `ihp_rules`; and `capratio`, the capacitor ratios from signoff's extracted netlists |
 | `sagprim/analysis` | loop gain, settling and switch charge from node equations |
 | `sagprim/sizing` | gm/Id tables and their generator (`gmid`) |
